@@ -1,4 +1,4 @@
-"""Deck benches run at the trim code chosen for the corner"""
+"""Macro benches run at the trim code chosen for the corner"""
 
 import argparse
 import math
@@ -9,26 +9,13 @@ import numpy as np
 
 from phoq import dft, measure, ngspice, suppression, trim
 
-SECTIONS = [f"xdut.i{n}" for n in range(1, 5)] + ["i"] + \
-           [f"xdut.q{n}" for n in range(1, 5)] + ["q"]
+OUTPUTS = [f"i{n}" for n in range(1, 5)] + ["i"] + [f"q{n}" for n in range(1, 5)] + ["q"]
 WAKE_BAND_V = 5e-3
 BIAS_BAND = 0.05
+WAKE_LEAST_RUN_S = 500e-6
 TONE_HZ = 1000.0
 TONE_START_S = 12e-3
 TONE_PERIODS = 4
-
-
-def deck_with_code(name, corner, code):
-    """The plain deck, with the models, the cells and the chosen code added."""
-    text = (ngspice.ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    head = ngspice.preamble(f"{text[0]} (code {code})", corner["header"], corner["netlist"])
-    # Drop the include of the top level, which the preamble already holds
-    body = [line for line in text[1:] if not line.lower().startswith(".include spice/phoq")]
-    ends = [n for n, line in enumerate(body) if line.strip().lower() == ".end"]
-    if not ends:
-        raise ngspice.SimulationError(f"{name}.sp has no .end card")
-    body.insert(ends[-1], ngspice.code_params(code).rstrip())
-    return head + "\n".join(body) + "\n"
 
 
 def read_columns(path, names):
@@ -48,7 +35,39 @@ def read_columns(path, names):
     return data[:, 0], {name: data[:, n + 1] for n, name in enumerate(names)}
 
 
-def post_tone(corner, found):
+def check_active(found, tag, supply):
+    sense, settle, mute, hold = ngspice.need(found, "op_sense", "op_settle", "op_mute",
+                                             "op_hold")
+    if not sense > 0.5 * trim.TARGET_A:
+        raise trim.TrimError(f"{tag}: bias current {sense:.3g} A is under half its target")
+    for name, level in (("settle", settle), ("mute", mute), ("hold", hold)):
+        if level > 0.2 * supply:
+            raise trim.TrimError(f"{tag}: {name} is still asserted at the operating point")
+
+
+def sideband(corner, code):
+    """AC of the whole macro at the corner, with the chosen and with the target code."""
+    results = {}
+    for tag, each in (("before", trim.TARGET_CODE), ("after", code)):
+        found = ngspice.run_with_code("sideband", corner, each, f"sideband_{tag}")
+        check_active(found, tag, corner["vdd"])
+        path = Path(corner["folder"]) / "ac.txt"
+        results[tag] = suppression.worst_from_file(path)
+        path.rename(Path(corner["folder"]) / f"ac_{tag}.txt")
+    print(f"before_db = {results['before'][0]:.3f}")
+    print(f"worst_hz = {results['after'][1]:.1f}")
+    print(f"suppression_db = {results['after'][0]:.3f}")
+
+
+def supply(corner, code):
+    found = ngspice.run_with_code("supply", corner, code)
+    pd_na, active_ua = ngspice.need(found, "pd_na", "active_ua")
+    print(f"pd_na = {pd_na:.4g}")
+    print(f"active_ua = {active_ua:.4g}")
+
+
+def tone(corner, code):
+    ngspice.run_with_code("tone", corner, code)
     time, i_wave, q_wave = dft.read_transient(Path(corner["folder"]) / "tone.txt")
     i_phasor = dft.tone_phasor(time, i_wave, TONE_HZ, TONE_START_S, TONE_PERIODS)
     q_phasor = dft.tone_phasor(time, q_wave, TONE_HZ, TONE_START_S, TONE_PERIODS)
@@ -59,52 +78,52 @@ def post_tone(corner, found):
     print(f"sideband_db = {float(suppression.suppression_db(ratio, deviation)):.3f}")
 
 
-def post_wake(corner, found):
-    (release,) = ngspice.need(found, "release_s")
-    names = ["settle", "sense"] + SECTIONS
-    time, waves = read_columns(Path(corner["folder"]) / "wake.txt", names)
-    (sense_op,) = ngspice.need(found, "ref_sense")
-    if waves["sense"][-1] < 0.5 * trim.TARGET_A:
-        raise measure.MeasureError(f"bias {waves['sense'][-1]:.3g} A is under half its target")
-    times = {"settle": measure.first_fall(time, waves["settle"], corner["vdd"] / 2, release),
-             "bias": measure.last_exit(time, waves["sense"], sense_op,
-                                       BIAS_BAND * abs(sense_op), release)}
-    for node in SECTIONS:
-        (center,) = ngspice.need(found, f"ref_{node.replace('xdut.', '')}")
-        times[node] = measure.last_exit(time, waves[node], center, WAKE_BAND_V, release)
-    for name, value in times.items():
-        print(f"  {name:8s} {(value - release) * 1e6:8.2f} us", flush=True)
-    print(f"settle_us = {(max(times.values()) - release) * 1e6:.2f}")
+def wake(corner, code):
+    found = ngspice.run_with_code("wake", corner, code)
+    release, sense_op = ngspice.need(found, "release_s", "ref_sense")
+    centres = dict(zip(OUTPUTS, ngspice.need(found, *(f"ref_{name}" for name in OUTPUTS))))
+    time, waves = read_columns(Path(corner["folder"]) / "wake.txt",
+                               ["settle", "sense"] + OUTPUTS)
+    total, bound, parts = measure.wake_time(
+        time, release, waves["settle"], waves["sense"], sense_op,
+        {name: waves[name] for name in OUTPUTS}, centres, corner["vdd"],
+        WAKE_BAND_V, BIAS_BAND, WAKE_LEAST_RUN_S)
+    for name, value in parts.items():
+        print(f"  {name:8s} {value * 1e6:8.2f} us", flush=True)
+    if bound:
+        print("settle_us is a lower bound: a waveform had not settled by the end of the run")
+    print(f"settle_us = {total * 1e6:.2f}")
 
 
-POST = {"tone": post_tone, "wake": post_wake}
-FIGURES = {"tone": (), "wake": ("release_s",), "supply": ("pd_na", "active_ua"),
-           "startup": ("settle_us",), "loop": ()}
+def startup(corner, code):
+    found = ngspice.run_with_code("startup", corner, code)
+    for name, value in found.items():
+        if name.endswith("_us"):
+            print(f"{name} = {value:.4g}")
+    ngspice.need(found, "settle_us")
+
+
+BENCHES = {"sideband": sideband, "supply": supply, "tone": tone, "wake": wake,
+           "startup": startup}
 
 
 def run(name, corner, code=None):
     if code is None:
-        code, _ = trim.search(corner)
-    log = ngspice.run(deck_with_code(name, corner, code), corner["folder"], name)
-    found = ngspice.figures(log)
-    ngspice.need(found, *FIGURES[name])
-    print(f"code = {code}")
-    for key, value in found.items():
-        if key in FIGURES[name]:
-            print(f"{key} = {value:.6g}")
-    if name in POST:
-        POST[name](corner, found)
+        _, circuit, _ = ngspice.bench_deck(name)
+        code, _ = trim.search(corner, circuit)
+    print(f"code = {code}", flush=True)
+    BENCHES[name](corner, code)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--code", type=int, help="skip the trim search")
     args = parser.parse_args(argv)
     try:
         run(args.bench, ngspice.corner_from_environment(), args.code)
     except (ngspice.SimulationError, trim.TrimError, measure.MeasureError,
-            dft.WaveformError) as error:
+            dft.WaveformError, suppression.ACResultError, ValueError) as error:
         print(f"{args.bench} failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,10 +1,16 @@
 """Waveform measurements of the wake, start-up and loop benches"""
 
+import math
+
 import numpy as np
 
 
 class MeasureError(ValueError):
     pass
+
+
+class NotSettled(MeasureError):
+    """The waveform had not settled by the end of the run."""
 
 
 def _series(time_s, value):
@@ -31,7 +37,7 @@ def last_exit(time_s, value, center, half_width, start_s):
     if outside.size == 0:
         raise MeasureError(f"waveform ends before {start_s:g} s")
     if outside[-1]:
-        raise MeasureError(f"still {value[-1] - center:+.4g} from {center:.6g} at the end "
+        raise NotSettled(f"still {value[-1] - center:+.4g} from {center:.6g} at the end "
                            f"of the run, outside +-{half_width:g}")
     if not outside.any():
         return float(start_s)
@@ -44,11 +50,49 @@ def first_fall(time_s, value, threshold, start_s):
     time_s, value = _series(time_s, value)
     after = time_s >= start_s
     below = value[after] < threshold
-    if below.size == 0 or not below[-1]:
-        raise MeasureError(f"never falls below {threshold:g} after {start_s:g} s")
+    if below.size == 0:
+        raise MeasureError(f"waveform ends before {start_s:g} s")
+    if not below[-1]:
+        raise NotSettled(f"never falls below {threshold:g} after {start_s:g} s")
     above = np.nonzero(~below)[0]
     index = 0 if above.size == 0 else above[-1] + 1
     return float(time_s[after][index])
+
+
+def wake_time(time_s, release_s, settle, sense, sense_op, outputs, centres, vdd,
+              band_v=5e-3, bias_band=0.05, least_run_s=500e-6):
+    """Wake-up time after PD release, and whether it is only a lower bound.
+
+    The latest of SETTLE falling through mid-supply, the bias entering its
+    band around its operating point for good, and each output leaving its
+    band around its own operating point for the last time. A waveform that
+    has not settled by the end of the run gives the time to the end.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    if time_s.size < 2 or time_s[-1] - release_s <= least_run_s:
+        raise MeasureError(f"the run ends {(time_s[-1] - release_s) * 1e6:.1f} us after "
+                           f"release, not more than {least_run_s * 1e6:g} us")
+    missing = sorted(set(centres) - set(outputs)) + sorted(set(outputs) - set(centres))
+    if missing:
+        raise MeasureError("no waveform or no operating point for " + " ".join(missing))
+    if not (math.isfinite(sense_op) and sense_op > 0):
+        raise MeasureError(f"bias operating point {sense_op!r} is not a positive current")
+
+    checks = {
+        "settle": lambda: first_fall(time_s, settle, vdd / 2, release_s),
+        "bias": lambda: last_exit(time_s, sense, sense_op, bias_band * sense_op, release_s),
+    }
+    for name in outputs:
+        checks[name] = (lambda name=name:
+                        last_exit(time_s, outputs[name], centres[name], band_v, release_s))
+    times, bound = {}, False
+    for name, check in checks.items():
+        try:
+            times[name] = check() - release_s
+        except NotSettled:
+            times[name] = time_s[-1] - release_s
+            bound = True
+    return max(times.values()), bound, times
 
 
 def loop_gain(v_left_1, v_right_1, v_2, i_2):

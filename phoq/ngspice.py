@@ -6,7 +6,6 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_CELLS = ("opamp", "bias", "wake")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"(?i)(^error|\berror:|timestep too small|simulation\(s\) aborted|"
                      r"no such vector|doAnalyses|singular matrix|measure .* failed|"
@@ -46,20 +45,57 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def preamble(title, header, netlist, temp=None):
-    """Title, models and cells; a later .temp card replaces the header's."""
-    lines = [f"* {title}", f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'spice' / 'phoq.spice'}"]
-    if temp is not None:
-        lines.append(f".temp {temp:g}")
-    lines.append(".option method=gear reltol=1e-4")
-    return "\n".join(lines) + "\n"
+def preamble(title, header, netlist):
+    """Title line, the corner's models and the leaf cells."""
+    return f"* {title}\n.include {header}\n.include {netlist}\n"
 
 
-def code_params(code):
+def split_deck(text):
+    """A plain deck as (title, circuit lines, control lines), without its .end card."""
+    lines = text.splitlines()
+    if not lines:
+        raise SimulationError("empty deck")
+    circuit, control, inside = [], [], False
+    for line in lines[1:]:
+        card = line.strip().lower()
+        if card == ".control":
+            inside = True
+        elif card == ".endc":
+            inside = False
+        elif card == ".end":
+            break
+        elif inside:
+            control.append(line)
+        else:
+            circuit.append(line)
+    if inside:
+        raise SimulationError("deck has a .control block with no .endc")
+    return lines[0], circuit, control
+
+
+def compose(title, corner, circuit, control, params=()):
+    """A deck of the corner's header, a bench circuit, later cards and a control block."""
+    return (preamble(title, corner["header"], corner["netlist"]) + "\n".join(circuit) + "\n"
+            + "".join(f"{card}\n" for card in params)
+            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def bench_deck(name):
+    """The plain deck of a bench, split into title, circuit and control."""
+    path = ROOT / "benches" / f"{name}.sp"
+    if not path.is_file():
+        raise SimulationError(f"bench deck {path} is missing")
+    return split_deck(path.read_text())
+
+
+def run_with_code(name, corner, code, tag=None):
+    """Run a bench deck at the corner with a trim code; return what it printed."""
     if not 0 <= int(code) <= 15 or int(code) != code:
         raise ValueError(f"trim code {code} is not 0 to 15")
-    return f".param code={int(code)}\n"
+    title, circuit, control = bench_deck(name)
+    deck = compose(f"{title} (code {code})", corner, circuit, control,
+                   (f".param code={int(code)}",))
+    return figures(run(deck, corner["folder"], tag or name))
 
 
 def run(deck, folder, name):

@@ -1,7 +1,7 @@
 * PHOQ top level
-.include inbuf.spice
-.include section.spice
-.include sections.spice
+.include spice/inbuf.spice
+.include spice/section.spice
+.include spice/sections.spice
 
 .subckt phoq vdd vss vref in i q pd trim0 trim1 trim2 trim3 isense
 

@@ -94,3 +94,62 @@ def test_garbled_loop_gain_fails():
     gain[3] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(freq, gain)
+
+
+def wake_case(settle_fall=150e-6, output_tau=(40e-6, 40e-6), sense_tau=10e-6, stop=1.1e-3):
+    time = np.linspace(0, stop, int(stop / 0.5e-6) + 1)
+    release = 50e-6
+    after = np.clip(time - release, 0, None)
+    settle = 3.3 * ((time < release + settle_fall))
+    sense = 5e-6 * (1 - np.exp(-after / sense_tau)) * (time >= release)
+    outputs = {name: 1.65 + 0.05 * np.exp(-after / tau) for name, tau in zip("iq", output_tau)}
+    return time, release, settle, sense, outputs
+
+
+def test_wake_time_known_answer():
+    time, release, settle, sense, outputs = wake_case(output_tau=(40e-6, 40e-6))
+    total, bound, parts = measure.wake_time(time, release, settle, sense, 5e-6, outputs,
+                                            {"i": 1.65, "q": 1.65}, 3.3)
+    # 50 mV decays into 5 mV after 40 us * ln 10 = 92.1 us; SETTLE falls at 150 us
+    assert not bound
+    assert parts["i"] == pytest.approx(40e-6 * np.log(10), abs=1e-6)
+    assert parts["bias"] == pytest.approx(10e-6 * np.log(20), abs=1e-6)
+    assert total == pytest.approx(150e-6, abs=1e-6)
+
+
+@pytest.mark.parametrize("taus, latest", [((40e-6, 120e-6), "q"), ((120e-6, 40e-6), "i")])
+def test_wake_time_takes_latest_output(taus, latest):
+    time, release, settle, sense, outputs = wake_case(settle_fall=60e-6, output_tau=taus)
+    total, _, parts = measure.wake_time(time, release, settle, sense, 5e-6, outputs,
+                                        {"i": 1.65, "q": 1.65}, 3.3)
+    assert total == parts[latest] == pytest.approx(120e-6 * np.log(10), abs=1e-6)
+
+
+def test_wake_time_lower_bound_when_settle_never_falls():
+    time, release, settle, sense, outputs = wake_case(settle_fall=5e-3)
+    total, bound, _ = measure.wake_time(time, release, settle, sense, 5e-6, outputs,
+                                        {"i": 1.65, "q": 1.65}, 3.3)
+    assert bound
+    assert total == pytest.approx(time[-1] - release)
+
+
+def test_wake_time_drifting_output_is_a_lower_bound():
+    # Centred on the operating point 20 mV away, a slow output is still outside at the end
+    time, release, settle, sense, outputs = wake_case()
+    total, bound, _ = measure.wake_time(time, release, settle, sense, 5e-6, outputs,
+                                        {"i": 1.65, "q": 1.63}, 3.3)
+    assert bound and total > 500e-6
+
+
+def test_wake_time_short_run_and_missing_probe_fail():
+    time, release, settle, sense, outputs = wake_case(stop=400e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_time(time, release, settle, sense, 5e-6, outputs,
+                          {"i": 1.65, "q": 1.65}, 3.3)
+    time, release, settle, sense, outputs = wake_case()
+    with pytest.raises(measure.MeasureError):
+        measure.wake_time(time, release, settle, sense, 5e-6, outputs,
+                          {"i": 1.65, "q": 1.65, "i1": 1.65}, 3.3)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_time(time, release, settle, sense, float("nan"), outputs,
+                          {"i": 1.65, "q": 1.65}, 3.3)
