@@ -1,0 +1,541 @@
+"""Pole placement and all-pass sections"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize
+
+from phoq import ngspice, suppression
+
+ROOT = Path(__file__).resolve().parent.parent
+SECTIONS_FILE = ROOT / "spice" / "sections.spice"
+
+DESIGN_BAND_HZ = (150.0, 6000.0)
+SECTIONS_PER_CHAIN = 5
+PLACEMENT_GRID = 400
+PLACEMENT_STEPS = 200
+EXCHANGE_ROUNDS = 20
+NEWTON_STEPS = 20
+
+# rhigh at typical, as the kit's model has it
+SHEET_OHM = 1360.0
+NARROWING_UM = 0.08
+BODY_AREA_AF_UM2 = 90.0
+BODY_EDGE_AF_UM = 50.0
+POLE_WIDTHS_UM = (0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0)
+UNIT_MAX_UM = 300.0
+LENGTH_GRID_UM = 0.005
+
+# Size for 0.4% so that the 0.5% limit still holds with cap_bcs (C 10% low)
+BODY_RATIO_LIMIT = 0.005
+BODY_RATIO_DESIGN = 0.004
+POLE_AREA_LIMIT_UM2 = 1250.0
+POLE_AREA_DESIGN_UM2 = 1300.0
+
+CELL_UM = 30.0
+CMIM_AREA_FF_UM2 = 1.5
+CMIM_EDGE_AF_UM = 40.0
+
+# Metal2 wire loads, estimated
+WIRE_FF_UM = 0.08
+CELL_PITCH_UM = 32.0
+
+POLE_GOAL = 5e-4
+TUNING_ROUNDS = 6
+TUNING_STOP = 5e-5
+WINDOW = 0.05
+WINDOW_POINTS = 101
+
+CHAIN_SUPPRESSION_GOAL_DB = 45.0
+CORNERS = {
+    "typical": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "temp": 27.0, "vdd": 3.3},
+    "slow_cold": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": -40.0,
+                  "vdd": 3.0},
+    "fast_hot": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "temp": 85.0,
+                 "vdd": 3.6},
+}
+
+
+class PoleError(RuntimeError):
+    pass
+
+
+# Ideal network
+
+def phase_difference(freq_hz, q_poles_hz, i_poles_hz):
+    """Phase of I minus phase of Q, in radians, for ideal lag all-pass chains."""
+    ratio_q = np.asarray(freq_hz, dtype=float)[:, None] / np.asarray(q_poles_hz)[None, :]
+    ratio_i = np.asarray(freq_hz, dtype=float)[:, None] / np.asarray(i_poles_hz)[None, :]
+    return 2.0 * (np.arctan(ratio_q).sum(axis=1) - np.arctan(ratio_i).sum(axis=1))
+
+
+def chain_response(freq_hz, poles_hz):
+    s = 2j * math.pi * np.asarray(freq_hz, dtype=float)[:, None]
+    tau = 1.0 / (2.0 * math.pi * np.asarray(poles_hz, dtype=float))[None, :]
+    return np.prod((1.0 - s * tau) / (1.0 + s * tau), axis=1)
+
+
+def ideal_suppression(freq_hz, q_poles_hz, i_poles_hz):
+    amplitude, deviation = suppression.imbalance(chain_response(freq_hz, i_poles_hz),
+                                                 chain_response(freq_hz, q_poles_hz))
+    return suppression.suppression_db(amplitude, deviation)
+
+
+def split_chains(poles_hz):
+    """Interleave sorted poles: Q takes the lowest, so that I leads."""
+    ordered = np.sort(np.asarray(poles_hz, dtype=float))
+    return ordered[0::2], ordered[1::2]
+
+
+def _signs(count):
+    return np.array([1.0 if n % 2 == 0 else -1.0 for n in range(count)])
+
+
+def _error(x, u, signs):
+    return (2.0 * np.arctan(np.exp(x[:, None] - u[None, :])) * signs).sum(axis=1) - 0.5 * math.pi
+
+
+def _slope(x, u, signs):
+    return (signs / np.cosh(x[:, None] - u[None, :])).sum(axis=1)
+
+
+def _curvature(x, u, signs):
+    offset = x[:, None] - u[None, :]
+    return (-signs * np.tanh(offset) / np.cosh(offset)).sum(axis=1)
+
+
+def _extrema(u, signs, low, high):
+    x = np.linspace(low, high, 20 * PLACEMENT_GRID)
+    slope = _slope(x, u, signs)
+    points = [low]
+    for n in np.where(np.sign(slope[1:]) != np.sign(slope[:-1]))[0]:
+        point = np.array([0.5 * (x[n] + x[n + 1])])
+        for _ in range(NEWTON_STEPS):
+            point = point - _slope(point, u, signs) / _curvature(point, u, signs)
+        points.append(float(point[0]))
+    points.append(high)
+    return np.array(points)
+
+
+def place(band_hz=DESIGN_BAND_HZ, per_chain=SECTIONS_PER_CHAIN):
+    """Poles in Hz, sorted, that minimise the worst phase error over the band.
+
+    Works in log angular frequency. An epigraph SLSQP on a grid finds the
+    equiripple shape, then a bounded Remez exchange makes the ripple exact.
+    """
+    count = 2 * per_chain
+    signs = _signs(count)
+    low, high = (math.log(2 * math.pi * f) for f in band_hz)
+    centre = 0.5 * (low + high)
+    grid = np.linspace(low, high, PLACEMENT_GRID)
+
+    # start from a geometric spread about the band centre
+    spread = 0.72 * (high - low) / (count - 2)
+    start = np.r_[centre + spread * (np.arange(count) - 0.5 * (count - 1)), 0.2]
+
+    def bound(z, sign):
+        return z[count] - sign * _error(grid, z[:count], signs)
+
+    def bound_jacobian(z, sign):
+        slope = sign * signs[None, :] / np.cosh(grid[:, None] - z[None, :count])
+        return np.c_[slope, np.ones(grid.size)]
+
+    constraints = [{"type": "ineq", "fun": bound, "jac": bound_jacobian, "args": (sign,)}
+                   for sign in (1.0, -1.0)]
+    result = minimize(lambda z: z[count], start, jac=lambda z: np.r_[np.zeros(count), 1.0],
+                      constraints=constraints, method="SLSQP",
+                      options={"maxiter": PLACEMENT_STEPS, "ftol": 1e-14})
+    u = np.sort(result.x[:count])
+
+    # level the ripple by exchange
+    for _ in range(EXCHANGE_ROUNDS):
+        points = _extrema(u, signs, low, high)
+        if points.size != count + 1:
+            raise PoleError(f"phase error has {points.size} extrema, expected {count + 1}")
+        error = _error(points, u, signs)
+        if np.ptp(np.abs(error)) < 1e-9 * np.abs(error).max():
+            break
+        alternation = np.sign(error[0]) * (-1.0) ** np.arange(count + 1)
+        ripple = np.abs(error).mean()
+        for _ in range(NEWTON_STEPS):
+            residual = _error(points, u, signs) - alternation * ripple
+            jacobian = np.c_[-signs[None, :] / np.cosh(points[:, None] - u[None, :]),
+                             -alternation]
+            step = np.linalg.solve(jacobian, -residual)
+            u = u + step[:count]
+            ripple += step[count]
+            if np.abs(step).max() < 1e-14:
+                break
+    return np.sort(np.exp(u) / (2 * math.pi))
+
+
+# Section sizing
+
+def cell_farad():
+    return (CELL_UM ** 2 * CMIM_AREA_FF_UM2 * 1e-15
+            + 4 * CELL_UM * CMIM_EDGE_AF_UM * 1e-18)
+
+
+def unit_ohm(width_um, length_um):
+    return SHEET_OHM * length_um / (width_um - NARROWING_UM)
+
+
+def body_farad(width_um, length_um):
+    return (BODY_AREA_AF_UM2 * width_um + BODY_EDGE_AF_UM) * length_um * 1e-18
+
+
+def snap(length_um):
+    return round(length_um / LENGTH_GRID_UM) * LENGTH_GRID_UM
+
+
+def size_section(pole_hz):
+    """Fewest capacitor cells, then the narrowest pole resistor that meets both rules."""
+    tau = 1.0 / (2 * math.pi * pole_hz)
+    for cells in range(1, 5000):
+        capacitance = cells * cell_farad()
+        resistance = tau / capacitance
+        for width in POLE_WIDTHS_UM:
+            length = resistance * (width - NARROWING_UM) / SHEET_OHM
+            if (length * width >= POLE_AREA_DESIGN_UM2
+                    and body_farad(width, length) <= BODY_RATIO_DESIGN * capacitance):
+                break
+        else:
+            continue
+        break
+    else:
+        raise PoleError(f"no sizing found for the {pole_hz:.2f} Hz pole")
+
+    # Keep every unit but one at one length, the last at half a unit, so it can move both ways
+    units = max(1, math.ceil(length / UNIT_MAX_UM - 0.5))
+    unit = round(length / (units + 0.5))
+    return {"pole_hz": pole_hz, "cells": cells, "width": width, "units": units,
+            "unit_um": float(unit), "last_um": snap(length - units * unit)}
+
+
+def section_length(design):
+    return design["units"] * design["unit_um"] + design["last_um"]
+
+
+def section_body(design):
+    return (design["units"] * body_farad(design["width"], design["unit_um"])
+            + body_farad(design["width"], design["last_um"]))
+
+
+def body_ratio(design):
+    return section_body(design) / (design["cells"] * cell_farad())
+
+
+def wire_loads(design):
+    """Estimated Metal2 loads: capacitor node across its array, input and output runs."""
+    side = math.sqrt(design["cells"]) * CELL_PITCH_UM
+    return {"cap": WIRE_FF_UM * (side + 200.0), "in": WIRE_FF_UM * 300.0,
+            "out": WIRE_FF_UM * 150.0, "inn": WIRE_FF_UM * 150.0}
+
+
+# Netlist
+
+def _pole_resistor(name, design):
+    width = design["width"]
+    lines = [f".subckt pole_{name} a b bn",
+             f"* {design['units']} units of {width:g} x {design['unit_um']:g} um and one of "
+             f"{design['last_um']:g} um that sets the pole"]
+    nodes = ["a"] + [f"n{k}" for k in range(1, design["units"] + 1)] + ["b"]
+    for k in range(design["units"]):
+        lines.append(f"xunit{k + 1} {nodes[k]} {nodes[k + 1]} bn rhigh w={width:g}u "
+                     f"l={design['unit_um']:g}u b=0")
+    lines.append(f"xlast {nodes[-2]} b bn rhigh w={width:g}u l={design['last_um']:g}u b=0")
+    lines.append(f".ends pole_{name}")
+    return lines
+
+
+def _section(name, design):
+    wires = wire_loads(design)
+    lines = [f".subckt section_{name} in out vref hold holdb settle settleb vbp vdd vss",
+             f"* pole {design['pole_hz']:.4f} Hz",
+             "xamp cap inn out vbp vdd vss opamp",
+             "xgain in out inn vss section_gain",
+             "xswitches in cap vref hold holdb settle settleb vdd vss section_switches",
+             f"xpole in cap vss pole_{name}",
+             f"* {design['cells']} cells, one size in every section"]
+    for k in range(design["cells"]):
+        lines.append(f"xcell{k + 1} cap vref cap_cmim w={CELL_UM:g}u l={CELL_UM:g}u")
+    lines.append("* estimated wire loads")
+    for net, load in wires.items():
+        lines.append(f"xw{net} {net} vss cparasitic c={load:.1f}f")
+    lines.append(f".ends section_{name}")
+    return lines
+
+
+def netlist(designs):
+    lines = ["* PHOQ all-pass sections, ten poles",
+             "* Generated by phoq/poles.py (make poles); do not edit by hand.",
+             f"* Design band {DESIGN_BAND_HZ[0]:g} to {DESIGN_BAND_HZ[1]:g} Hz, "
+             "I leads Q, Q holds the lowest pole."]
+    for name, design in designs.items():
+        lines.append("")
+        lines += _pole_resistor(name, design)
+        lines.append("")
+        lines += _section(name, design)
+    return "\n".join(lines) + "\n"
+
+
+def chain_names():
+    return ([f"i{n}" for n in range(1, SECTIONS_PER_CHAIN + 1)],
+            [f"q{n}" for n in range(1, SECTIONS_PER_CHAIN + 1)])
+
+
+def designs_for(poles_hz):
+    q_poles, i_poles = split_chains(poles_hz)
+    i_names, q_names = chain_names()
+    designs = {}
+    for names, poles in ((i_names, i_poles), (q_names, q_poles)):
+        for name, pole in zip(names, poles):
+            designs[name] = size_section(float(pole))
+    return designs
+
+
+# Benches
+
+def pdk_models():
+    return Path(ngspice.pdk_root()) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def header(corner, sections_path):
+    models = pdk_models()
+    spice = ROOT / "spice"
+    return "\n".join([
+        f".lib {models / 'cornerMOShv.lib'} {corner['mos']}",
+        f".lib {models / 'cornerRES.lib'} {corner['res']}",
+        f".lib {models / 'cornerCAP.lib'} {corner['cap']}",
+        f".temp {corner['temp']:g}",
+        ".option method=gear reltol=1e-4",
+        f".include {spice / 'opamp.spice'}",
+        f".include {spice / 'section.spice'}",
+        f".include {sections_path}",
+    ])
+
+
+def supplies(corner, controls=True):
+    vdd = corner["vdd"]
+    lines = [f"vsupply vdd 0 dc {vdd:g}", "vground vss 0 dc 0",
+             f"vmid vref 0 dc {vdd / 2:g}",
+             "* bias line from one diode-connected unit and an ideal 5 uA sink",
+             "xbias vbp vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p "
+             "ps=20.68u pd=20.68u",
+             "ibias vbp 0 dc 5u"]
+    if controls:
+        lines += ["* hold and settle released",
+                  "vhold hold 0 dc 0", f"vholdb holdb 0 dc {vdd:g}",
+                  "vsettle settle 0 dc 0", f"vsettleb settleb 0 dc {vdd:g}"]
+    return lines
+
+
+def pole_deck(name, corner, sections_path, result_file):
+    i_names, q_names = chain_names()
+    chain = i_names if name in i_names else q_names
+    position = chain.index(name)
+    pole = sections_pole(sections_path, name)
+    ports = "vref hold holdb settle settleb vbp vdd vss"
+    lines = [f"* Section {name} alone, pole on its RC", header(corner, sections_path), ""]
+    lines += supplies(corner)
+    lines += ["", f"vinput in 0 dc {corner['vdd'] / 2:g} ac 1",
+              f"xdut in out {ports} section_{name}"]
+    if position + 1 < len(chain):
+        lines += ["* next section as load", f"xnext out next {ports} section_{chain[position + 1]}"]
+    else:
+        lines += ["* chain end load", "cload out 0 5p", "rload out vref 100k"]
+    lines += ["* pole resistor alone, both ends driven, for its body capacitance",
+              "vbody body 0 dc 0 ac 1", f"xbody body body 0 pole_{name}",
+              "", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"ac lin {WINDOW_POINTS} {pole * (1 - WINDOW):.6g} {pole * (1 + WINDOW):.6g}",
+              "let body = -imag(i(vbody))/(2*pi*frequency)",
+              f"wrdata {result_file} v(xdut.cap) v(in) body", "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sections_pole(path, name):
+    marker = f".subckt section_{name} "
+    lines = Path(path).read_text().splitlines()
+    for n, line in enumerate(lines):
+        if line.startswith(marker):
+            return float(lines[n + 1].split()[2])
+    raise PoleError(f"section_{name} is missing from {path}")
+
+
+def read_table(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise PoleError(f"{path} is missing")
+    rows = path.read_text().splitlines()
+    try:
+        data = np.array([[float(field) for field in row.split()] for row in rows[1:]])
+    except ValueError as error:
+        raise PoleError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != columns or data.shape[0] < 2:
+        raise PoleError(f"{path}: expected {columns} columns of data")
+    if not np.all(np.isfinite(data)):
+        raise PoleError(f"{path}: value is not finite")
+    return data
+
+
+def minus_45_crossing(freq_hz, response):
+    """Frequency where the phase passes -45 degrees, interpolated in log frequency."""
+    freq = np.asarray(freq_hz, dtype=float)
+    phase = np.angle(np.asarray(response, dtype=complex))
+    offset = phase + 0.25 * math.pi
+    crossings = np.where((offset[:-1] > 0) & (offset[1:] <= 0))[0]
+    if crossings.size != 1:
+        raise PoleError(f"phase crosses -45 degrees {crossings.size} times in the window")
+    n = crossings[0]
+    fraction = offset[n] / (offset[n] - offset[n + 1])
+    return float(np.exp(np.log(freq[n]) + fraction * np.log(freq[n + 1] / freq[n])))
+
+
+def measure_pole(name, corner, sections_path, folder):
+    result = Path(folder) / f"pole_{name}.txt"
+    if result.exists():
+        result.unlink()
+    ngspice.run(pole_deck(name, corner, sections_path, result.name), folder, f"pole_{name}")
+    data = read_table(result, 7)
+    response = (data[:, 1] + 1j * data[:, 2]) / (data[:, 3] + 1j * data[:, 4])
+    return minus_45_crossing(data[:, 0], response), float(np.median(data[:, 5]))
+
+
+def tune(designs, folder, corner_name="typical"):
+    """Trim each last unit until its section's RC pole lands on the placed value."""
+    corner = CORNERS[corner_name]
+    path = Path(folder) / "sections.spice"
+    results = {}
+    for name, design in designs.items():
+        print(f"tuning section {name} ({design['pole_hz']:.2f} Hz)", flush=True)
+        for round_number in range(1, TUNING_ROUNDS + 1):
+            path.write_text(netlist(designs))
+            measured, body = measure_pole(name, corner, path, folder)
+            error = measured / design["pole_hz"] - 1.0
+            print(f"  round {round_number}: last unit {design['last_um']:g} um, "
+                  f"pole {measured:.4f} Hz, error {100 * error:+.4f}%", flush=True)
+            results[name] = {"measured_hz": measured, "error": error, "body_f": body,
+                             "rounds": round_number}
+            if abs(error) <= TUNING_STOP:
+                break
+
+            # Lengthen the pole resistor by the pole's relative excess, on the last unit
+            last = snap(design["last_um"] + section_length(design) * error)
+            while last <= 0.05 * design["unit_um"] and design["units"] > 1:
+                design["units"] -= 1
+                last = snap(last + design["unit_um"])
+            while last >= 0.95 * design["unit_um"]:
+                design["units"] += 1
+                last = snap(last - design["unit_um"])
+            design["last_um"] = last
+    path.write_text(netlist(designs))
+    return results
+
+
+def chain_deck(corner, sections_path, result_file):
+    i_names, q_names = chain_names()
+    ports = "vref hold holdb settle settleb vbp vdd vss"
+    lines = [f"* Both chains from one ideal source at VREF", header(corner, sections_path), ""]
+    lines += supplies(corner)
+    lines += ["", f"vinput in 0 dc {corner['vdd'] / 2:g} ac 1"]
+    for label, names, output in (("I", i_names, "i"), ("Q", q_names, "q")):
+        lines.append(f"* {label} chain")
+        nodes = ["in"] + [f"{label.lower()}{n}" for n in range(1, len(names))] + [output]
+        for k, name in enumerate(names):
+            lines.append(f"x{name} {nodes[k]} {nodes[k + 1]} {ports} section_{name}")
+        lines += [f"cload{output} {output} 0 5p", f"rload{output} {output} vref 100k"]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"ac dec 50 {suppression.BAND_HZ[0]:g} {suppression.BAND_HZ[1]:g}",
+              f"wrdata {result_file} v(i) v(q)", "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def chain_check(corner_name, sections_path, folder):
+    corner = CORNERS[corner_name]
+    folder = Path(folder) / corner_name
+    result = folder / "chain_ac.txt"
+    if result.exists():
+        result.unlink()
+    ngspice.run(chain_deck(corner, sections_path, result.name), folder, "chain")
+    return suppression.worst_from_file(result)
+
+
+# Report
+
+def report(designs, results):
+    print()
+    print("| Section | Placed pole (Hz) | Units | Width (um) | Unit (um) | Last unit (um) | "
+          "Area (um2) | R (Mohm, est.) | Cells | C (pF) | Body ratio (%) | Pole error (%) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    worst = 0.0
+    for name, design in designs.items():
+        result = results[name]
+        capacitance = design["cells"] * cell_farad()
+        resistance = (design["units"] * unit_ohm(design["width"], design["unit_um"])
+                      + unit_ohm(design["width"], design["last_um"]))
+        ratio = result["body_f"] / capacitance
+        area = design["width"] * section_length(design)
+        worst = max(worst, abs(result["error"]))
+        print(f"| {name} | {design['pole_hz']:.3f} | {design['units']} + 1 | "
+              f"{design['width']:g} | {design['unit_um']:g} | {design['last_um']:g} | "
+              f"{area:.0f} | {resistance / 1e6:.3f} | {design['cells']} | {capacitance * 1e12:.1f} | "
+              f"{100 * ratio:.3f} | {100 * result['error']:+.4f} |")
+        if ratio > BODY_RATIO_LIMIT:
+            raise PoleError(f"section {name}: body capacitance is {100 * ratio:.3f}% of C")
+        if area < POLE_AREA_LIMIT_UM2:
+            raise PoleError(f"section {name}: pole resistor W L is only {area:.0f} um2")
+    print(f"worst_pole_error_pct = {100 * worst:.4f}")
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=str(ROOT / "build" / "poles"))
+    parser.add_argument("--corners", nargs="+", default=["typical"], choices=list(CORNERS))
+    parser.add_argument("--no-write", action="store_true",
+                        help="leave spice/sections.spice as it is")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        # place the poles
+        poles = place()
+        q_poles, i_poles = split_chains(poles)
+        freq = np.geomspace(*DESIGN_BAND_HZ, 2001)
+        ideal = float(ideal_suppression(freq, q_poles, i_poles).min())
+        print("q_poles_hz = " + " ".join(f"{p:.3f}" for p in q_poles))
+        print("i_poles_hz = " + " ".join(f"{p:.3f}" for p in i_poles))
+        print(f"ideal_suppression_db = {ideal:.2f}")
+
+        # size, tune and write the sections
+        designs = designs_for(poles)
+        results = tune(designs, folder)
+        worst = report(designs, results)
+        if worst > POLE_GOAL:
+            raise PoleError(f"worst pole error {100 * worst:.4f}% is over "
+                            f"{100 * POLE_GOAL:.2f}%")
+        tuned = folder / "sections.spice"
+        if not args.no_write:
+            SECTIONS_FILE.write_text(tuned.read_text())
+            print(f"wrote {SECTIONS_FILE.relative_to(ROOT)}")
+
+        # check both chains
+        failed = False
+        for corner in args.corners:
+            print(f"chain AC at {corner}", flush=True)
+            value, where = chain_check(corner, tuned, folder)
+            print(f"chain_suppression_db.{corner} = {value:.2f}")
+            print(f"chain_worst_hz.{corner} = {where:.1f}")
+            failed |= value < CHAIN_SUPPRESSION_GOAL_DB
+    except (PoleError, ngspice.SimulationError, suppression.ACResultError) as error:
+        print(f"poles: {error}", file=sys.stderr)
+        return 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

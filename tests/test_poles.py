@@ -1,0 +1,114 @@
+"""Pole placement and section sizing"""
+
+import math
+
+import numpy as np
+import pytest
+
+from phoq import poles
+from phoq.suppression import imbalance, suppression_db
+
+
+@pytest.fixture(scope="module")
+def placed():
+    print("placing ten poles", flush=True)
+    return poles.place()
+
+
+def worst(placed, low, high):
+    q_poles, i_poles = poles.split_chains(placed)
+    freq = np.geomspace(low, high, 4001)
+    return float(poles.ideal_suppression(freq, q_poles, i_poles).min())
+
+
+def test_suppression_known_answer():
+    # One degree alone gives 20 log10(cot 0.5 deg) = 41.18 dB
+    assert suppression_db(1.0, math.radians(1.0)) == pytest.approx(41.183, abs=0.001)
+
+    # A 1% gain error with 5 mrad follows the formula with a = 1.01, p = 0.005
+    a, p = 1.01, 0.005
+    expected = 10 * math.log10((1 + 2 * a * math.cos(p) + a * a)
+                               / (1 - 2 * a * math.cos(p) + a * a))
+    assert suppression_db(a, p) == pytest.approx(expected, abs=1e-9)
+
+
+def test_ideal_pair_meets_both_bands(placed):
+    narrow = worst(placed, 200.0, 4500.0)
+    wide = worst(placed, 150.0, 6000.0)
+    print(f"ideal pair: {narrow:.2f} dB over 200 Hz to 4.5 kHz, {wide:.2f} dB over 150 Hz "
+          "to 6 kHz")
+    assert narrow >= 55.0
+    assert wide >= 75.0
+
+
+def test_placement_spans_expected_range(placed):
+    assert placed.size == 10
+    assert np.all(np.diff(placed) > 0)
+    assert placed[0] == pytest.approx(38.5, rel=0.02)
+    assert placed[-1] == pytest.approx(23400.0, rel=0.02)
+
+    # The optimum is symmetric in log frequency about the band centre
+    products = placed * placed[::-1]
+    assert np.allclose(products, 150.0 * 6000.0, rtol=1e-6)
+
+
+def test_placement_is_equiripple(placed):
+    q_poles, i_poles = poles.split_chains(placed)
+    freq = np.geomspace(150.0, 6000.0, 20001)
+    error = poles.phase_difference(freq, q_poles, i_poles) - 0.5 * math.pi
+    print(f"peak phase error {np.abs(error).max():.3e} rad")
+    assert abs(error[0]) == pytest.approx(np.abs(error).max(), rel=1e-6)
+    assert abs(error[-1]) == pytest.approx(np.abs(error).max(), rel=1e-6)
+
+
+def test_i_leads_q(placed):
+    q_poles, i_poles = poles.split_chains(placed)
+    assert q_poles[0] == placed[0]
+    freq = np.array([1000.0])
+    ratio = poles.chain_response(freq, i_poles) / poles.chain_response(freq, q_poles)
+    assert np.angle(ratio)[0] == pytest.approx(0.5 * math.pi, abs=1e-3)
+
+    # Swapping the chains turns the lead into a lag and the suppression negative
+    amplitude, deviation = imbalance(poles.chain_response(freq, q_poles),
+                                     poles.chain_response(freq, i_poles))
+    assert suppression_db(amplitude, deviation)[0] < -70.0
+
+
+def test_one_pole_off_costs_suppression(placed):
+    shifted = placed.copy()
+    shifted[4] *= 1.001
+    q_poles, i_poles = poles.split_chains(shifted)
+    freq = np.geomspace(300.0, 3000.0, 201)
+    value = float(poles.ideal_suppression(freq, q_poles, i_poles).min())
+    print(f"one pole 0.1% high: {value:.2f} dB")
+    assert 55.0 < value < 70.0
+
+
+def test_minus_45_crossing_known_answer():
+    freq = np.geomspace(950.0, 1050.0, 51)
+    response = 1.0 / (1.0 + 1j * freq / 1000.0)
+    assert poles.minus_45_crossing(freq, response) == pytest.approx(1000.0, rel=1e-5)
+
+
+def test_minus_45_crossing_missing_fails():
+    freq = np.geomspace(1100.0, 1200.0, 11)
+    with pytest.raises(poles.PoleError):
+        poles.minus_45_crossing(freq, 1.0 / (1.0 + 1j * freq / 1000.0))
+
+
+def test_sizing_meets_rules(placed):
+    for pole in placed:
+        design = poles.size_section(float(pole))
+        ratio = poles.body_ratio(design)
+        area = design["width"] * poles.section_length(design)
+        print(f"{pole:9.2f} Hz: {design['cells']} cells, width {design['width']} um, "
+              f"body {100 * ratio:.3f}%, area {area:.0f} um2")
+        assert ratio <= poles.BODY_RATIO_DESIGN * 1.01
+        assert area >= poles.POLE_AREA_LIMIT_UM2
+        assert 0 < design["last_um"] < design["unit_um"]
+
+
+def test_narrow_units_carry_less_body_per_ohm():
+    narrow = poles.body_farad(0.5, 100.0) / poles.unit_ohm(0.5, 100.0)
+    wide = poles.body_farad(2.0, 100.0) / poles.unit_ohm(2.0, 100.0)
+    assert narrow < wide / 5
