@@ -435,6 +435,42 @@ def tune(designs, folder, corner_name="typical"):
     return results
 
 
+SWITCH_OFFSETS_V = (-0.2, 0.0, 0.2)
+SWITCH_LIMITS_OHM = (20e3, 50e3)
+
+
+def switch_deck(corner, sections_path):
+    """Each switch alone with 10 mV across it, at VREF and 0.2 V either side."""
+    vdd = corner["vdd"]
+    lines = [f"* Hold and settle switch resistance", header(corner, sections_path), "",
+             f"vsupply vdd 0 dc {vdd:g}", "vground vss 0 dc 0"]
+    for n, offset in enumerate(SWITCH_OFFSETS_V):
+        level = vdd / 2 + offset
+        lines += [f"* hold on, {offset:+g} V",
+                  f"vha{n} ha{n} 0 dc {level + 0.005:.4f}", f"vhb{n} hb{n} 0 dc {level - 0.005:.4f}",
+                  f"xhold{n} ha{n} ha{n} hb{n} vdd 0 0 vdd vdd vss section_switches",
+                  f"* settle on, {offset:+g} V",
+                  f"vsa{n} sa{n} 0 dc {level + 0.005:.4f}", f"vsb{n} sb{n} 0 dc {level - 0.005:.4f}",
+                  f"xsettle{n} sa{n} sb{n} sb{n} 0 vdd vdd 0 vdd vss section_switches"]
+    lines += ["", ".control", "op"]
+    for n in range(len(SWITCH_OFFSETS_V)):
+        lines += [f"let hold_ohm_{n} = -0.01/i(vha{n})", f"echo \"hold_ohm_{n} = $&hold_ohm_{n}\"",
+                  f"let settle_ohm_{n} = -0.01/i(vsa{n})",
+                  f"echo \"settle_ohm_{n} = $&settle_ohm_{n}\""]
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def switch_check(corner_name, sections_path, folder):
+    corner = CORNERS[corner_name]
+    log = ngspice.run(switch_deck(corner, sections_path), Path(folder) / corner_name, "switches")
+    found = ngspice.figures(log)
+    names = [f"{kind}_ohm_{n}" for kind in ("hold", "settle")
+             for n in range(len(SWITCH_OFFSETS_V))]
+    values = ngspice.need(found, *names)
+    return dict(zip(names, values))
+
+
 def chain_deck(corner, sections_path, result_file):
     i_names, q_names = chain_names()
     ports = "vref hold holdb settle settleb vbp vdd vss"
@@ -523,8 +559,24 @@ def main(argv=None):
             SECTIONS_FILE.write_text(tuned.read_text())
             print(f"wrote {SECTIONS_FILE.relative_to(ROOT)}")
 
-        # check both chains
+        # check the switches at every corner
         failed = False
+        print()
+        print("| Corner | Switch | " + " | ".join(f"VREF {offset:+.1f} V (kohm)"
+                                                  for offset in SWITCH_OFFSETS_V) + " |")
+        print("|---|---|" + "---|" * len(SWITCH_OFFSETS_V))
+        for corner in CORNERS:
+            values = switch_check(corner, tuned, folder)
+            for kind in ("hold", "settle"):
+                row = [values[f"{kind}_ohm_{n}"] for n in range(len(SWITCH_OFFSETS_V))]
+                print(f"| {corner} | {kind} | "
+                      + " | ".join(f"{value / 1e3:.1f}" for value in row) + " |")
+                inside = all(SWITCH_LIMITS_OHM[0] <= value <= SWITCH_LIMITS_OHM[1]
+                             for value in row)
+                failed |= not inside
+        print(f"switches_inside_limits = {0 if failed else 1}")
+
+        # check both chains
         for corner in args.corners:
             print(f"chain AC at {corner}", flush=True)
             value, where = chain_check(corner, tuned, folder)
