@@ -48,6 +48,7 @@ TUNING_ROUNDS = 6
 TUNING_STOP = 5e-5
 WINDOW = 0.05
 WINDOW_POINTS = 101
+CORNER_SWEEP = (0.4, 2.5, 2000)
 
 CHAIN_SUPPRESSION_GOAL_DB = 45.0
 CORNERS = {
@@ -312,6 +313,9 @@ def header(corner, sections_path):
         f".lib {models / 'cornerCAP.lib'} {corner['cap']}",
         f".temp {corner['temp']:g}",
         ".option method=gear reltol=1e-4",
+        "* Go straight to gmin stepping: at -40 C the direct operating point meets a",
+        "* singular matrix before it recovers, which the run counts as a failure.",
+        ".option noopiter",
         f".include {spice / 'opamp.spice'}",
         f".include {spice / 'section.spice'}",
         f".include {sections_path}",
@@ -333,12 +337,17 @@ def supplies(corner, controls=True):
     return lines
 
 
-def pole_deck(name, corner, sections_path, result_file):
+def pole_deck(name, corner, sections_path, result_file, wide=False):
     i_names, q_names = chain_names()
     chain = i_names if name in i_names else q_names
     position = chain.index(name)
     pole = sections_pole(sections_path, name)
     ports = "vref hold holdb settle settleb vbp vdd vss"
+    if wide:
+        low, high, per_decade = CORNER_SWEEP
+        sweep = f"ac dec {per_decade} {pole * low:.6g} {pole * high:.6g}"
+    else:
+        sweep = f"ac lin {WINDOW_POINTS} {pole * (1 - WINDOW):.6g} {pole * (1 + WINDOW):.6g}"
     lines = [f"* Section {name} alone, pole on its RC", header(corner, sections_path), ""]
     lines += supplies(corner)
     lines += ["", f"vinput in 0 dc {corner['vdd'] / 2:g} ac 1",
@@ -350,7 +359,7 @@ def pole_deck(name, corner, sections_path, result_file):
     lines += ["* pole resistor alone, both ends driven, for its body capacitance",
               "vbody body 0 dc 0 ac 1", f"xbody body body 0 pole_{name}",
               "", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"ac lin {WINDOW_POINTS} {pole * (1 - WINDOW):.6g} {pole * (1 + WINDOW):.6g}",
+              sweep,
               "let body = -imag(i(vbody))/(2*pi*frequency)",
               f"wrdata {result_file} v(xdut.cap) v(in) body", "quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -394,11 +403,12 @@ def minus_45_crossing(freq_hz, response):
     return float(np.exp(np.log(freq[n]) + fraction * np.log(freq[n + 1] / freq[n])))
 
 
-def measure_pole(name, corner, sections_path, folder):
+def measure_pole(name, corner, sections_path, folder, wide=False):
     result = Path(folder) / f"pole_{name}.txt"
     if result.exists():
         result.unlink()
-    ngspice.run(pole_deck(name, corner, sections_path, result.name), folder, f"pole_{name}")
+    ngspice.run(pole_deck(name, corner, sections_path, result.name, wide), folder,
+                f"pole_{name}")
     data = read_table(result, 7)
     response = (data[:, 1] + 1j * data[:, 2]) / (data[:, 3] + 1j * data[:, 4])
     return minus_45_crossing(data[:, 0], response), float(np.median(data[:, 5]))
@@ -469,6 +479,16 @@ def switch_check(corner_name, sections_path, folder):
              for n in range(len(SWITCH_OFFSETS_V))]
     values = ngspice.need(found, *names)
     return dict(zip(names, values))
+
+
+def pole_slide(corner_name, designs, sections_path, folder):
+    """Each section's RC pole at a corner over its placed value."""
+    slides = {}
+    for name, design in designs.items():
+        measured, _ = measure_pole(name, CORNERS[corner_name], sections_path,
+                                   Path(folder) / corner_name, wide=True)
+        slides[name] = measured / design["pole_hz"]
+    return slides
 
 
 def chain_deck(corner, sections_path, result_file):
@@ -575,6 +595,17 @@ def main(argv=None):
                              for value in row)
                 failed |= not inside
         print(f"switches_inside_limits = {0 if failed else 1}")
+
+        # follow the poles over corners
+        for corner in args.corners:
+            if corner == "typical":
+                continue
+            print(f"section poles at {corner}", flush=True)
+            slides = pole_slide(corner, designs, tuned, folder)
+            print(f"pole_slide.{corner} = {np.mean(list(slides.values())):.4f}")
+            print(f"pole_slide_spread_pct.{corner} = "
+                  f"{100 * np.ptp(list(slides.values())):.4f}")
+            print("  " + " ".join(f"{name} {value:.4f}" for name, value in slides.items()))
 
         # check both chains
         for corner in args.corners:
