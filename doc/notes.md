@@ -5,3 +5,84 @@ Each design failure met on the way is kept here with its cause and fix.
 ## Work lost with an interrupted machine
 
 The first cuts of the op-amp, bias, wake and section blocks were started together and lost when their machine was shut down before anything was committed. Cause: work was kept uncommitted for too long. Fix: each block is now committed as soon as its own bench runs.
+
+## Sections and poles
+
+Each all-pass section is a lag section, H = (1 - sRC)/(1 + sRC). The input reaches the capacitor node (`cap`, the op-amp's non-inverting input) through the pole resistor, and the capacitor returns to VREF. The gain pair R1 = R2 closes the op-amp around its inverting input (`inn`). The common parts (gain pair and switches) are hand-written in `spice/section.spice`. The ten sections and their pole resistors are written by `phoq/poles.py` into `spice/sections.spice`, which you must not edit by hand. Run `make poles` to place the poles, tune every section at typical and rewrite the file. It takes under a minute.
+
+### Pole placement
+
+The ten poles minimise the worst ideal I/Q phase error over 150 Hz to 6 kHz. An SLSQP search on a grid finds the shape, then a Remez exchange of at most 20 rounds levels the ripple exactly. The ideal pair leaves 78.44 dB over the design band. Sorted poles alternate between the chains, and the Q chain takes the lowest one, so I leads Q by 90 degrees. Each chain runs from its lowest pole to its highest.
+
+| Section | Pole (Hz) | Section | Pole (Hz) |
+|---|---|---|---|
+| q1 | 38.479 | i1 | 125.574 |
+| q2 | 245.784 | i2 | 431.004 |
+| q3 | 731.178 | i3 | 1230.891 |
+| q4 | 2088.148 | i4 | 3661.747 |
+| q5 | 7167.087 | i5 | 23389.485 |
+
+### Pole networks
+
+The rhigh model lumps its body capacitance at both unit ends (90 aF/um2 of area plus 25 aF/um of perimeter at each end). For a given resistance the area term falls with the square of the width, so narrow units carry far less body capacitance per ohm. A 0.5 um unit carries 0.03 aF/ohm against 0.10 aF/ohm at 1 um. The ratio of body to section capacitance grows as R squared over the time constant, so each section takes the fewest capacitor cells for which some width meets both rules below. The narrowest width that does so is used.
+
+- Body capacitance at most 0.4% of the cells, which keeps it under the 0.5% limit with the capacitor 10% low at cap_bcs.
+- Pole resistor W L at least 1300 um2 against the 1250 um2 rule.
+
+Low sections are limited by body capacitance and use 0.5 um units. High sections are limited by area and use wider units. This gives 519 cells of 30 x 30 um (0.467 mm2). Widths of 1 um or more throughout would need 752 cells (0.677 mm2). Each pole resistor holds N units of about 290 um and one last unit that sets the pole. The script tunes that last unit from a simulation of the section alone at typical, loaded with the next section (or 5 pF and 100 kOhm at a chain end), with op-amp input capacitance, switch junctions, rhigh body and wire loads present.
+
+The pole is measured on the RC itself, as the frequency where the capacitor node lags the input by 45 degrees. The op-amp's closed-loop lag is the same in every section, so it cancels between the chains and is left out of the tuning.
+
+| Section | Width (um) | Units + last | Unit (um) | Last (um) | W L (um2) | R (MOhm) | Cells | C (pF) | Body / C (%) | Pole error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| i1 | 0.5 | 13 + 1 | 297 | 137.385 | 1999 | 12.947 | 72 | 97.5 | 0.391 | +0.0008 |
+| i2 | 0.6 | 8 + 1 | 272 | 130.870 | 1384 | 6.033 | 45 | 61.0 | 0.395 | +0.0009 |
+| i3 | 1.0 | 5 + 1 | 286 | 138.410 | 1568 | 2.319 | 41 | 55.5 | 0.397 | +0.0008 |
+| i4 | 1.5 | 3 + 1 | 281 | 138.120 | 1472 | 0.940 | 34 | 46.1 | 0.396 | +0.0008 |
+| i5 | 4.0 | 1 + 1 | 284 | 140.065 | 1696 | 0.147 | 34 | 46.1 | 0.380 | +0.0014 |
+| q1 | 0.5 | 24 + 1 | 298 | 132.255 | 3642 | 23.587 | 129 | 174.8 | 0.397 | +0.0008 |
+| q2 | 0.5 | 10 + 1 | 276 | 123.205 | 1442 | 9.336 | 51 | 69.1 | 0.398 | +0.0009 |
+| q3 | 0.8 | 6 + 1 | 297 | 143.615 | 1540 | 3.637 | 44 | 59.6 | 0.396 | +0.0009 |
+| q4 | 1.2 | 4 + 1 | 278 | 135.070 | 1496 | 1.514 | 37 | 50.1 | 0.395 | +0.0008 |
+| q5 | 2.0 | 2 + 1 | 289 | 142.150 | 1440 | 0.510 | 32 | 43.4 | 0.384 | +0.0012 |
+
+R is the script's estimate from the sheet resistance. Body capacitance is simulated, C counts the cells alone, and the pole error is simulated at typical against a goal of 0.05%. The same sections at slow_cold and fast_hot move every pole by 0.6256 and 1.6940 times, with a spread between sections of 0.005% and 0.047%. The design band then covers 94 Hz to 3.75 kHz and 254 Hz to 10.2 kHz, both of which hold the 300 Hz to 3 kHz band.
+
+### Gain pair and switches
+
+R1 and R2 are each five parallel rhigh units of 4 x 550 um (38.2 kOhm at typical, 11000 um2, about 1.1 pF of body capacitance). Every section uses the same pair.
+
+The hold switch (capacitor node to VREF) and the settle switch (across the pole resistor) are transmission gates of an NMOS of 2/6.5 um and a PMOS of 6/6.5 um. A lone NMOS has its body effect at VREF and sits close to threshold, so its resistance spans 4.3 to 1 over VREF plus or minus 0.2 V at slow_cold. The wider PMOS flattens the sum. The table gives the simulated resistance of either switch.
+
+| Corner | VREF - 0.2 V | VREF | VREF + 0.2 V |
+|---|---|---|---|
+| typical (tt, 27 C, 3.3 V) | 26.7 kOhm | 28.7 kOhm | 30.0 kOhm |
+| slow_cold (ss, -40 C, 3.0 V) | 32.1 kOhm | 42.7 kOhm | 44.1 kOhm |
+| fast_hot (ff, 85 C, 3.6 V) | 22.8 kOhm | 23.5 kOhm | 24.2 kOhm |
+
+### Wire loads
+
+Wire loads are estimated as Metal2 at 0.08 fF/um and placed with the kit's `cparasitic` cell. The capacitor node gets the side of its cell array plus 200 um (30 to 45 fF), the input net 300 um, and the output and inverting input 150 um each. The short straps between pole resistor units are left out.
+
+### Chain check
+
+Both chains of five are run from one ideal AC source at VREF, with the bias from an ideal 5 uA diode and each output into 5 pF and 100 kOhm to VREF. The worst suppression from 300 Hz to 3 kHz at 50 points a decade is given below. This is a block check, not the macro's sideband bench.
+
+| Corner | Worst suppression | At |
+|---|---|---|
+| typical | 66.86 dB | 2613 Hz |
+| slow_cold (mos_ss, res_wcs, cap_wcs, -40 C, 3.0 V) | 65.91 dB | 3000 Hz |
+| fast_hot (mos_ff, res_bcs, cap_bcs, 85 C, 3.6 V) | 69.36 dB | 1649 Hz |
+
+`benches/section.sp` runs section q1 alone at typical, loaded with q2. It reads a pole of 38.479 Hz, 0.004 dB of gain and -89.96 degrees at the pole, 0.02 mV of offset and 50.1 uA.
+
+Not run yet: mismatch, the loop gain of a section in settle mode, charge injection of the switches at release, and any transient.
+
+### Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The Remez exchange on the pole set found 3 error extrema instead of 11 and could not start. | A geometric spread of ten poles does not centre the phase difference on 90 degrees, so the start was too far off. | An epigraph SLSQP on a grid runs first and the exchange only levels its result. |
+| Every first tuning round put the pole 0.34 to 0.41% low. | Op-amp input, switch junction, wire and rhigh body capacitance add to the cells. | The script corrects the last unit from the measured error and lands within 0.002% in the second round. |
+| An NMOS-only switch of 1/20 um read 217 to 930 kOhm over plus or minus 0.2 V at slow_cold. | Its body effect at VREF leaves it near threshold, so the resistance swings with the node voltage. | A transmission gate with the PMOS three times wider holds every corner within 23 to 44 kOhm. |
+| The pole benches at slow_cold printed "singular matrix" and the run was counted as failed. | At -40 C the direct operating-point iteration meets a singular matrix before gmin stepping recovers it. | The section benches set `.option noopiter`, so they go straight to gmin stepping. Other benches at -40 C can meet the same warning. |
