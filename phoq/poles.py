@@ -240,9 +240,12 @@ def wire_loads(design):
 
 def _pole_resistor(name, design):
     width = design["width"]
+    area = width * section_length(design)
     lines = [f".subckt pole_{name} a b bn",
              f"* {design['units']} units of {width:g} x {design['unit_um']:g} um and one of "
-             f"{design['last_um']:g} um that sets the pole"]
+             f"{design['last_um']:g} um that sets the pole",
+             f"* {width:g} um is the narrowest width that keeps body capacitance near "
+             f"{100 * body_ratio(design):.2f}% of C with W L of {area:.0f} um2 for matching"]
     nodes = ["a"] + [f"n{k}" for k in range(1, design["units"] + 1)] + ["b"]
     for k in range(design["units"]):
         lines.append(f"xunit{k + 1} {nodes[k]} {nodes[k + 1]} bn rhigh w={width:g}u "
@@ -260,7 +263,8 @@ def _section(name, design):
              "xgain in out inn vss section_gain",
              "xswitches in cap vref hold holdb settle settleb vdd vss section_switches",
              f"xpole in cap vss pole_{name}",
-             f"* {design['cells']} cells, one size in every section"]
+             f"* {design['cells']} cells, the fewest for which the pole resistor meets its "
+             "body and area rules"]
     for k in range(design["cells"]):
         lines.append(f"xcell{k + 1} cap vref cap_cmim w={CELL_UM:g}u l={CELL_UM:g}u")
     lines.append("* estimated wire loads")

@@ -22,10 +22,10 @@ xr2e out inn vss rhigh w=4u l=550u b=0
 * VREF leaves it near threshold. The PMOS at three times the NMOS width flattens the
 * sum, so each gate stays within 23 to 44 kOhm at every corner.
 .subckt section_switches in cap vref hold holdb settle settleb vdd vss
-* hold, capacitor node to VREF
+* hold, capacitor node to VREF; L of 6.5 um sets 23 to 44 kOhm, PMOS 3x wider to balance
 xholdn cap hold vref vss sg13_hv_nmos w=2u l=6.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xholdp cap holdb vref vdd sg13_hv_pmos w=6u l=6.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* settle, across the pole resistor
+* settle, across the pole resistor; same sizes as hold
 xsettlen in settle cap vss sg13_hv_nmos w=2u l=6.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsettlep in settleb cap vdd sg13_hv_pmos w=6u l=6.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 .ends section_switches
