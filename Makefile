@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/phoq.toml
 
-.PHONY: all macro check test signoff gmid poles plots clean
+.PHONY: all macro check test signoff gmid poles opamp clean
 
 all: macro
 
@@ -26,6 +26,14 @@ signoff:
 # Regenerate the gm/ID tables from an ngspice sweep
 gmid:
 	$(PYTHON) -m phoq.gmid
+
+# Place the poles, tune the ten sections at typical and rewrite spice/sections.spice
+poles:
+	$(PYTHON) -m phoq.poles --folder build/poles --corners typical slow_cold fast_hot
+
+# Op-amp open-loop gain, phase margin, offset and current at typical
+opamp:
+	cd benches && ngspice -b opamp_ac.sp
 
 clean:
 	rm -rf build

@@ -255,6 +255,16 @@ def _pole_resistor(name, design):
     return lines
 
 
+def _capacitor(name, design):
+    lines = [f".subckt capacitor_{name} top bottom",
+             f"* {design['cells']} cells, the fewest for which the pole resistor meets its "
+             "body and area rules"]
+    for k in range(design["cells"]):
+        lines.append(f"xcell{k + 1} top bottom cap_cmim w={CELL_UM:g}u l={CELL_UM:g}u")
+    lines.append(f".ends capacitor_{name}")
+    return lines
+
+
 def _section(name, design):
     wires = wire_loads(design)
     lines = [f".subckt section_{name} in out vref hold holdb settle settleb vbp vdd vss",
@@ -263,11 +273,8 @@ def _section(name, design):
              "xgain in out inn vss section_gain",
              "xswitches in cap vref hold holdb settle settleb vdd vss section_switches",
              f"xpole in cap vss pole_{name}",
-             f"* {design['cells']} cells, the fewest for which the pole resistor meets its "
-             "body and area rules"]
-    for k in range(design["cells"]):
-        lines.append(f"xcell{k + 1} cap vref cap_cmim w={CELL_UM:g}u l={CELL_UM:g}u")
-    lines.append("* estimated wire loads")
+             f"xcapacitor cap vref capacitor_{name}",
+             "* estimated wire loads"]
     for net, load in wires.items():
         lines.append(f"xw{net} {net} vss cparasitic c={load:.1f}f")
     lines.append(f".ends section_{name}")
@@ -282,6 +289,8 @@ def netlist(designs):
     for name, design in designs.items():
         lines.append("")
         lines += _pole_resistor(name, design)
+        lines.append("")
+        lines += _capacitor(name, design)
         lines.append("")
         lines += _section(name, design)
     return "\n".join(lines) + "\n"
