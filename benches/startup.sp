@@ -8,15 +8,15 @@ PHOQ bias start-up after supply ramps and power-down release
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 .csparam supply={vdd}
 
-* The supply is rewritten for each case below. The reference and the trim
-* pins follow it, so that a ramp from zero leaves no pin above the supply.
+* The supply is rewritten for each case below and the reference follows it.
+* The trim pins drive NMOS gates only, so they may stay up during a ramp.
 vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vground vss 0 dc 0
 ereference vref 0 vdd 0 0.5
-etrim0 trim0 0 vdd 0 {bit0}
-etrim1 trim1 0 vdd 0 {bit1}
-etrim2 trim2 0 vdd 0 {bit2}
-etrim3 trim3 0 vdd 0 {bit3}
+vtrim0 trim0 0 dc {vdd*bit0}
+vtrim1 trim1 0 dc {vdd*bit1}
+vtrim2 trim2 0 dc {vdd*bit2}
+vtrim3 trim3 0 dc {vdd*bit3}
 vsense isense 0 dc 1.0
 vpd pdsrc 0 dc 0 pwl(0 0 1 0)
 rpd pdsrc pd 1k
@@ -43,9 +43,6 @@ xwirehold hold vss cparasitic c=200f
 xwireholdb holdb vss cparasitic c=200f
 xwiresettle settle vss cparasitic c=200f
 xwiresettleb settleb vss cparasitic c=200f
-
-* Steer the operating point to the running state of the start-up latch.
-.nodeset v(xbias.x)=0 v(xbias.y)={vdd}
 
 .control
 save i(vsense)
