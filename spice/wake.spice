@@ -14,9 +14,9 @@ xholdn hold pdb vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u p
 xholdbp holdb pdi vdd vdd sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xholdbn holdb pdi vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* settle timer, about 0.1 uA from a 1/50 copy of the gate line into 5.4 pF
+* settle timer, about 0.1 uA from a 1/50 copy of the gate line into 6.1 pF
 xtimer ramp vbp vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtimecap ramp vss cap_cmim w=60u l=60u
+xtimecap ramp vss cap_cmim w=64u l=64u
 xreset ramp pdi vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Schmitt trigger on the ramp
@@ -27,6 +27,9 @@ xschn3 vdd running lower vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.
 xschp1 upper ramp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xschp2 running ramp upper vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xschp3 vss running upper vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Slow the regenerative edge with 54 fF. Without it the transient stopped
+* with a time step too small at the end of the window at fast_hot.
+xschcap running vss cap_cmim w=6u l=6u
 
 * expiry flag
 xdonep done running vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
