@@ -44,7 +44,7 @@ xloadmute vref mute vref vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.
 xloadmuteb vref muteb vref vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
-save v(hold) v(holdb) v(settle) v(settleb) v(mute) v(muteb) v(xwake.ramp) i(vsupply) i(vsupplywake) i(vsense)
+save v(vbp) v(hold) v(holdb) v(settle) v(settleb) v(mute) v(muteb) v(xwake.ramp) i(vsupply) i(vsupplywake) i(vsense)
 tran 0.2u 900u
 let half = supply / 2
 let failed = 0
@@ -138,6 +138,8 @@ end
 * currents: power-down before release, active long after the window
 meas tran pd_bias avg i(vsupply) from=5u to=20u
 meas tran pd_wake avg i(vsupplywake) from=5u to=20u
+meas tran pd_sense avg i(vsense) from=5u to=20u
+meas tran pd_vbp find v(vbp) at=15u
 meas tran on_bias avg i(vsupply) from=400u to=450u
 meas tran on_wake avg i(vsupplywake) from=400u to=450u
 meas tran on_sense avg i(vsense) from=400u to=450u
@@ -145,6 +147,8 @@ let pd_na = -(pd_bias + pd_wake) * 1e9
 let active_ua = -(on_bias + on_wake) * 1e6
 let wake_ua = -on_wake * 1e6
 let sense_ua = on_sense * 1e6
+let pd_sense_na = pd_sense * 1e9
+let pd_vbp_v = pd_vbp
 
 echo "window_us = $&window_us"
 echo "restart_us = $&restart_us"
@@ -154,5 +158,7 @@ echo "sense_ua = $&sense_ua"
 echo "active_ua = $&active_ua"
 echo "wake_ua = $&wake_ua"
 echo "pd_na = $&pd_na"
+echo "pd_sense_na = $&pd_sense_na"
+echo "pd_vbp_v = $&pd_vbp_v"
 .endc
 .end
