@@ -75,6 +75,7 @@ let last_out = vecmax(outside * (time ge event) * time)
 let entered = vecmin(time + (time le last_out))
 if last_out >= final
   let ramp_fast_us = (final - event) * 1e6
+  echo "ramp_fast is a lower bound: the bias had not settled by the end of the run"
 else
   if last_out < event
     let ramp_fast_us = 0
@@ -99,6 +100,7 @@ let last_out = vecmax(outside * (time ge event) * time)
 let entered = vecmin(time + (time le last_out))
 if last_out >= final
   let ramp_slow_us = (final - event) * 1e6
+  echo "ramp_slow is a lower bound: the bias had not settled by the end of the run"
 else
   if last_out < event
     let ramp_slow_us = 0
@@ -128,6 +130,7 @@ let last_out = vecmax(outside * (time ge event) * time)
 let entered = vecmin(time + (time le last_out))
 if last_out >= final
   let release_us = (final - event) * 1e6
+  echo "release is a lower bound: the bias had not settled by the end of the run"
 else
   if last_out < event
     let release_us = 0
