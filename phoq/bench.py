@@ -16,6 +16,7 @@ WAKE_LEAST_RUN_S = 500e-6
 TONE_HZ = 1000.0
 TONE_START_S = 12e-3
 TONE_PERIODS = 4
+LOOP_CASES = ("buffer", "buffer_settle", "output", "inner", "settle_section")
 
 
 def read_columns(path, names):
@@ -35,6 +36,13 @@ def read_columns(path, names):
     return data[:, 0], {name: data[:, n + 1] for n, name in enumerate(names)}
 
 
+def read_complex(path, count):
+    """Read a wrdata file of an AC sweep with count complex vectors."""
+    frequency, columns = read_columns(path, [f"{part}{n}" for n in range(count)
+                                             for part in ("re", "im")])
+    return frequency, [columns[f"re{n}"] + 1j * columns[f"im{n}"] for n in range(count)]
+
+
 def check_active(found, tag, supply):
     sense, settle, mute, hold = ngspice.need(found, "op_sense", "op_settle", "op_mute",
                                              "op_hold")
@@ -49,7 +57,8 @@ def sideband(corner, code):
     """AC of the whole macro at the corner, with the chosen and with the target code."""
     results = {}
     for tag, each in (("before", trim.TARGET_CODE), ("after", code)):
-        found = ngspice.run_with_code("sideband", corner, each, f"sideband_{tag}")
+        found = ngspice.run_with_code("sideband", corner, each, f"sideband_{tag}",
+                                      active_op=True)
         check_active(found, tag, corner["vdd"])
         path = Path(corner["folder"]) / "ac.txt"
         results[tag] = suppression.worst_from_file(path)
@@ -79,9 +88,17 @@ def tone(corner, code):
 
 
 def wake(corner, code):
+    # Centre each band on an active operating point of this same part, in a run
+    # of its own, because the end of the transient would hide a slow drift.
+    control = ["op", 'echo "ref_sense = $&i(vsense)"']
+    control += [f'echo "ref_{name} = $&v({probe(name)})"' for name in OUTPUTS]
+    reference = ngspice.run_with_code("wake", corner, code, "wake_reference", control,
+                                      active_op=True)
+    sense_op = ngspice.need(reference, "ref_sense")[0]
+    centres = dict(zip(OUTPUTS, ngspice.need(reference, *(f"ref_{name}" for name in OUTPUTS))))
+
     found = ngspice.run_with_code("wake", corner, code)
-    release, sense_op = ngspice.need(found, "release_s", "ref_sense")
-    centres = dict(zip(OUTPUTS, ngspice.need(found, *(f"ref_{name}" for name in OUTPUTS))))
+    (release,) = ngspice.need(found, "release_s")
     time, waves = read_columns(Path(corner["folder"]) / "wake.txt",
                                ["settle", "sense"] + OUTPUTS)
     total, bound, parts = measure.wake_time(
@@ -95,6 +112,34 @@ def wake(corner, code):
     print(f"settle_us = {total * 1e6:.2f}")
 
 
+def probe(name):
+    """Node of a section output in the bench around the macro."""
+    return name if name in ("i", "q") else f"xdut.{name}"
+
+
+def loop(corner, code):
+    """Least phase margin of the op-amp loops, each opened at its op-amp output."""
+    found = ngspice.run_with_code("loop", corner, code, active_op=True)
+    (sense,) = ngspice.need(found, "op_sense")
+    if not sense > 0.5 * trim.TARGET_A:
+        raise trim.TrimError(f"bias current {sense:.3g} A is under half its target")
+    folder = Path(corner["folder"])
+    margins = {}
+    for case in LOOP_CASES:
+        frequency, (left, right) = read_complex(folder / f"loop_{case}_voltage.txt", 2)
+        again, (joined, probe) = read_complex(folder / f"loop_{case}_current.txt", 2)
+        if frequency.shape != again.shape or not np.allclose(frequency, again):
+            raise measure.MeasureError(f"{case}: the two sweeps differ in frequency")
+        # The probe source reads the current from the network back into the amplifier
+        gain = measure.loop_gain(left, right, joined, 1.0 - probe)
+        margins[case], crossing = measure.phase_margin(frequency, gain)
+        print(f"  {case:15s} {margins[case]:6.2f} deg at {crossing / 1e6:.3f} MHz, "
+              f"{20 * np.log10(abs(gain[0])):.1f} dB at {frequency[0]:g} Hz", flush=True)
+    for case, margin in margins.items():
+        print(f"pm_{case}_deg = {margin:.3f}")
+    print(f"pm_deg = {min(margins.values()):.3f}")
+
+
 def startup(corner, code):
     found = ngspice.run_with_code("startup", corner, code)
     for name, value in found.items():
@@ -104,7 +149,7 @@ def startup(corner, code):
 
 
 BENCHES = {"sideband": sideband, "supply": supply, "tone": tone, "wake": wake,
-           "startup": startup}
+           "loop": loop, "startup": startup}
 
 
 def run(name, corner, code=None):

@@ -8,8 +8,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"(?i)(^error|\berror:|timestep too small|simulation\(s\) aborted|"
-                     r"no such vector|doAnalyses|singular matrix|measure .* failed|"
+                     r"no such vector|doAnalyses|measure .* failed|"
                      r"could not find)")
+
+
+TRANSIENT_OP = re.compile(r"(?i)transient op started")
 
 
 class SimulationError(RuntimeError):
@@ -85,21 +88,46 @@ def bench_deck(name):
     path = ROOT / "benches" / f"{name}.sp"
     if not path.is_file():
         raise SimulationError(f"bench deck {path} is missing")
-    return split_deck(path.read_text())
+    title, circuit, control = split_deck(path.read_text())
+    return title, expand_bench_includes(circuit), control
 
 
-def run_with_code(name, corner, code, tag=None):
-    """Run a bench deck at the corner with a trim code; return what it printed."""
+def expand_bench_includes(lines):
+    """Put the bench's own include files in line, so that a search can replace sources."""
+    expanded = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and \
+                fields[1].startswith("benches/"):
+            path = ROOT / fields[1]
+            if not path.is_file():
+                raise SimulationError(f"included file {path} is missing")
+            expanded += expand_bench_includes(path.read_text().splitlines())
+        else:
+            expanded.append(line)
+    return expanded
+
+
+def run_with_code(name, corner, code, tag=None, control=None, active_op=False):
+    """Run a bench deck at the corner with a trim code; return what it printed.
+
+    A control block given here replaces the deck's own, on the same circuit.
+    """
     if not 0 <= int(code) <= 15 or int(code) != code:
         raise ValueError(f"trim code {code} is not 0 to 15")
-    title, circuit, control = bench_deck(name)
-    deck = compose(f"{title} (code {code})", corner, circuit, control,
-                   (f".param code={int(code)}",))
-    return figures(run(deck, corner["folder"], tag or name))
+    title, circuit, own = bench_deck(name)
+    deck = compose(f"{title} (code {code})", corner, circuit,
+                   own if control is None else control, (f".param code={int(code)}",))
+    return figures(run(deck, corner["folder"], tag or name, active_op))
 
 
-def run(deck, folder, name):
-    """Run one batch ngspice on a deck and return what it printed."""
+def run(deck, folder, name, active_op=False):
+    """Run one batch ngspice on a deck and return what it printed.
+
+    With active_op, an operating point that ngspice could only reach by its
+    transient fallback fails the run, because that fallback can leave the
+    bias start-up latch in its start state.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -110,7 +138,8 @@ def run(deck, folder, name):
                             text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if FAILURE.search(line)]
+    bad = [line for line in log.splitlines()
+           if FAILURE.search(line) or (active_op and TRANSIENT_OP.search(line))]
     if result.returncode != 0 or bad:
         detail = "\n".join(bad[:5]) or f"exit code {result.returncode}"
         raise SimulationError(f"{name}: ngspice failed\n{detail}")

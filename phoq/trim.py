@@ -12,6 +12,10 @@ CODES = range(16)
 CODES_BITS = range(4)
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
+RELEASE_S = 2e-6
+EDGE_S = 0.1e-6
+START_S = 100e-6
+SLOT_S = 20e-6
 
 
 class TrimError(RuntimeError):
@@ -35,25 +39,43 @@ def choose_code(currents, target_a=TARGET_A):
     return min(CODES, key=lambda code: (abs(currents[code] - target_a), code))
 
 
-def set_code(code, supply):
-    return "\n".join(f"alter vtrim{bit} dc={supply if (code >> bit) & 1 else 0:g}"
-                     for bit in CODES_BITS)
+def code_sources(supply):
+    """PD released at once and the trim pins stepped through every code."""
+    lines = [f"vpd pdsrc 0 dc 0 pwl(0 {supply:g} {RELEASE_S:g} {supply:g} "
+             f"{RELEASE_S + EDGE_S:g} 0)"]
+    for bit in CODES_BITS:
+        points = []
+        for code in CODES:
+            start = START_S + code * SLOT_S
+            level = supply if (code >> bit) & 1 else 0.0
+            points.append(f"{start:g} {level:g} {start + SLOT_S - EDGE_S:g} {level:g}")
+        lines.append(f"vtrim{bit} trim{bit} 0 dc 0 pwl(0 0 " + " ".join(points) + ")")
+    return lines
 
 
 def search(corner, circuit):
     """Sense current for every code at 27 C and 3.3 V, on the bench's own circuit.
 
-    The search deck holds exactly the circuit lines of the bench that follows,
-    so a mismatch sample draws the same devices in both runs. Every source's
-    DC value is the active state, and each code gets its own operating point.
+    The search deck holds the device lines of the bench that follows, so a
+    mismatch sample draws the same devices in both runs. Only the PD and trim
+    sources differ: PD is released at once, the bias is given time to start,
+    and the trim pins then step through the codes in one transient, because
+    an operating point of the whole macro can land on a wrong bias.
     """
     print(f"trim search at {corner['corner']}, {TRIM_TEMP:g} C, {TRIM_VDD:g} V", flush=True)
-    control = ["save i(vsense)"]
+    replaced = ("vpd ",) + tuple(f"vtrim{bit} " for bit in CODES_BITS)
+    kept = [line for line in circuit if not line.lower().startswith(replaced)]
+    if len(circuit) - len(kept) != len(replaced):
+        raise TrimError("the bench has no vpd source or no vtrim0 to vtrim3 sources")
+    control = ["save i(vsense)", f"tran 0.2u {START_S + len(CODES) * SLOT_S:g} 0 1u"]
     for code in CODES:
-        control += [set_code(code, TRIM_VDD), "op",
-                    f'echo "sense_code{code} = $&i(vsense)"']
+        start = START_S + code * SLOT_S
+        control += [f"meas tran sense_code{code} avg i(vsense) from={start + SLOT_S / 2:g} "
+                    f"to={start + SLOT_S - EDGE_S:g}",
+                    f'echo "sense_code{code} = $&sense_code{code}"']
     params = (f".temp {TRIM_TEMP:g}", f".param vdd={TRIM_VDD:g}")
-    deck = ngspice.compose("trim search", corner, circuit, control, params)
+    deck = ngspice.compose("trim search", corner, kept + code_sources(TRIM_VDD), control,
+                           params)
     found = ngspice.figures(ngspice.run(deck, corner["folder"], "trim_search"))
     currents = {code: ngspice.need(found, f"sense_code{code}")[0] for code in CODES}
     code = choose_code(currents)
