@@ -88,3 +88,86 @@ Not run yet: mismatch, the loop gain of a section in settle mode, and the chain 
 | Every first tuning round put the pole 0.34 to 0.41% low. | Op-amp input, switch junction, wire and rhigh body capacitance add to the cells. | The script corrects the last unit from the measured error and lands within 0.002% in the second round. |
 | An NMOS-only switch of 1/20 um read 217 to 930 kOhm over plus or minus 0.2 V at slow_cold. | Its body effect at VREF leaves it near threshold, so the resistance swings with the node voltage. | A transmission gate with the PMOS three times wider holds every corner within 23 to 44 kOhm. |
 | The pole benches at slow_cold printed "singular matrix" and the run was counted as failed. | At -40 C the direct operating-point iteration meets a singular matrix before gmin stepping recovers it. | The section benches set `.option noopiter`, so they go straight to gmin stepping. Other benches at -40 C can meet the same warning. |
+
+## Bias and wake
+
+### Bias core
+
+The core is a beta multiplier in weak inversion. Two NMOS devices of 44/2 um and 8 x 44/2 um (K = 8) share their gate, with their bodies at VSS, so the wide device's source sits at UT ln K above ground whatever the slope factor. That voltage across one rhigh unit of 2 x 175 um sets the core current near 0.45 uA per branch at typical. A PMOS mirror of 2/8 um closes the loop. The wide device has an NMOS cascode, so its drain no longer follows the supply. The cascode gate line (`vcn`) is a diode stacked on the unit sink diode.
+
+A third PMOS copy feeds two unit sinks (NMOS 2/8 um each, near gm/ID 9 for matching), whose gate line drives the trim array. The trimmed sink is 16 fixed units plus 1, 2, 4 and 8 units switched by TRIM[3:0], summed under one NMOS cascode into the gate line diode (`vbp`, one op-amp bias unit of 10/2 um). At code 6 the sink is 22 units, or 11 times the core current.
+
+ISENSE is a second 10/2 um unit from `vbp` with a PMOS cascode. The cascode gate comes from two stacked diodes at the density of the gate line diode, so the copy's drain sits within 50 mV of `vbp` and the pin voltage does not reach it.
+
+The bias draws 11.8 uA at typical and 3.3 V, including the 5 uA sense leg.
+
+### Start-up
+
+The start-up device is an NMOS (1/2 um) from the PMOS gate line to VSS, gated by node `x` of a small latch. In the start state `x` is high and the device pulls the PMOS gates down. Once the core runs, copies of the core current pull `x` low and `y` high, the latch flips and the start-up device turns off. In the running state every latch device is either off or carries no current, so the start-up circuit draws only leakage. MIM capacitors of 96 fF tie `x` to VDD and `y` to VSS, so that a supply ramp from zero leaves the latch in its start state. Power-down forces the start state again. Two further capacitors of 150 fF hold the core gates at their off levels during a ramp, so that only the start-up device can start the core.
+
+Note that the latch with the core off in its running state is a second DC solution. It is held by leakage only, and no ramp or PD release reaches it, but an operating point can. Take bias currents from a transient, as every bench here does.
+
+### Power-down
+
+With PD high, PMOS clamps pull the PMOS gate line, `vbp` and `x` to VDD, and NMOS clamps pull the unit and core gate lines and `y` to VSS. The start-up path is opened by a series NMOS gated by PDB. Every path from VDD to VSS then holds an off device of at least 1 um length (core and unit NMOS of 2 and 8 um, PMOS mirror of 8 um, sense copy of 2 um, logic of 1 um).
+
+### Wake control
+
+PD is buffered into PDI and PDB for the bias. HOLD and HOLDB come from their own drivers (PMOS 6/1 um, NMOS 3/1 um, for about 0.7 pF each), as do SETTLE and SETTLEB. MUTE and MUTEB use minimum drivers.
+
+The settle timer is a PMOS of 1/10 um on `vbp` (about 1/50 of a bias unit, 0.1 uA at typical) charging a 64 x 64 um MIM capacitor (6.1 pF) from zero. PDI resets it through an NMOS of 2/1 um, so a PD pulse during the window restarts the sequence. A CMOS Schmitt trigger with 2 um and 4 um devices ends the window, which keeps its crossbar current to a few microamps while the ramp passes. When the ramp reaches VDD the mirror runs out of headroom, so the timer draws nothing after the window. The logic is as follows.
+
+| Signal | Function |
+|---|---|
+| HOLD | PD |
+| SETTLE | not PD and timer running |
+| MUTE | PD or timer running |
+
+### Results
+
+The trim table comes from `benches/bias.sp` run at 27 C at each process corner (a second `.temp 27` card after the corner's header), with the code chosen at 3.3 V.
+
+| Process | Untrimmed at code 6 | Ratio to target | Code | Error at 3.0 V | Error at 3.3 V | Error at 3.6 V |
+|---|---|---|---|---|---|---|
+| tt, res and cap typical | 4.994 uA | 0.999 | 6 | 0.18% | 0.11% | 0.03% |
+| ss, res and cap wcs | 3.969 uA | 0.794 | 12 | 0.89% | 0.96% | 1.04% |
+| ff, res and cap bcs | 6.732 uA | 1.346 | 0 | 2.07% | 2.00% | 1.91% |
+
+The supply moves the trimmed current by at most 0.16% from 3.0 to 3.6 V. The untrimmed spread follows rhigh, so F = 16 and the target at code 6 stand. Note that fast_hot is close to the top of the range: code 0 reaches a ratio of 1.375, so an untrimmed current 2% higher would no longer trim into 3.2%.
+
+`benches/timer.sp` runs the bias and wake blocks with their real gate loads at the code chosen for the process at 27 C. Currents are averaged over the power-down before release and long after the window, and include the sense leg.
+
+| Corner | Code | Window | Restarted window | Active, bias and wake | Wake alone | Power-down |
+|---|---|---|---|---|---|---|
+| typical | 6 | 111.6 us | 111.6 us | 11.81 uA | 4 pA | 0.008 nA |
+| slow_cold | 12 | 164.8 us | 164.8 us | 7.70 uA | 0.5 pA | 0.00004 nA |
+| slow_cold at 3.6 V | 12 | 190.6 us | 190.9 us | 7.71 uA | 0.2 nA | 0.0001 nA |
+| fast_hot | 0 | 82.0 us | 81.8 us | 16.82 uA | 0.3 nA | 0.65 nA |
+| fast_hot at 3.0 V | 0 | 70.1 us | 69.8 us | 16.79 uA | 0.2 nA | 0.36 nA |
+
+Every phase level was checked in each run (power-down at 15 us, settle at 60 us, active at 420 us). The window depends on the trim. At code 6, fast_hot gives 58.6 us and slow_cold 212.4 us.
+
+`benches/startup.sp` times each case from the supply reaching its final value or PD falling. The settled current comes from the active operating point, held for 200 us in a transient to show that it is stable. The end of each case is not used, because a bias stuck at zero would read as settled there.
+
+| Corner | Code | 10 us ramp | 1 ms ramp | PD release | settle_us |
+|---|---|---|---|---|---|
+| typical | 6 | 0.37 us | 0 | 2.00 us | 2.00 |
+| slow_cold | 12 | 0.90 us | 0 | 2.36 us | 2.36 |
+| slow_cold at 3.6 V | 12 | 1.06 us | 0 | 2.25 us | 2.25 |
+| fast_hot | 0 | 0 | 0 | 1.70 us | 1.70 |
+| fast_hot at 3.0 V | 0 | 0 | 0 | 1.74 us | 1.74 |
+
+With the start-up device removed, the release case stays at zero and prints the 150 us lower bound at all three corners. The ramp cases also stay at zero at typical and slow_cold. At fast_hot the core starts from leakage after 93 us in the 10 us ramp and within the 1 ms ramp, because the weak-inversion loop has a gain of K at zero current. The release case still catches the missing device there.
+
+During a supply ramp from zero the pin held at 1.0 V forward-biases the drain of the sense cascode into the n-well while VDD is under 1 V. The bench reads up to 0.13 mA out of the pin at the start of the 1 ms ramp. This is a bench condition, not an operating one.
+
+Not run yet: mismatch of the bias and trim, the bias inside the whole macro at slow_cold and fast_hot (the trim search there stops on the operating point, see below), and the remaining crossings of process and temperature.
+
+### Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first cut moved the trimmed current by 1.15% from 3.0 to 3.6 V. | The unit sinks drained straight into `vbp`, which follows the supply, and the wide core device had only 90 mV of drain voltage under a cascode gated from the unit line. | A stacked diode gives a cascode gate line near 1.5 V. It cascodes the wide core device and the summed trim sinks, and the supply effect fell to 0.16%. |
+| The settle window was 61 us at fast_hot with 3.0 V. | The trigger threshold follows the supply, and the window scales with it. | The timer capacitor grew from 5.4 to 6.1 pF (111.6 us at typical, 70.1 us at that crossing). |
+| The timer bench stopped at fast_hot with a time step too small on SETTLEB at the end of the window. | The regenerative edge of the Schmitt trigger switched every following gate at once. | A 54 fF MIM capacitor on the trigger output slows the edge. Runs at five corner and supply points then passed. |
+| The trim search on the whole macro read 6.8 pA for most codes at slow_cold and fast_hot. | The operating point of the macro fails, and ngspice falls back to a transient operating point that uses the PD source's value at time zero (VDD), so the bias is in power-down. The same deck with PD at a plain 0 V lands on the running bias (6.73 uA). | Not fixed here, because the search and its deck belong to the trim routine. A PD source with 0 V at time zero, or a transient read of the current, would avoid it. |
