@@ -170,4 +170,4 @@ Not run yet: mismatch of the bias and trim, the bias inside the whole macro at s
 | The first cut moved the trimmed current by 1.15% from 3.0 to 3.6 V. | The unit sinks drained straight into `vbp`, which follows the supply, and the wide core device had only 90 mV of drain voltage under a cascode gated from the unit line. | A stacked diode gives a cascode gate line near 1.5 V. It cascodes the wide core device and the summed trim sinks, and the supply effect fell to 0.16%. |
 | The settle window was 61 us at fast_hot with 3.0 V. | The trigger threshold follows the supply, and the window scales with it. | The timer capacitor grew from 5.4 to 6.1 pF (111.6 us at typical, 70.1 us at that crossing). |
 | The timer bench stopped at fast_hot with a time step too small on SETTLEB at the end of the window. | The regenerative edge of the Schmitt trigger switched every following gate at once. | A 54 fF MIM capacitor on the trigger output slows the edge. Runs at five corner and supply points then passed. |
-| The trim search on the whole macro read 6.8 pA for most codes at slow_cold and fast_hot. | The operating point of the macro fails, and ngspice falls back to a transient operating point that uses the PD source's value at time zero (VDD), so the bias is in power-down. The same deck with PD at a plain 0 V lands on the running bias (6.73 uA). | Not fixed here, because the search and its deck belong to the trim routine. A PD source with 0 V at time zero, or a transient read of the current, would avoid it. |
+| The trim search on the whole macro failed at slow_cold and fast_hot, and at fast_hot it read 6.8 pA for 9 of the 16 codes. | The operating point of the macro fails, and ngspice falls back to a transient operating point that uses the PD source's value at time zero (VDD), so the bias is in power-down. The same deck with PD at a plain 0 V lands on the running bias (6.73 uA). | Not fixed here, because the search and its deck belong to the trim routine. A PD source with 0 V at time zero, or a transient read of the current, would avoid it. |
