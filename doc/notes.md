@@ -139,7 +139,7 @@ The supply moves the trimmed current by at most 0.16% from 3.0 to 3.6 V. The unt
 
 | Corner | Code | Window | Restarted window | Active, bias and wake | Wake alone | Power-down |
 |---|---|---|---|---|---|---|
-| typical | 6 | 111.6 us | 111.6 us | 11.81 uA | 4 pA | 0.008 nA |
+| typical | 6 | 111.3 us | 111.6 us | 11.81 uA | 4 pA | 0.008 nA |
 | slow_cold | 12 | 164.8 us | 164.8 us | 7.70 uA | 0.5 pA | 0.00004 nA |
 | slow_cold at 3.6 V | 12 | 190.6 us | 190.9 us | 7.71 uA | 0.2 nA | 0.0001 nA |
 | fast_hot | 0 | 82.0 us | 81.8 us | 16.82 uA | 0.3 nA | 0.65 nA |
@@ -168,6 +168,6 @@ Not run yet: mismatch of the bias and trim, the bias inside the whole macro at s
 | Failure | Cause | Fix |
 |---|---|---|
 | The first cut moved the trimmed current by 1.15% from 3.0 to 3.6 V. | The unit sinks drained straight into `vbp`, which follows the supply, and the wide core device had only 90 mV of drain voltage under a cascode gated from the unit line. | A stacked diode gives a cascode gate line near 1.5 V. It cascodes the wide core device and the summed trim sinks, and the supply effect fell to 0.16%. |
-| The settle window was 61 us at fast_hot with 3.0 V. | The trigger threshold follows the supply, and the window scales with it. | The timer capacitor grew from 5.4 to 6.1 pF (111.6 us at typical, 70.1 us at that crossing). |
+| The settle window was 61 us at fast_hot with 3.0 V. | The trigger threshold follows the supply, and the window scales with it. | The timer capacitor grew from 5.4 to 6.1 pF (111.3 us at typical, 70.1 us at that crossing). |
 | The timer bench stopped at fast_hot with a time step too small on SETTLEB at the end of the window. | The regenerative edge of the Schmitt trigger switched every following gate at once. | A 54 fF MIM capacitor on the trigger output slows the edge. Runs at five corner and supply points then passed. |
 | The trim search on the whole macro failed at slow_cold and fast_hot, and at fast_hot it read 6.8 pA for 9 of the 16 codes. | The operating point of the macro fails, and ngspice falls back to a transient operating point that uses the PD source's value at time zero (VDD), so the bias is in power-down. The same deck with PD at a plain 0 V lands on the running bias (6.73 uA). | Not fixed here, because the search and its deck belong to the trim routine. A PD source with 0 V at time zero, or a transient read of the current, would avoid it. |
