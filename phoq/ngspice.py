@@ -12,6 +12,7 @@ FAILURE = re.compile(r"(?i)(^error|\berror:|timestep too small|simulation\(s\) a
                      r"could not find)")
 
 
+CELL_FILES = ("spice/opamp.spice", "spice/bias.spice", "spice/wake.spice")
 TRANSIENT_OP = re.compile(r"(?i)transient op started")
 
 
@@ -93,10 +94,17 @@ def bench_deck(name):
 
 
 def expand_bench_includes(lines):
-    """Put the bench's own include files in line, so that a search can replace sources."""
+    """Put the bench's own include files in line, so that a search can replace sources.
+
+    A deck's own copy of a leaf cell is dropped, because the sign-off netlist
+    holds every leaf cell already.
+    """
     expanded = []
     for line in lines:
         fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and \
+                fields[1] in CELL_FILES:
+            continue
         if len(fields) == 2 and fields[0].lower() == ".include" and \
                 fields[1].startswith("benches/"):
             path = ROOT / fields[1]
