@@ -23,7 +23,7 @@ plan raised four more cases (R1 to R4). The sign-off rows are those of
      - Body capacitance of each pole resistor at most 0.5% of its capacitor,
        long narrow rhigh units.
      - spec:suppression (sideband bench, units drawn as kit rhigh devices);
-       ``make poles`` prints each ratio; tests/test_poles.py
+       ``make poles`` prints each ratio and fails over 0.5%
    * - DR2
      - high
      - With IN connected during settle, every capacitor stores the live tone
@@ -35,9 +35,10 @@ plan raised four more cases (R1 to R4). The sign-off rows are those of
      - high
      - Megohm gain resistors put a feedback pole near crossover (12 to 41
        degrees).
-     - R1 = R2 of about 100 kOhm from parallel long units of at least
-       5000 um2 each.
-     - spec:stability (loop bench: buffer, output section, inner section)
+     - R1 = R2 from parallel long units, later set to 30 to 50 kOhm (DR15,
+       DR17).
+     - spec:stability (loop bench: buffer, output section, inner section,
+       section in settle mode)
    * - DR4
      - medium
      - 0.1% per pole with opposite signs leaves 1.5 dB of margin.
@@ -70,7 +71,9 @@ plan raised four more cases (R1 to R4). The sign-off rows are those of
      - An op-amp driving a pole capacitor through a few kilohms in settle
        mode shows 41 degrees.
      - Long-channel settle switches of 20 to 50 kOhm at every corner.
-     - spec:stability (loop bench, section in settle mode)
+     - spec:stability (loop bench: buffer and section q1 each driving
+       capacitors through settle switches); ``make poles`` checks the switch
+       range at three corners
    * - DR10
      - low
      - A grid of 10 points a decade from 100 Hz misses 3 kHz.
@@ -101,14 +104,59 @@ plan raised four more cases (R1 to R4). The sign-off rows are those of
        output's last exit; fail if SETTLE never falls or the bias is low.
      - spec:wake (wake bench); tests/test_measure.py; planted timer fault
        (not built, pending)
+   * - DR15
+     - high
+     - A drawn gain pair of 6780 um2 a side misses the 0.3% ratio limit in
+       about 7% of 30-sample runs.
+     - Every gain resistor has W L of at least 10000 um2 (11000 um2 built).
+     - spec:gain_match of the drawn section (not built, pending)
+   * - DR16
+     - high
+     - A planted start-up or timer fault voids its run instead of failing a
+       row, because the bench gives up when the bias or SETTLE never settles.
+     - The wake and startup benches print the time to the end of the run as
+       a lower bound; only a missing probe or measurement voids a run. The
+       startup bench ramps the supply from zero with every node at zero.
+     - tests/test_measure.py (lower bound cases); startup bench (removed
+       start-up device reads the lower bound, run once outside CI); planted
+       faults not built, pending
+   * - DR17
+     - high
+     - At 100 kOhm the gain pair's body capacitance puts the feedback pole
+       only three times above crossover (41 to 43 degrees) and adds
+       unbudgeted error.
+     - R1 = R2 of 30 to 50 kOhm at the same area (38 kOhm built), and an
+       op-amp that sources and sinks at least 30 uA.
+     - spec:stability (loop bench at every corner); spec:suppression
+   * - DR18
+     - medium
+     - A bare all-pass fitted to a section AC with op-amp lag reads 59 dB at
+       slow_cold on a 77 dB network.
+     - The op-amp's gain and bandwidth stay inside the fitted form.
+     - spec:model_agreement (model not built, pending)
+   * - DR19
+     - medium
+     - Under the layout fault the match bench probes an unlabelled V- and
+       voids.
+     - V- is labelled in the section's top cell; the fault names one target.
+     - layout fault (not built, pending)
+   * - DR20
+     - medium
+     - Precharge alone leaves 2 to 5 mV, inside the wake band, so no corner
+       run catches a dead settle switch.
+     - An own settle row on the slowest section alone, 2 mV at the end of a
+       fixed window.
+     - settle row and settle-switch fault (not built, pending); the wake
+       bench also runs on three mismatch samples (spec:wake_mismatch)
    * - R1
      - high
      - Bands centred on the end of the transient accept an output still
        drifting with a 6.7 ms pole.
      - Each band is centred on the output's value at an active-state
-       operating point of the same part, code and corner, and an output
-       still outside its band at the end fails the run.
-     - wake bench; tests/test_measure.py (still-drifting output fails)
+       operating point of the same part, code and corner, taken in a run of
+       its own; an output still outside its band at the end gives the time
+       to the end as a lower bound.
+     - wake bench; tests/test_measure.py (drifting output is a lower bound)
    * - R2
      - high
      - Without mismatch the wake row passes with a dead settle switch,
@@ -122,7 +170,9 @@ plan raised four more cases (R1 to R4). The sign-off rows are those of
        which moves the settle window by 20%.
      - Every bench runs the trim search of its part at 27 C and 3.3 V and
        uses that code; code 6 remains only for the before-trim figure.
-     - phoq/bench.py and phoq/trim.py (each bench prints its code)
+     - phoq/bench.py and phoq/trim.py (each bench repeats the search on its
+       own circuit, so a mismatch sample draws the same devices, and prints
+       its code)
    * - R4
      - medium
      - Signed error figures pass rows that have only an upper limit.

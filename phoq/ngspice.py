@@ -16,7 +16,18 @@ CELL_FILES = ("spice/opamp.spice", "spice/bias.spice", "spice/wake.spice")
 TRANSIENT_OP = re.compile(r"(?i)transient op started")
 
 
+# Solver aids tried in turn on an operating point that ngspice could not reach
+# by gmin or source stepping. They change only the numerical path: KLU pivots
+# differently, and 10 TOhm from each node to ground adds under 0.2 pA a node.
+OPERATING_POINT_AIDS = ((), (".option klu",), (".option rshunt=1e13",),
+                        (".option klu rshunt=1e13",))
+
+
 class SimulationError(RuntimeError):
+    pass
+
+
+class TransientOperatingPoint(SimulationError):
     pass
 
 
@@ -124,9 +135,19 @@ def run_with_code(name, corner, code, tag=None, control=None, active_op=False):
     if not 0 <= int(code) <= 15 or int(code) != code:
         raise ValueError(f"trim code {code} is not 0 to 15")
     title, circuit, own = bench_deck(name)
-    deck = compose(f"{title} (code {code})", corner, circuit,
-                   own if control is None else control, (f".param code={int(code)}",))
-    return figures(run(deck, corner["folder"], tag or name, active_op))
+    aids = OPERATING_POINT_AIDS if active_op else OPERATING_POINT_AIDS[:1]
+    for number, aid in enumerate(aids, 1):
+        deck = compose(f"{title} (code {code})", corner, circuit,
+                       own if control is None else control,
+                       (f".param code={int(code)}",) + aid)
+        try:
+            return figures(run(deck, corner["folder"], tag or name, active_op))
+        except TransientOperatingPoint:
+            if number == len(aids):
+                raise
+            print(f"{tag or name}: operating point not reached, trying "
+                  f"{' '.join(OPERATING_POINT_AIDS[number])}", flush=True)
+    raise SimulationError(f"{tag or name}: no operating point aid was tried")
 
 
 def run(deck, folder, name, active_op=False):
@@ -134,7 +155,7 @@ def run(deck, folder, name, active_op=False):
 
     With active_op, an operating point that ngspice could only reach by its
     transient fallback fails the run, because that fallback can leave the
-    bias start-up latch in its start state.
+    settle timer or the bias start-up latch in a wrong state.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -146,8 +167,10 @@ def run(deck, folder, name, active_op=False):
                             text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if FAILURE.search(line) or (active_op and TRANSIENT_OP.search(line))]
+    bad = [line for line in log.splitlines() if FAILURE.search(line)]
+    if active_op and result.returncode == 0 and not bad and TRANSIENT_OP.search(log):
+        raise TransientOperatingPoint(f"{name}: the operating point needed the transient "
+                                      "fallback")
     if result.returncode != 0 or bad:
         detail = "\n".join(bad[:5]) or f"exit code {result.returncode}"
         raise SimulationError(f"{name}: ngspice failed\n{detail}")
