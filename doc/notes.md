@@ -170,4 +170,17 @@ Not run yet: mismatch of the bias and trim, the bias inside the whole macro at s
 | The first cut moved the trimmed current by 1.15% from 3.0 to 3.6 V. | The unit sinks drained straight into `vbp`, which follows the supply, and the wide core device had only 90 mV of drain voltage under a cascode gated from the unit line. | A stacked diode gives a cascode gate line near 1.5 V. It cascodes the wide core device and the summed trim sinks, and the supply effect fell to 0.16%. |
 | The settle window was 61 us at fast_hot with 3.0 V. | The trigger threshold follows the supply, and the window scales with it. | The timer capacitor grew from 5.4 to 6.1 pF (111.3 us at typical, 70.1 us at that crossing). |
 | The timer bench stopped at fast_hot with a time step too small on SETTLEB at the end of the window. | The regenerative edge of the Schmitt trigger switched every following gate at once. | A 54 fF MIM capacitor on the trigger output slows the edge. Runs at five corner and supply points then passed. |
-| The trim search on the whole macro failed at slow_cold and fast_hot, and at fast_hot it read 6.8 pA for 9 of the 16 codes. | The operating point of the macro fails, and ngspice falls back to a transient operating point that uses the PD source's value at time zero (VDD), so the bias is in power-down. The same deck with PD at a plain 0 V lands on the running bias (6.73 uA). | Not fixed here, because the search and its deck belong to the trim routine. A PD source with 0 V at time zero, or a transient read of the current, would avoid it. |
+| The trim search on the whole macro failed at slow_cold and fast_hot, and at fast_hot it read 6.8 pA for 9 of the 16 codes. | The operating point of the macro fails, and ngspice falls back to a transient operating point that uses the PD source's value at time zero (VDD), so the bias is in power-down. The same deck with PD at a plain 0 V lands on the running bias (6.73 uA). | The search now reads the current from one transient (see Integration below). |
+
+## Integration
+
+Every macro bench is a plain deck around `benches/fixture.spice`, run by `phoq/bench.py` or `phoq/trim.py` at the code that the trim search picks for the same part. The search deck holds the bench's own device lines, so a mismatch sample draws the same devices in the search and in the bench. Only its PD and trim sources are replaced. PD is released at 2 us, the bias is given 100 us to start, and the trim pins then step through the sixteen codes in 20 us slots of one transient. The search takes about 5 s on the macro at typical.
+
+### Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first trim search, an operating point per code, read 5.37 uA at code 6 on the macro at typical, against 4.99 uA from a transient after PD release. | Gmin and source stepping failed, and ngspice's transient fallback left the start-up device injecting into the core. | The search reads the current from a transient after PD release. A bench whose figures rest on an active operating point fails when ngspice needs the transient fallback. |
+| The search by operating points took 4.5 minutes on the loop bench. | Sixteen operating points of a circuit with three copies of the chains, each through gmin stepping. | One transient with the trim pins stepped through the codes takes about a minute there and 5 s on the macro. |
+| The sideband bench at slow_cold stopped on the operating point. | At -40 C gmin stepping ran out of iterations, and the fallback left the settle timer running (SETTLE and MUTE high). | `noopiter itl1=2000` in the sign-off options. |
+| Eleven of thirty mismatch samples of the sideband bench, and one wake sample, stopped on the active operating point. | The same fallback, with a singular matrix at an inner pole resistor node during gmin stepping. | An active operating point that needs the fallback is run again with KLU, then with 10 TOhm from each node to ground, then with both. These change only the numerical path, and the accepted point is a converged one. |
