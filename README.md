@@ -17,7 +17,7 @@ The ten poles are placed for a band four times wider than the one used (150 Hz t
 
 ## Results
 
-Every figure below is from the schematic netlists (transistors, kit resistors and capacitors, estimated wire loads), from one `signoff run signoff/phoq.toml` of this tree. Each bench first searches the trim code of its own part at 27 C and 3.3 V. The model, the drawn section and the planted faults are not built yet, and are listed in `signoff/pending`.
+Every figure below is from the schematic netlists (transistors, kit resistors and capacitors, estimated wire loads), from one `signoff run signoff/phoq.toml` of this tree in a clean clone under `.ci/run` (7 minutes on 8 cores). Each bench first searches the trim code of its own part at 27 C and 3.3 V. The model, the drawn section and the planted faults are not built yet, and are listed in `signoff/pending`.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -31,8 +31,8 @@ Every figure below is from the schematic netlists (transistors, kit resistors an
 | Bias start-up, worst case | at most 100 us | 2.0 us | 2.3 us | 1.7 us | startup |
 | Active supply current | at most 760 uA (typical) | 562.9 uA | | 759.5 uA | supply |
 | Power-down supply current | at most 100 nA (fast_hot) | 0.014 nA | | 2.15 nA | supply |
-| Suppression, 30 mismatch samples at typical | at least 40 dB | MISMATCH_SUPPRESSION | | | sideband |
-| Wake-up, 3 mismatch samples at typical | at most 500 us | MISMATCH_WAKE | | | wake |
+| Suppression, 30 mismatch samples at typical | at least 40 dB | 49.6 dB worst (sample 4), 61.7 dB best | | | sideband |
+| Wake-up, 3 mismatch samples at typical | at most 500 us | 112.4 us worst, 109.5 us best | | | wake |
 
 The corners are tt at 3.3 V and 27 C (typical), ss with wcs resistors and capacitors at 3.0 V and -40 C (slow_cold), and ff with bcs resistors and capacitors at 3.6 V and 85 C (fast_hot). The active current at fast_hot is printed for information only, because the specification states it at typical.
 
