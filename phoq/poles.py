@@ -483,7 +483,7 @@ SWITCH_LIMITS_OHM = (20e3, 50e3)
 def switch_deck(corner, sections_path):
     """Each switch alone with 10 mV across it, at VREF and 0.2 V either side."""
     vdd = corner["vdd"]
-    lines = [f"* Hold and settle switch resistance", header(corner, sections_path), "",
+    lines = ["* Hold and settle switch resistance", header(corner, sections_path), "",
              f"vsupply vdd 0 dc {vdd:g}", "vground vss 0 dc 0"]
     for n, offset in enumerate(SWITCH_OFFSETS_V):
         level = vdd / 2 + offset
@@ -525,7 +525,7 @@ def pole_slide(corner_name, designs, sections_path, folder):
 def chain_deck(corner, sections_path, result_file):
     i_names, q_names = chain_names()
     ports = "vref hold holdb settle settleb vbp vdd vss"
-    lines = [f"* Both chains from one ideal source at VREF", header(corner, sections_path), ""]
+    lines = ["* Both chains from one ideal source at VREF", header(corner, sections_path), ""]
     lines += supplies(corner)
     lines += ["", f"vinput in 0 dc {corner['vdd'] / 2:g} ac 1"]
     for label, names, output in (("I", i_names, "i"), ("Q", q_names, "q")):
