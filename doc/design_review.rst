@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit work, against the specification
 alone, by working concrete cases through it. The table keeps each fault that
 held, the fix taken and the test or run that covers it. A second reading of the
-plan raised four more cases (R1 to R4). The sign-off rows are those of
+plan raised four more cases (R1 to R4), each of which held for the plan. The sign-off rows are those of
 ``signoff/phoq.toml``; "spec:ROW" names a row and "bench" the bench behind it.
 
 .. list-table::
@@ -93,15 +93,17 @@ plan raised four more cases (R1 to R4). The sign-off rows are those of
      - medium
      - A start-up figure timed from the start of a ramp, or a bias stuck at
        zero reading as settled.
-     - Time from the supply reaching its final value or PD falling; fail
-       under half the target.
+     - Time from the supply reaching its final value or PD falling, against
+       the settled current of an active operating point; a bias that has not
+       settled by the end of the run gives a lower bound (DR16).
      - spec:startup (startup bench); planted start-up fault (not built,
        pending)
    * - DR14
      - high
      - A late or dead wake-up reads as settled.
      - settle_us is the latest of SETTLE falling, the bias band and every
-       output's last exit; fail if SETTLE never falls or the bias is low.
+       output's last exit; a wake-up not done by the end of the run gives a
+       lower bound (DR16).
      - spec:wake (wake bench); tests/test_measure.py; planted timer fault
        (not built, pending)
    * - DR15
