@@ -1,19 +1,14 @@
 PHOQ bias trim table and supply current
 .include spice/bias.spice
 
-.param code=6
-.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+* trim pins from the code
+.include benches/trim_pins.spice
 .csparam supply={vdd}
 
 * supply, sense pin and trim pins
 vsupply vdd 0 dc {vdd}
 vground vss 0 dc 0
 vsense isense 0 dc 1.0
-vtrim0 trim0 0 dc {vdd*bit0}
-vtrim1 trim1 0 dc {vdd*bit1}
-vtrim2 trim2 0 dc {vdd*bit2}
-vtrim3 trim3 0 dc {vdd*bit3}
 
 * power-down released at 2 us with 100 ns edges
 vpd pd 0 dc 0 pulse({vdd} 0 2u 100n 100n 1 2)

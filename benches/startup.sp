@@ -3,9 +3,8 @@ PHOQ bias start-up after supply ramps and power-down release
 .include spice/wake.spice
 .include spice/opamp.spice
 
-.param code=6
-.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+* trim pins from the code
+.include benches/trim_pins.spice
 .csparam supply={vdd}
 
 * The supply is rewritten for each case below and the reference follows it.
@@ -13,10 +12,6 @@ PHOQ bias start-up after supply ramps and power-down release
 vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vground vss 0 dc 0
 ereference vref 0 vdd 0 0.5
-vtrim0 trim0 0 dc {vdd*bit0}
-vtrim1 trim1 0 dc {vdd*bit1}
-vtrim2 trim2 0 dc {vdd*bit2}
-vtrim3 trim3 0 dc {vdd*bit3}
 vsense isense 0 dc 1.0
 vpd pdsrc 0 dc 0 pwl(0 0 1 0)
 rpd pdsrc pd 1k

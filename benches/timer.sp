@@ -2,9 +2,8 @@ PHOQ wake sequence and settle timer
 .include spice/bias.spice
 .include spice/wake.spice
 
-.param code=6
-.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+* trim pins from the code
+.include benches/trim_pins.spice
 .csparam supply={vdd}
 
 * separate supplies, so that the wake block current can be read alone
@@ -13,10 +12,6 @@ vsupplywake vddwake 0 dc {vdd}
 vground vss 0 dc 0
 vreference vref 0 dc {vdd/2}
 vsense isense 0 dc 1.0
-vtrim0 trim0 0 dc {vdd*bit0}
-vtrim1 trim1 0 dc {vdd*bit1}
-vtrim2 trim2 0 dc {vdd*bit2}
-vtrim3 trim3 0 dc {vdd*bit3}
 
 * PD released at 20 us; a full power-down from 450 to 460 us, then a
 * 2 us pulse at 500 us, inside the second window
