@@ -16,7 +16,7 @@ WAKE_LEAST_RUN_S = 500e-6
 TONE_HZ = 1000.0
 TONE_START_S = 12e-3
 TONE_PERIODS = 4
-RUNNING_SHARE = 0.25
+RUNNING_SHARE = 0.5
 LOOP_CASES = ("buffer", "buffer_settle", "output", "inner", "settle_section")
 
 
@@ -44,11 +44,15 @@ def read_complex(path, count):
     return frequency, [columns[f"re{n}"] + 1j * columns[f"im{n}"] for n in range(count)]
 
 
+def check_running(sense, tag):
+    if not sense > RUNNING_SHARE * trim.TARGET_A:
+        raise trim.TrimError(f"{tag}: bias current {sense:.3g} A is under half its target")
+
+
 def check_active(found, tag, supply):
     sense, settle, mute, hold = ngspice.need(found, "op_sense", "op_settle", "op_mute",
                                              "op_hold")
-    if not sense > RUNNING_SHARE * trim.TARGET_A:
-        raise trim.TrimError(f"{tag}: bias current {sense:.3g} A is not running")
+    check_running(sense, tag)
     for name, level in (("settle", settle), ("mute", mute), ("hold", hold)):
         if level > 0.2 * supply:
             raise trim.TrimError(f"{tag}: {name} is still asserted at the operating point")
@@ -121,9 +125,7 @@ def probe(name):
 def loop(corner, code):
     """Least phase margin of the op-amp loops, each opened at its op-amp output."""
     found = ngspice.run_with_code("loop", corner, code, active_op=True)
-    (sense,) = ngspice.need(found, "op_sense")
-    if not sense > RUNNING_SHARE * trim.TARGET_A:
-        raise trim.TrimError(f"bias current {sense:.3g} A is not running")
+    check_running(ngspice.need(found, "op_sense")[0], "loop")
     folder = Path(corner["folder"])
     margins = {}
     for case in LOOP_CASES:

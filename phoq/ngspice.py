@@ -146,8 +146,7 @@ def run_with_code(name, corner, code, tag=None, control=None, active_op=False):
             if number == len(aids):
                 raise
             print(f"{tag or name}: operating point not reached, trying "
-                  f"{' '.join(OPERATING_POINT_AIDS[number])}", flush=True)
-    raise SimulationError(f"{tag or name}: no operating point aid was tried")
+                  f"{' '.join(aids[number])}", flush=True)
 
 
 def run(deck, folder, name, active_op=False):

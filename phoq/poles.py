@@ -345,7 +345,7 @@ def header(corner, sections_path):
         f".temp {corner['temp']:g}",
         ".option method=gear reltol=1e-4",
         "* Go straight to gmin stepping: at -40 C the direct operating point meets a",
-        "* singular matrix before it recovers, which the run counts as a failure.",
+        "* singular matrix before it recovers.",
         ".option noopiter",
         f".include {spice / 'opamp.spice'}",
         f".include {spice / 'section.spice'}",

@@ -184,4 +184,3 @@ Every macro bench is a plain deck around `benches/fixture.spice`, run by `phoq/b
 | The search by operating points took 4.5 minutes on the loop bench. | Sixteen operating points of a circuit with three copies of the chains, each through gmin stepping. | One transient with the trim pins stepped through the codes takes about a minute there and 5 s on the macro. |
 | The sideband bench at slow_cold stopped on the operating point. | At -40 C gmin stepping ran out of iterations, and the fallback left the settle timer running (SETTLE and MUTE high). | `noopiter itl1=2000` in the sign-off options. |
 | Eleven of thirty mismatch samples of the sideband bench, and one wake sample, stopped on the active operating point. | The same fallback, with a singular matrix at an inner pole resistor node during gmin stepping. | An active operating point that needs the fallback is run again with KLU, then with 10 TOhm from each node to ground, then with both. These change only the numerical path, and the accepted point is a converged one. |
-| The running-bias check of the sideband bench, at half the target, left 6% of margin on the before-trim run at slow_cold. | At -40 C and code 6 the untrimmed bias runs at 2.65 uA, 0.53 of the target, because the trim is set at 27 C. The check only has to tell a running bias from a dead one, which reads picoamperes. | The check on the sideband and loop operating points is a quarter of the target. |
