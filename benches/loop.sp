@@ -16,8 +16,8 @@ vhigh high 0 dc {vdd}
 * bias and its power-down buffers, active
 vpd pdsrc 0 dc 0
 rpd pdsrc pd 1k
-xwake vdd vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake
 xbias vdd vss pdi pdb trim0 trim1 trim2 trim3 vbp isense bias
+xwake vdd vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake
 
 * Every loop is opened at an op-amp output by vprobe (amplifier side minus,
 * network side plus) and fed by iprobe into the network side. Each loop is

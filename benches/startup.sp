@@ -16,8 +16,8 @@ vsense isense 0 dc 1.0
 vpd pdsrc 0 dc 0 pwl(0 0 1 0)
 rpd pdsrc pd 1k
 
-xwake vdd vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake
 xbias vdd vss pdi pdb trim0 trim1 trim2 trim3 vbp isense bias
+xwake vdd vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake
 
 * eleven op-amps as followers at mid-rail, the real gate line load
 xamp1 vref out1 out1 vbp vdd vss opamp

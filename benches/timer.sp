@@ -19,8 +19,8 @@ vpd pdsrc 0 dc {vdd} pwl(0 {vdd} 20u {vdd} 20.1u 0 450u 0 450.1u {vdd} 460u {vdd
 + 500u 0 500.1u {vdd} 502u {vdd} 502.1u 0)
 rpd pdsrc pd 1k
 
-xwake vddwake vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake
 xbias vdd vss pdi pdb trim0 trim1 trim2 trim3 vbp isense bias
+xwake vddwake vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake
 
 * gate line load: 110 op-amp bias units and the wire
 xunits vdd vbp vdd vdd sg13_hv_pmos w=1100u l=2u ng=110 as=212p ad=209p ps=1162u pd=1142u

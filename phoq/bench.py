@@ -44,17 +44,20 @@ def read_complex(path, count):
     return frequency, [columns[f"re{n}"] + 1j * columns[f"im{n}"] for n in range(count)]
 
 
-def check_running(sense, tag):
+def check_running(sense, tag, corner=None):
     if not sense > RUNNING_SHARE * trim.TARGET_A:
         raise trim.TrimError(f"{tag}: bias current {sense:.3g} A is under half its target")
+    if corner and corner.get("searched_a") and \
+            trim.same_part(corner, corner["searched_a"], sense):
+        print(f"{tag}: the macro reads the searched current", flush=True)
 
 
-def check_active(found, tag, supply):
+def check_active(found, tag, corner):
     sense, settle, mute, hold = ngspice.need(found, "op_sense", "op_settle", "op_mute",
                                              "op_hold")
-    check_running(sense, tag)
+    check_running(sense, tag, corner)
     for name, level in (("settle", settle), ("mute", mute), ("hold", hold)):
-        if level > 0.2 * supply:
+        if level > 0.2 * corner["vdd"]:
             raise trim.TrimError(f"{tag}: {name} is still asserted at the operating point")
 
 
@@ -64,7 +67,7 @@ def sideband(corner, code):
     for tag, each in (("before", trim.TARGET_CODE), ("after", code)):
         found = ngspice.run_with_code("sideband", corner, each, f"sideband_{tag}",
                                       active_op=True)
-        check_active(found, tag, corner["vdd"])
+        check_active(found, tag, corner if tag == "after" else dict(corner, searched_a=None))
         path = Path(corner["folder"]) / "ac.txt"
         results[tag] = suppression.worst_from_file(path)
         path.rename(Path(corner["folder"]) / f"ac_{tag}.txt")
@@ -117,6 +120,23 @@ def wake(corner, code):
     print(f"settle_us = {total * 1e6:.2f}")
 
 
+def settle(corner, code):
+    """Capacitor node of the slowest section at the end of a fixed settle window."""
+    control = ["op", 'echo "ref_cap = $&v(xdut.cap)"', 'echo "ref_sense = $&i(vsense)"']
+    reference = ngspice.run_with_code("settle", corner, code, "settle_reference", control,
+                                      active_op=True)
+    ref_cap, ref_sense = ngspice.need(reference, "ref_cap", "ref_sense")
+    check_running(ref_sense, "settle reference", corner)
+
+    found = ngspice.run_with_code("settle", corner, code)
+    cap_end, in_end, sense_end = ngspice.need(found, "cap_end", "in_end", "sense_end")
+    check_running(sense_end, "settle window")
+    print(f"settled_v = {ref_cap:.6f}")
+    print(f"offset_mv = {(ref_cap - corner['vdd'] / 2) * 1e3:.3f}")
+    print(f"input_error_mv = {abs(in_end - ref_cap) * 1e3:.4f}")
+    print(f"error_mv = {abs(cap_end - ref_cap) * 1e3:.4f}")
+
+
 def probe(name):
     """Node of a section output in the bench around the macro."""
     return name if name in ("i", "q") else f"xdut.{name}"
@@ -125,7 +145,7 @@ def probe(name):
 def loop(corner, code):
     """Least phase margin of the op-amp loops, each opened at its op-amp output."""
     found = ngspice.run_with_code("loop", corner, code, active_op=True)
-    check_running(ngspice.need(found, "op_sense")[0], "loop")
+    check_running(ngspice.need(found, "op_sense")[0], "loop", corner)
     folder = Path(corner["folder"])
     margins = {}
     for case in LOOP_CASES:
@@ -152,13 +172,21 @@ def startup(corner, code):
 
 
 BENCHES = {"sideband": sideband, "supply": supply, "tone": tone, "wake": wake,
-           "loop": loop, "startup": startup}
+           "loop": loop, "startup": startup, "settle": settle}
 
 
 def run(name, corner, code=None):
     if code is None:
-        _, circuit, _ = ngspice.bench_deck(name)
-        code, _ = trim.search(corner, circuit)
+        try:
+            code, currents = trim.search(corner)
+            corner = dict(corner, searched_a=currents[code])
+        except trim.NotStarted as error:
+            # A bias that does not start is what the startup bench measures, so
+            # it goes on at the target code and its own figure shows the failure.
+            if name != "startup":
+                raise
+            print(f"{error}; the startup bench runs at the target code", flush=True)
+            code = trim.TARGET_CODE
     print(f"code = {code}", flush=True)
     BENCHES[name](corner, code)
 

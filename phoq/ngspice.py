@@ -18,9 +18,12 @@ TRANSIENT_OP = re.compile(r"(?i)transient op started")
 
 # Solver aids tried in turn on an operating point that ngspice could not reach
 # by gmin or source stepping. They change only the numerical path: KLU pivots
-# differently, and 10 TOhm from each node to ground adds under 0.2 pA a node.
+# differently, 10 TOhm from each node to ground adds under 0.2 pA a node, and a
+# nodeset of the settle timer's ramp at the supply (its active level) guides
+# the first Newton steps, after which every node is free again.
 OPERATING_POINT_AIDS = ((), (".option klu",), (".option rshunt=1e13",),
-                        (".option klu rshunt=1e13",))
+                        (".option klu rshunt=1e13",), ("{ramp}",),
+                        (".option klu", "{ramp}"))
 
 
 class SimulationError(RuntimeError):
@@ -135,7 +138,10 @@ def run_with_code(name, corner, code, tag=None, control=None, active_op=False):
     if not 0 <= int(code) <= 15 or int(code) != code:
         raise ValueError(f"trim code {code} is not 0 to 15")
     title, circuit, own = bench_deck(name)
+    ramp = ramp_nodeset(circuit)
     aids = OPERATING_POINT_AIDS if active_op else OPERATING_POINT_AIDS[:1]
+    aids = [tuple(card.format(ramp=ramp) for card in aid) for aid in aids
+            if ramp or not any("{ramp}" in card for card in aid)]
     for number, aid in enumerate(aids, 1):
         deck = compose(f"{title} (code {code})", corner, circuit,
                        own if control is None else control,
@@ -147,6 +153,17 @@ def run_with_code(name, corner, code, tag=None, control=None, active_op=False):
                 raise
             print(f"{tag or name}: operating point not reached, trying "
                   f"{' '.join(aids[number])}", flush=True)
+
+
+def ramp_nodeset(circuit):
+    """Nodeset card of the timer ramp at the supply, or None with no wake block."""
+    for line in circuit:
+        fields = line.split()
+        if fields and fields[0].lower() == "xdut" and fields[-1].lower() == "phoq":
+            return ".nodeset v(xdut.xwake.ramp)={vdd}"
+        if fields and fields[0].lower() == "xwake" and fields[-1].lower() == "wake":
+            return ".nodeset v(xwake.ramp)={vdd}"
+    return None
 
 
 def run(deck, folder, name, active_op=False):

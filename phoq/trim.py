@@ -16,9 +16,14 @@ RELEASE_S = 2e-6
 EDGE_S = 0.1e-6
 START_S = 100e-6
 SLOT_S = 20e-6
+SAME_PART_TOLERANCE = 2e-3
 
 
 class TrimError(RuntimeError):
+    pass
+
+
+class NotStarted(TrimError):
     pass
 
 
@@ -41,8 +46,9 @@ def choose_code(currents, target_a=TARGET_A):
 
 def code_sources(supply):
     """PD released at once and the trim pins stepped through every code."""
-    lines = [f"vpd pdsrc 0 dc 0 pwl(0 {supply:g} {RELEASE_S:g} {supply:g} "
-             f"{RELEASE_S + EDGE_S:g} 0)"]
+    release = f"{RELEASE_S:g} {supply:g} {RELEASE_S + EDGE_S:g}"
+    lines = [f"vpd pd 0 dc 0 pwl(0 {supply:g} {release} 0)",
+             f"vpdb pdb 0 dc 0 pwl(0 0 {RELEASE_S:g} 0 {RELEASE_S + EDGE_S:g} {supply:g})"]
     for bit in CODES_BITS:
         points = []
         for code in CODES:
@@ -53,20 +59,20 @@ def code_sources(supply):
     return lines
 
 
-def search(corner, circuit):
-    """Sense current for every code at 27 C and 3.3 V, on the bench's own circuit.
+def search(corner):
+    """Sense current for every code at 27 C and 3.3 V, on the bias block alone.
 
-    The search deck holds the device lines of the bench that follows, so a
-    mismatch sample draws the same devices in both runs. Only the PD and trim
-    sources differ: PD is released at once, the bias is given time to start,
-    and the trim pins then step through the codes in one transient, because
-    an operating point of the whole macro can land on a wrong bias.
+    The bias is the first instance of the search deck and of the macro, so a
+    mismatch sample draws the same bias devices in both. PD is released at
+    once, the bias is given time to start, and the trim pins then step
+    through the codes in one transient.
     """
     print(f"trim search at {corner['corner']}, {TRIM_TEMP:g} C, {TRIM_VDD:g} V", flush=True)
-    replaced = ("vpd ",) + tuple(f"vtrim{bit} " for bit in CODES_BITS)
+    _, circuit, _ = ngspice.bench_deck("trim_search")
+    replaced = ("vpd ", "vpdb ") + tuple(f"vtrim{bit} " for bit in CODES_BITS)
     kept = [line for line in circuit if not line.lower().startswith(replaced)]
     if len(circuit) - len(kept) != len(replaced):
-        raise TrimError("the bench has no vpd source or no vtrim0 to vtrim3 sources")
+        raise TrimError("the search deck lacks one of its vpd, vpdb or vtrim sources")
     control = ["save i(vsense)", f"tran 0.2u {START_S + len(CODES) * SLOT_S:g} 0 1u"]
     for code in CODES:
         start = START_S + code * SLOT_S
@@ -83,17 +89,33 @@ def search(corner, circuit):
         mark = " <" if each == code else ""
         print(f"  code {each:2d}: {currents[each] * 1e6:7.3f} uA{mark}", flush=True)
     if error_pct(currents[code]) > 50:
-        raise TrimError(f"no code comes within half of the target ({currents[code]:.3g} A): "
-                        "the bias did not start in the search")
+        raise NotStarted(f"no code comes within half of the target ({currents[code]:.3g} A): "
+                         "the bias did not start in the search")
     return code, currents
+
+
+def same_part(corner, searched_a, bench_a, tolerance=SAME_PART_TOLERANCE):
+    """Check that a bench at the search's own conditions reads the searched current.
+
+    Only a bench at 27 C and 3.3 V can be compared. A difference means that
+    the search and the bench drew different bias devices.
+    """
+    if not (math.isclose(corner["temp"], TRIM_TEMP) and math.isclose(corner["vdd"], TRIM_VDD)):
+        return False
+    error_pct(bench_a, searched_a)
+    if abs(bench_a / searched_a - 1.0) > tolerance:
+        raise TrimError(f"the bench reads {bench_a:.6g} A where the search read "
+                        f"{searched_a:.6g} A at the same code: not the same bias devices")
+    return True
 
 
 def trimmed_current(corner):
     """Trim bench: the sense current with the chosen code at the point's supply."""
-    _, circuit, _ = ngspice.bench_deck("trim")
-    code, _ = search(corner, circuit)
+    code, currents = search(corner)
     found = ngspice.run_with_code("trim", corner, code)
     (current,) = ngspice.need(found, "sense")
+    if same_part(corner, currents[code], current):
+        print("the macro reads the searched current at this supply", flush=True)
     print(f"code = {code}")
     print(f"isense_ua = {current * 1e6:.4f}")
     print(f"error_pct = {error_pct(current):.4f}")

@@ -6,8 +6,10 @@
 .subckt phoq vdd vss vref in i q pd trim0 trim1 trim2 trim3 isense
 
 * control and bias
-xwake vdd vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake
+* The bias stays the first instance, so that the trim search, which runs the
+* bias block alone, draws the same mismatch for it as the whole macro does.
 xbias vdd vss pdi pdb trim0 trim1 trim2 trim3 vbp isense bias
+xwake vdd vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake
 
 * input buffer
 xbuf in vref buf mute muteb vbp vdd vss inbuf

@@ -57,3 +57,28 @@ def test_garbled_current_fails(bad):
     currents[3] = bad
     with pytest.raises(trim.TrimError):
         trim.choose_code(currents)
+
+
+TRIM_POINT = {"temp": 27.0, "vdd": 3.3}
+
+
+def test_same_part_within_tolerance():
+    assert trim.same_part(TRIM_POINT, 5.0e-6, 5.005e-6)
+
+
+@pytest.mark.parametrize("searched, bench", [(5.0e-6, 5.02e-6), (5.02e-6, 5.0e-6),
+                                             (5.0e-6, 2.5e-6), (5.0e-6, -5.0e-6)])
+def test_other_part_fails_in_both_orders(searched, bench):
+    # 0.4% apart in either order, half the current, or the sign swapped
+    with pytest.raises(trim.TrimError):
+        trim.same_part(TRIM_POINT, searched, bench)
+
+
+@pytest.mark.parametrize("point", [{"temp": 27.0, "vdd": 3.0}, {"temp": -40.0, "vdd": 3.3}])
+def test_same_part_only_at_trim_point(point):
+    assert trim.same_part(point, 5.0e-6, 2.5e-6) is False
+
+
+def test_garbled_bench_current_fails():
+    with pytest.raises(trim.TrimError):
+        trim.same_part(TRIM_POINT, 5.0e-6, math.nan)
