@@ -1,10 +1,12 @@
 # PHOQ build and checks
 
 PYTHON ?= python3
+# The kit's PCells need the klayout module, which $(PYTHON_EXE) has
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG = signoff/phoq.toml
 
-.PHONY: all macro check test signoff gmid poles opamp clean
+.PHONY: all macro check test signoff gmid poles opamp layout clean
 
 all: macro
 
@@ -34,6 +36,12 @@ poles:
 # Op-amp open-loop gain, phase margin, offset and current at typical
 opamp:
 	cd benches && ngspice -b opamp_ac.sp
+
+# Draw section i1 into build/gds/section_i1.gds and redraw doc/section_layout.png
+layout:
+	$(KLAYOUT_PYTHON) layout/devices.py
+	$(PYTHON) layout/section.py
+	$(KLAYOUT_PYTHON) layout/picture.py
 
 clean:
 	rm -rf build

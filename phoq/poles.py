@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -43,6 +44,9 @@ CMIM_EDGE_AF_UM = 40.0
 # Metal2 wire loads, estimated
 WIRE_FF_UM = 0.08
 CELL_PITCH_UM = 32.0
+
+# Sections drawn in layout/, whose extracted netlist carries the real wiring
+DRAWN = ("i1",)
 
 POLE_GOAL = 5e-4
 TUNING_ROUNDS = 6
@@ -280,10 +284,11 @@ def _section(name, design, probed=False):
              "xgain in out inn vss section_gain",
              "xswitches in cap vref hold holdb settle settleb vdd vss section_switches",
              f"xpole in cap vss pole_{name}",
-             f"xcapacitor cap vref capacitor_{name}",
-             "* estimated wire loads"]
-    for net, load in wires.items():
-        lines.append(f"xw{net} {net} vss cparasitic c={load:.1f}f")
+             f"xcapacitor cap vref capacitor_{name}"]
+    if probed or name not in DRAWN:
+        lines.append("* estimated wire loads")
+        for net, load in wires.items():
+            lines.append(f"xw{net} {net} vss cparasitic c={load:.1f}f")
     lines.append(f".ends {'probed' if probed else 'section'}_{name}")
     return lines
 
@@ -312,6 +317,28 @@ def probed_netlist(designs):
         lines.append("")
         lines += _section(name, design, probed=True)
     return "\n".join(lines) + "\n"
+
+
+def stored_designs(path=SECTIONS_FILE):
+    """The sizes that a written netlist holds, so that it can be rewritten without tuning."""
+    text = Path(path).read_text()
+    i_names, q_names = chain_names()
+    designs = {}
+    for name in i_names + q_names:
+        pole = re.search(rf"^\.subckt pole_{name} .*?^\.ends", text, re.M | re.S)
+        capacitor = re.search(rf"^\.subckt capacitor_{name} .*?^\.ends", text, re.M | re.S)
+        if not pole or not capacitor:
+            raise PoleError(f"pole_{name} or capacitor_{name} is missing from {path}")
+        size = r" rhigh w=([\d.]+)u l=([\d.]+)u"
+        units = re.findall(r"^xunit\d+ .*" + size, pole[0], re.M)
+        last = re.search(r"^xlast .*" + size, pole[0], re.M)
+        if not units or not last:
+            raise PoleError(f"pole_{name} in {path} has no units")
+        designs[name] = {"pole_hz": sections_pole(path, name),
+                         "cells": len(re.findall(r"^xcell\d+ ", capacitor[0], re.M)),
+                         "width": float(units[0][0]), "units": len(units),
+                         "unit_um": float(units[0][1]), "last_um": float(last[2])}
+    return designs
 
 
 def chain_names():
@@ -584,9 +611,21 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=["typical"], choices=list(CORNERS))
     parser.add_argument("--no-write", action="store_true",
                         help="leave spice/sections.spice as it is")
+    parser.add_argument("--rewrite", action="store_true",
+                        help="rewrite spice/sections.spice from the sizes it holds, without tuning")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
+
+    if args.rewrite:
+        try:
+            designs = stored_designs()
+        except PoleError as error:
+            print(f"poles: {error}", file=sys.stderr)
+            return 1
+        SECTIONS_FILE.write_text(netlist(designs))
+        print(f"wrote {SECTIONS_FILE.relative_to(ROOT)} from its stored sizes")
+        return 0
 
     try:
         # place the poles
