@@ -142,6 +142,10 @@ ptap_rail("ptap_gain", x0 - 4.0, rail_top)
 for head in (x0 - 0.41, right):
     box(METALS["M1"], head, -1.5, head + 0.26, 1.0)
     box(METALS["M1"], head, 11 * GAIN_PITCH + 3.0, head + 0.26, rail_top + 0.5)
+for x in (x0 - 3.0, x0 + gain_length + 11.5):
+    line("M2", x, -1.5, x, rail_top + 0.5)
+    via(x, -1.5, "M1", "M2")
+    via(x, rail_top + 0.5, "M1", "M2")
 
 # Pole resistor, a serpentine of equal units and the short last one
 pole_x, pole_y = x0 + gain_length - 297.0, 66.0
