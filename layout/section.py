@@ -328,11 +328,12 @@ for column in range(CELL_COLUMNS):
         x, y = cells_x + column * CELL_PITCH, cells_y + row * CELL_PITCH
         place("cap_unit", x, y)
         if column + 1 < CELL_COLUMNS:
-            box(METALS["M5"], x + 29, y + 13, x + 35, y + 17)
-            box(METALS["TM1"], x + 28, y + 12, x + 36, y + 18)
-        if row + 1 < CELL_ROWS:
-            box(METALS["M5"], x + 13, y + 29, x + 17, y + 35)
-            box(METALS["TM1"], x + 12, y + 28, x + 18, y + 36)
+            box(METALS["M5"], x + 29, y + 3, x + 35, y + 6)
+            box(METALS["TM1"], x + 28, y + 14, x + 36, y + 16)
+        if row + 1 < CELL_ROWS and column == CELL_COLUMNS - 1:
+            box(METALS["M5"], x + 24, y + 29, x + 27, y + 35)
+        if row + 1 < CELL_ROWS and column == 0:
+            box(METALS["TM1"], x + 14, y + 28, x + 16, y + 36)
 
 # capacitor node: pole end, switches and the pair's gate into the top plates
 b_y = pole_y + (units - 1) * POLE_PITCH + 0.25
