@@ -16,8 +16,8 @@ vpdb pdb 0 dc {vdd} pulse(0 {vdd} 2u 100n 100n 1 2)
 
 xdut vdd vss pd pdb trim0 trim1 trim2 trim3 vbp isense bias
 
-* gate line load: 110 op-amp bias units and the wire
-xunits vdd vbp vdd vdd sg13_hv_pmos w=1100u l=2u ng=110 as=212p ad=209p ps=1162u pd=1142u
+* gate line load: 132 op-amp bias units and the wire
+xunits vdd vbp vdd vdd sg13_hv_pmos w=1320u l=2u ng=132 as=253.8p ad=250.8p ps=1390.76u pd=1370.16u
 xwire vbp vss cparasitic c=200f
 
 .control

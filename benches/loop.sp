@@ -122,7 +122,7 @@ alter iprobes ac=0
 * output: series voltage, then shunt current
 alter vprobeo ac=1
 ac dec 40 100 100meg
-wrdata loop_output_voltage.txt v(oamp) v(onet)
+wrdata loop_output_voltage.txt v(oamp) v(onet) v(xoutput.inn)
 alter vprobeo ac=0
 alter iprobeo ac=1
 ac dec 40 100 100meg
@@ -132,7 +132,7 @@ alter iprobeo ac=0
 * inner: series voltage, then shunt current
 alter vproben ac=1
 ac dec 40 100 100meg
-wrdata loop_inner_voltage.txt v(namp) v(nnet)
+wrdata loop_inner_voltage.txt v(namp) v(nnet) v(xinner.inn)
 alter vproben ac=0
 alter iproben ac=1
 ac dec 40 100 100meg

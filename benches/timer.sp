@@ -22,8 +22,8 @@ rpd pdsrc pd 1k
 xbias vdd vss pdi pdb trim0 trim1 trim2 trim3 vbp isense bias
 xwake vddwake vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake
 
-* gate line load: 110 op-amp bias units and the wire
-xunits vdd vbp vdd vdd sg13_hv_pmos w=1100u l=2u ng=110 as=212p ad=209p ps=1162u pd=1142u
+* gate line load: 132 op-amp bias units and the wire
+xunits vdd vbp vdd vdd sg13_hv_pmos w=1320u l=2u ng=132 as=253.8p ad=250.8p ps=1390.76u pd=1370.16u
 xwirevbp vbp vss cparasitic c=200f
 
 * control loads: ten section switch gates and the wire on each line

@@ -17,7 +17,9 @@ TONE_HZ = 1000.0
 TONE_START_S = 12e-3
 TONE_PERIODS = 4
 RUNNING_SHARE = 0.5
+DRIVE_LIMIT_OHM = 1000.0
 LOOP_CASES = ("buffer", "buffer_settle", "output", "inner", "settle_section")
+FEEDBACK_CASES = ("output", "inner")
 
 
 def read_columns(path, names):
@@ -137,6 +139,21 @@ def settle(corner, code):
     print(f"error_mv = {abs(cap_end - ref_cap) * 1e3:.4f}")
 
 
+def drive(corner, code):
+    """Largest current each op-amp output sources and sinks at the signal peaks."""
+    found = ngspice.run_with_code("drive", corner, code, active_op=True)
+    check_running(ngspice.need(found, "op_sense")[0], "drive", corner)
+    folder = Path(corner["folder"])
+    limits = {}
+    for case, column in (("source", "sourced"), ("sink", "sunk")):
+        current, waves = read_columns(folder / f"drive_{case}.txt", [column])
+        limits[case], bound = measure.drive_limit(current, waves[column], DRIVE_LIMIT_OHM)
+        if bound:
+            print(f"{case}_ua is a lower bound: the sweep ended first")
+        print(f"{case}_ua = {limits[case] * 1e6:.2f}")
+    print(f"drive_ua = {min(limits.values()) * 1e6:.2f}")
+
+
 def probe(name):
     """Node of a section output in the bench around the macro."""
     return name if name in ("i", "q") else f"xdut.{name}"
@@ -147,20 +164,30 @@ def loop(corner, code):
     found = ngspice.run_with_code("loop", corner, code, active_op=True)
     check_running(ngspice.need(found, "op_sense")[0], "loop", corner)
     folder = Path(corner["folder"])
-    margins = {}
+    margins, ratios = {}, {}
     for case in LOOP_CASES:
-        frequency, (left, right) = read_complex(folder / f"loop_{case}_voltage.txt", 2)
+        count = 3 if case in FEEDBACK_CASES else 2
+        frequency, voltages = read_complex(folder / f"loop_{case}_voltage.txt", count)
         again, (joined, probe) = read_complex(folder / f"loop_{case}_current.txt", 2)
         if frequency.shape != again.shape or not np.allclose(frequency, again):
             raise measure.MeasureError(f"{case}: the two sweeps differ in frequency")
         # The probe source reads the current from the network back into the amplifier
-        gain = measure.loop_gain(left, right, joined, 1.0 - probe)
+        gain = measure.loop_gain(voltages[0], voltages[1], joined, 1.0 - probe)
         margins[case], crossing = measure.phase_margin(frequency, gain)
         print(f"  {case:15s} {margins[case]:6.2f} deg at {crossing / 1e6:.3f} MHz, "
               f"{20 * np.log10(abs(gain[0])):.1f} dB at {frequency[0]:g} Hz", flush=True)
+        if case in FEEDBACK_CASES:
+            # With the section input at AC ground, the gain pair alone carries
+            # the injected signal from the output back to the inverting input.
+            pole, bound = measure.feedback_pole(frequency, voltages[2] / voltages[1])
+            ratios[case] = pole / crossing
+            note = " (lower bound)" if bound else ""
+            print(f"  {case:15s} feedback pole {pole / 1e6:.3f} MHz{note}, "
+                  f"{ratios[case]:.2f} times the crossover", flush=True)
     for case, margin in margins.items():
         print(f"pm_{case}_deg = {margin:.3f}")
     print(f"pm_deg = {min(margins.values()):.3f}")
+    print(f"feedback_ratio = {min(ratios.values()):.3f}")
 
 
 def startup(corner, code):
@@ -172,7 +199,8 @@ def startup(corner, code):
 
 
 BENCHES = {"sideband": sideband, "supply": supply, "tone": tone, "wake": wake,
-           "loop": loop, "startup": startup, "settle": settle}
+           "loop": loop, "startup": startup, "settle": settle,
+           "drive": drive}
 
 
 def run(name, corner, code=None):

@@ -135,3 +135,48 @@ def phase_margin(freq_hz, gain):
     share = m0 / (m0 - m1)
     at_unity = phase[index - 1] + share * (phase[index] - phase[index - 1])
     return float(180.0 + np.degrees(at_unity)), float(10 ** (f0 + share * (f1 - f0)))
+
+
+def feedback_pole(freq_hz, beta):
+    """Frequency at which the feedback factor lags its low-frequency value by 45 degrees.
+
+    Returns the top of the sweep, marked as a lower bound, when it never does.
+    """
+    freq = np.asarray(freq_hz, dtype=float)
+    beta = np.asarray(beta, dtype=complex)
+    if freq.ndim != 1 or freq.shape != beta.shape or freq.size < 2:
+        raise MeasureError("feedback factor and frequency differ in shape")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(beta))):
+        raise MeasureError("feedback factor holds a value that is not finite")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency points are not rising")
+    if not 0.05 < abs(beta[0]) < 1.0 or np.real(beta[0]) <= 0:
+        raise MeasureError(f"feedback factor {beta[0]:.4g} at the lowest frequency is not "
+                           "a divider ratio")
+    lag = -np.degrees(np.unwrap(np.angle(beta / beta[0])))
+    beyond = np.nonzero(lag >= 45.0)[0]
+    if beyond.size == 0:
+        return float(freq[-1]), True
+    index = beyond[0]
+    if index == 0:
+        raise MeasureError("feedback factor lags 45 degrees at the lowest frequency")
+    share = (45.0 - lag[index - 1]) / (lag[index] - lag[index - 1])
+    f0, f1 = np.log10(freq[index - 1]), np.log10(freq[index])
+    return float(10 ** (f0 + share * (f1 - f0))), False
+
+
+def drive_limit(current_a, voltage_v, resistance_ohm):
+    """Load current at which a follower's output resistance first exceeds a limit.
+
+    The current is swept up from zero. Returns the last current before the
+    incremental resistance dV/dI first rises past resistance_ohm, and the
+    largest swept current, marked as a lower bound, when it never does.
+    """
+    current_a, voltage_v = _series(current_a, voltage_v)
+    if current_a[0] != 0:
+        raise MeasureError("the load sweep does not start at zero")
+    slope = np.abs(np.diff(voltage_v) / np.diff(current_a))
+    above = np.nonzero(slope > resistance_ohm)[0]
+    if above.size == 0:
+        return float(current_a[-1]), True
+    return float(current_a[above[0]]), False

@@ -12,7 +12,6 @@ FAILURE = re.compile(r"(?i)(^error|\berror:|timestep too small|simulation\(s\) a
                      r"could not find)")
 
 
-CELL_FILES = ("spice/opamp.spice", "spice/bias.spice", "spice/wake.spice")
 TRANSIENT_OP = re.compile(r"(?i)transient op started")
 
 
@@ -98,36 +97,61 @@ def compose(title, corner, circuit, control, params=()):
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
-def bench_deck(name):
-    """The plain deck of a bench, split into title, circuit and control."""
+def bench_deck(name, netlist=None):
+    """The plain deck of a bench, split into title, circuit and control.
+
+    The project's own include files are put in line, so that a search can
+    replace sources, and every subcircuit that the sign-off netlist defines
+    (the leaf cells, and a drawn cell's extraction) is dropped from them.
+    """
     path = ROOT / "benches" / f"{name}.sp"
     if not path.is_file():
         raise SimulationError(f"bench deck {path} is missing")
     title, circuit, control = split_deck(path.read_text())
-    return title, expand_bench_includes(circuit), control
+    supplied = netlist_cells(netlist) if netlist else set()
+    return title, drop_cells(expand_includes(circuit), supplied), control
 
 
-def expand_bench_includes(lines):
-    """Put the bench's own include files in line, so that a search can replace sources.
+def netlist_cells(path):
+    """Names of the subcircuits that a netlist defines."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"netlist {path} is missing")
+    return {line.split()[1].lower() for line in path.read_text().splitlines()
+            if line.lower().startswith(".subckt ") and len(line.split()) > 1}
 
-    A deck's own copy of a leaf cell is dropped, because the sign-off netlist
-    holds every leaf cell already.
-    """
+
+def expand_includes(lines):
+    """Put the project's own include files in line."""
     expanded = []
     for line in lines:
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include" and \
-                fields[1] in CELL_FILES:
-            continue
-        if len(fields) == 2 and fields[0].lower() == ".include" and \
-                fields[1].startswith("benches/"):
+                fields[1].startswith(("benches/", "spice/")):
             path = ROOT / fields[1]
             if not path.is_file():
                 raise SimulationError(f"included file {path} is missing")
-            expanded += expand_bench_includes(path.read_text().splitlines())
+            expanded += expand_includes(path.read_text().splitlines())
         else:
             expanded.append(line)
     return expanded
+
+
+def drop_cells(lines, names):
+    """Lines without the subcircuit definitions of the given names."""
+    kept, dropping = [], None
+    for line in lines:
+        fields = line.lower().split()
+        if dropping is None and len(fields) > 1 and fields[0] == ".subckt" and \
+                fields[1] in names:
+            dropping = fields[1]
+        if dropping is None:
+            kept.append(line)
+        elif fields[:1] == [".ends"]:
+            dropping = None
+    if dropping:
+        raise SimulationError(f"subcircuit {dropping} has no .ends")
+    return kept
 
 
 def run_with_code(name, corner, code, tag=None, control=None, active_op=False):
@@ -137,7 +161,7 @@ def run_with_code(name, corner, code, tag=None, control=None, active_op=False):
     """
     if not 0 <= int(code) <= 15 or int(code) != code:
         raise ValueError(f"trim code {code} is not 0 to 15")
-    title, circuit, own = bench_deck(name)
+    title, circuit, own = bench_deck(name, corner["netlist"])
     ramp = ramp_nodeset(circuit)
     aids = OPERATING_POINT_AIDS if active_op else OPERATING_POINT_AIDS[:1]
     aids = [tuple(card.format(ramp=ramp) for card in aid) for aid in aids

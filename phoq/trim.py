@@ -68,7 +68,7 @@ def search(corner):
     through the codes in one transient.
     """
     print(f"trim search at {corner['corner']}, {TRIM_TEMP:g} C, {TRIM_VDD:g} V", flush=True)
-    _, circuit, _ = ngspice.bench_deck("trim_search")
+    _, circuit, _ = ngspice.bench_deck("trim_search", corner["netlist"])
     replaced = ("vpd ", "vpdb ") + tuple(f"vtrim{bit} " for bit in CODES_BITS)
     kept = [line for line in circuit if not line.lower().startswith(replaced)]
     if len(circuit) - len(kept) != len(replaced):

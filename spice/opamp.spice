@@ -15,10 +15,12 @@ xpair2 stage1 inp tail tail sg13_hv_pmos w=72u l=2u ng=4 as=19.08p ad=13.68p ps=
 xload1 diode diode vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xload2 stage1 diode vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-* second stage, eight load fingers at the load's current density to null the systematic offset
-xdriver out stage1 vss vss sg13_hv_nmos w=96u l=4u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
+* second stage, ten load fingers at the load's current density to null the systematic offset
+xdriver out stage1 vss vss sg13_hv_nmos w=120u l=4u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u
 
-* second-stage source, eight bias units (40 uA)
+* second-stage source, ten bias units (50 uA)
+* The output must source 30 uA peak at slow_cold, where the trimmed unit
+* current falls to about 3.4 uA; eight units gave only 26.5 uA there.
 xsource1 out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xsource2 out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xsource3 out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -27,6 +29,8 @@ xsource5 out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u 
 xsource6 out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xsource7 out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xsource8 out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xsource9 out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xsource10 out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Miller compensation with nulling resistor
 xnull stage1 miller vss rhigh w=1u l=2u b=0

@@ -153,3 +153,75 @@ def test_wake_time_short_run_and_missing_probe_fail():
     with pytest.raises(measure.MeasureError):
         measure.wake_time(time, release, settle, sense, float("nan"), outputs,
                           {"i": 1.65, "q": 1.65}, 3.3)
+
+
+def knee_sweep(knee_a):
+    # 50 ohm follower output up to the knee, then 100 kOhm once the source runs out
+    current = np.linspace(0, 80e-6, 161)
+    voltage = 1.85 - 50 * current - 1e5 * np.clip(current - knee_a, 0, None)
+    return current, voltage
+
+
+@pytest.mark.parametrize("knee", [20e-6, 40e-6])
+def test_drive_limit_at_the_knee(knee):
+    limit, bound = measure.drive_limit(*knee_sweep(knee), 1000.0)
+    assert limit == pytest.approx(knee, abs=0.6e-6)
+    assert not bound
+
+
+def test_drive_limit_reads_a_rising_output_too():
+    # A sinking follower's output rises with the load; the slope is taken as a size
+    current, voltage = knee_sweep(30e-6)
+    limit, _ = measure.drive_limit(current, 3.3 - voltage, 1000.0)
+    assert limit == pytest.approx(30e-6, abs=0.6e-6)
+
+
+def test_drive_limit_beyond_the_sweep_is_a_bound():
+    current = np.linspace(0, 80e-6, 161)
+    limit, bound = measure.drive_limit(current, 1.85 - 50 * current, 1000.0)
+    assert limit == pytest.approx(80e-6)
+    assert bound
+
+
+@pytest.mark.parametrize("current, voltage", [
+    ([1e-6, 2e-6, 3e-6], [1.85, 1.85, 1.85]),
+    ([0.0, 1e-6, 1e-6], [1.85, 1.85, 1.85]),
+    ([0.0, 1e-6, 2e-6], [1.85, np.nan, 1.85]),
+    ([0.0], [1.85]),
+])
+def test_drive_limit_refuses_a_garbled_sweep(current, voltage):
+    with pytest.raises(measure.MeasureError):
+        measure.drive_limit(current, voltage, 1000.0)
+
+
+def one_pole_beta(pole_hz, sign=1.0):
+    freq = np.logspace(2, 8, 241)
+    return freq, sign * 0.5 / (1 + 1j * freq / pole_hz)
+
+
+@pytest.mark.parametrize("pole", [3e6, 6e6])
+def test_feedback_pole_of_one_pole(pole):
+    found, bound = measure.feedback_pole(*one_pole_beta(pole))
+    assert found == pytest.approx(pole, rel=0.01)
+    assert not bound
+
+
+def test_feedback_pole_above_the_sweep_is_a_bound():
+    found, bound = measure.feedback_pole(*one_pole_beta(1e9))
+    assert found == pytest.approx(1e8)
+    assert bound
+
+
+@pytest.mark.parametrize("scale", [-1.0, 4.0])
+def test_feedback_factor_that_is_no_divider_fails(scale):
+    # A swapped sign or a gain in place of a divider ratio is refused
+    freq, beta = one_pole_beta(5e6)
+    with pytest.raises(measure.MeasureError):
+        measure.feedback_pole(freq, scale * beta)
+
+
+def test_feedback_factor_with_a_gap_fails():
+    freq, beta = one_pole_beta(5e6)
+    beta[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.feedback_pole(freq, beta)

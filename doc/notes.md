@@ -35,7 +35,7 @@ The pole is measured on the RC itself, as the frequency where the capacitor node
 
 | Section | Width (um) | Units + last | Unit (um) | Last (um) | W L (um2) | R (MOhm) | Cells | C (pF) | Body / C (%) | Pole error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| i1 | 0.5 | 13 + 1 | 297 | 137.385 | 1999 | 12.947 | 72 | 97.5 | 0.391 | +0.0008 |
+| i1 | 0.5 | 13 + 1 | 297 | 127.375 | 1994 | 12.915 | 72 | 97.5 | 0.389 | -0.0005 (extracted) |
 | i2 | 0.6 | 8 + 1 | 272 | 130.870 | 1384 | 6.033 | 45 | 61.0 | 0.395 | +0.0009 |
 | i3 | 1.0 | 5 + 1 | 286 | 138.410 | 1568 | 2.319 | 41 | 55.5 | 0.397 | +0.0008 |
 | i4 | 1.5 | 3 + 1 | 281 | 138.120 | 1472 | 0.940 | 34 | 46.1 | 0.396 | +0.0008 |
@@ -174,7 +174,9 @@ Not run yet: mismatch of the bias and trim, the bias inside the whole macro at s
 
 ## Integration
 
-Every macro bench is a plain deck around `benches/fixture.spice`, run by `phoq/bench.py` or `phoq/trim.py` at the code that the trim search picks for the same part. The search deck holds the bench's own device lines, so a mismatch sample draws the same devices in the search and in the bench. Only its PD and trim sources are replaced. PD is released at 2 us, the bias is given 100 us to start, and the trim pins then step through the sixteen codes in 20 us slots of one transient. The search takes about 5 s on the macro at typical.
+Every macro bench is a plain deck around `benches/fixture.spice`, run by `phoq/bench.py` or `phoq/trim.py` at the code that the trim search picks for the same part. The search runs the bias block alone (`benches/trim_search.sp`), with the gate line loaded as in the macro. PD is released at 2 us, the bias is given 100 us to start, and the trim pins then step through the sixteen codes in 20 us slots of one transient, which takes a few seconds.
+
+The bias is the first instance of the macro, of every bench and of the search deck. ngspice draws mismatch in instance order, so a sample then draws the same bias devices in the search and in the bench. A bench that runs at 27 C and 3.3 V checks this, and fails if its sense current at the chosen code differs from the search's by more than 0.2%. On typical sample 7 the bias alone and the macro both read 5.09052 uA at code 6.
 
 ### Failures met
 
@@ -184,3 +186,69 @@ Every macro bench is a plain deck around `benches/fixture.spice`, run by `phoq/b
 | The search by operating points took 4.5 minutes on the loop bench. | Sixteen operating points of a circuit with three copies of the chains, each through gmin stepping. | One transient with the trim pins stepped through the codes takes about a minute there and 5 s on the macro. |
 | The sideband bench at slow_cold stopped on the operating point. | At -40 C gmin stepping ran out of iterations, and the fallback left the settle timer running (SETTLE and MUTE high). | `noopiter itl1=2000` in the sign-off options. |
 | Eleven of thirty mismatch samples of the sideband bench, and one wake sample, stopped on the active operating point. | The same fallback, with a singular matrix at an inner pole resistor node during gmin stepping. | An active operating point that needs the fallback is run again with KLU, then with 10 TOhm from each node to ground, then with both. These change only the numerical path, and the accepted point is a converged one. |
+| After the bias was moved first in the macro, typical sample 9 of the sideband bench stopped on its operating point with every aid. | A singular matrix in the wake block during gmin stepping, for this draw of devices. | A nodeset of the timer ramp at VDD, its active level, joins the aids as the last two steps. It only guides the first Newton steps, and the sample then read 50.6 dB. |
+
+## Output drive and settle
+
+### Output drive
+
+Each op-amp output drives its own R2 and the next section's R1, and must source and sink 30 uA at the signal peaks. `benches/drive.sp` runs two op-amps as followers at VREF plus and minus 200 mV on the real bias, sweeps a load current out of one output and into the other, and reports the current at which the follower's incremental output resistance first passes 1 kOhm. The class-A output sources at most its source current, and sinks far more.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The output sourced only 26.5 uA at slow_cold (40.0 uA at typical). | The source was eight bias units, and at -40 C the trimmed unit current falls to 3.37 uA. | Ten source units and ten driver fingers (33.5 uA at slow_cold). Each op-amp now draws 60 uA at typical, over its 55 uA budget, and the macro 673.2 uA against the 760 uA limit. Phase margin rose from 72.4 to 76.3 degrees on the op-amp bench. |
+
+### Settle window
+
+`benches/settle.sp` drives section q1, the slowest, from a follower 20 mV above VREF, with PD, HOLD and SETTLE as the wake control gives them and a settle window of 60 us, the shortest in the plan. The capacitor node is read 2 us after SETTLE has fallen, so the charge that the switch injects as it opens is counted, and compared with its active operating point. The error was 0.09 mV at typical, with the settle switch working. With its gates tied off the node stays near VREF, and the error reads 18.4 mV.
+
+## Drawn section
+
+Section i1 is drawn from the kit's own PCells. `layout/devices.py` runs the PCells under `$PYTHON_EXE` and writes each device to `build/layout/devices.gds`. It reads the op-amp sizes from `spice/opamp.spice` and the pole unit lengths from `spice/sections.spice`, so the drawing follows the netlists. `layout/section.py` (gdstk) places the devices, draws the wiring and writes `build/gds/section_i1.gds`. `layout/picture.py` draws `doc/section_layout.png`. Run `make layout` for all three.
+
+![Section i1](section_layout.png)
+
+The gain pair runs along the bottom as twelve horizontal units of 4 x 550 um, with a dummy at each end shorted to the substrate rail beside it. The inverting input joins the left ends, and R1 and R2 end at the input and output bars on the right. Five units a side cannot share one centroid in ten slots, so the order R1 R2 R2 R1 R2 R1 R2 R1 R1 R2 is used. It leaves the centroids 0.2 pitch apart with equal second moments. The pole resistor lies above the pair as a serpentine of 0.5 um units, from the input bar at the right to the capacitor array above it. The 72 cells of the array are joined by Metal5 bridges (VREF) and TopMetal1 bridges (capacitor node), each in a tree. The op-amp, its Miller capacitor and the switches sit at the left. The bounding box is 568.2 x 297.8 um (0.169 mm2).
+
+| Port | Layer of its label | Place |
+|---|---|---|
+| in, out | Metal2 | bars at the right end of the gain pair |
+| inn | Metal1 | bar at the left end of the gain pair |
+| vref | Metal5 | tab under the capacitor array |
+| hold, holdb, settle, settleb | Metal2 | gate lines of the switches |
+| vbp, vdd | Metal2 | left edge of the op-amp |
+| vss | Metal1 | lower substrate rail |
+
+### Sign-off
+
+`signoff/section.toml` checks the cell against `section_i1` of `spice/sections.spice` with the subcircuits under it. Its one row, gain_match, comes from `benches/match.sp`. The bench holds the capacitor node at VREF through the hold switch, drives IN 100 mV below VREF, loads the output with 38 kOhm to VREF and 1 pF, and biases the op-amp from one diode-connected unit and 5 uA. It reads R2/R1 as (V(out) - V(inn))/(V(inn) - V(in)) from one operating point, with `inn` probed by its label. The options `reltol=1e-6 vntol=1e-10` keep the solver error far below the 0.01% that the row resolves.
+
+While you draw, `signoff extract signoff/section.toml section_i1` matches and extracts the cell in a few seconds. `signoff run signoff/section.toml -j 2` takes under a minute.
+
+| Check | Result |
+|---|---|
+| DRC | no violation |
+| LVS | 119 devices and 10 ports match |
+| Wiring capacitance | 4512 fF, most of it VREF and the floating bodies of the resistors |
+| gain_match, 30 samples at typical | worst 0.115% (sample 19), every sample under 0.3% |
+| gain_match, no mismatch | 0.00003% on both the schematic and the extracted netlist |
+
+### Pole of the drawn section
+
+The pole is measured as in `phoq/poles.py`, as the frequency where the capacitor node lags the input by 45 degrees, with section i2 as the load. In the extracted netlist the capacitor node carries 181 fF to VREF, 105 fF to VSS and 17 fF to the op-amp's tail, against the 37.7 fF that the schematic estimated. This moves the pole 0.29% below the schematic's, so the last unit of `pole_i1` was shortened from 137.385 to 127.375 um in the netlist and the layout together.
+
+| Netlist at typical | Last unit 137.385 um | Last unit 127.375 um |
+|---|---|---|
+| schematic, without wire loads | 125.6233 Hz | 125.9393 Hz |
+| extracted | 125.2596 Hz | 125.5734 Hz (-0.0005% from 125.5740 Hz) |
+
+`section_i1` no longer carries the estimated wire loads. `python3 -m phoq.poles --rewrite` writes `spice/sections.spice` again from the sizes it holds, without placing or tuning, which is how the file was changed. Note that `make poles` tunes every section on its schematic and would move the last unit of i1 back.
+
+### Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS found a driver of 96 um and 80 um of source units in the layout, and 120 um and 100 um in the schematic. | The op-amp's output stage grew to ten units while the section was drawn. | The device cells take their sizes from `spice/opamp.spice`, and the placement follows the device widths. |
+| DRC V1.a at the tail bus. | The tail drain and a pair source landed 0.18 um apart, and their vias merged. | The bias row moved 1 um to the right. |
+| LVS: a device reached the rest of its net only through the substrate. | The two guard rails of the gain pair met only through the substrate, and the vss label was on the lower one. | Metal2 straps join the rails at both ends. |
+| The extracted pole was 0.33% low. | The capacitor node carried about 330 fF of plate fringe and wiring against the 37.7 fF estimate. | The plate bridges were cut to one tree (40 fF less), and the last pole unit was shortened by 10.01 um. |
