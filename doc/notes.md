@@ -174,7 +174,9 @@ Not run yet: mismatch of the bias and trim, the bias inside the whole macro at s
 
 ## Integration
 
-Every macro bench is a plain deck around `benches/fixture.spice`, run by `phoq/bench.py` or `phoq/trim.py` at the code that the trim search picks for the same part. The search deck holds the bench's own device lines, so a mismatch sample draws the same devices in the search and in the bench. Only its PD and trim sources are replaced. PD is released at 2 us, the bias is given 100 us to start, and the trim pins then step through the sixteen codes in 20 us slots of one transient. The search takes about 5 s on the macro at typical.
+Every macro bench is a plain deck around `benches/fixture.spice`, run by `phoq/bench.py` or `phoq/trim.py` at the code that the trim search picks for the same part. The search runs the bias block alone (`benches/trim_search.sp`), with the gate line loaded as in the macro. PD is released at 2 us, the bias is given 100 us to start, and the trim pins then step through the sixteen codes in 20 us slots of one transient, which takes a few seconds.
+
+The bias is the first instance of the macro, of every bench and of the search deck. ngspice draws mismatch in instance order, so a sample then draws the same bias devices in the search and in the bench. A bench that runs at 27 C and 3.3 V checks this, and fails if its sense current at the chosen code differs from the search's by more than 0.2%. On typical sample 7 the bias alone and the macro both read 5.09052 uA at code 6.
 
 ### Failures met
 
@@ -184,6 +186,21 @@ Every macro bench is a plain deck around `benches/fixture.spice`, run by `phoq/b
 | The search by operating points took 4.5 minutes on the loop bench. | Sixteen operating points of a circuit with three copies of the chains, each through gmin stepping. | One transient with the trim pins stepped through the codes takes about a minute there and 5 s on the macro. |
 | The sideband bench at slow_cold stopped on the operating point. | At -40 C gmin stepping ran out of iterations, and the fallback left the settle timer running (SETTLE and MUTE high). | `noopiter itl1=2000` in the sign-off options. |
 | Eleven of thirty mismatch samples of the sideband bench, and one wake sample, stopped on the active operating point. | The same fallback, with a singular matrix at an inner pole resistor node during gmin stepping. | An active operating point that needs the fallback is run again with KLU, then with 10 TOhm from each node to ground, then with both. These change only the numerical path, and the accepted point is a converged one. |
+| After the bias was moved first in the macro, typical sample 9 of the sideband bench stopped on its operating point with every aid. | A singular matrix in the wake block during gmin stepping, for this draw of devices. | A nodeset of the timer ramp at VDD, its active level, joins the aids as the last two steps. It only guides the first Newton steps, and the sample then read 50.6 dB. |
+
+## Output drive and settle
+
+### Output drive
+
+Each op-amp output drives its own R2 and the next section's R1, and must source and sink 30 uA at the signal peaks. `benches/drive.sp` runs two op-amps as followers at VREF plus and minus 200 mV on the real bias, sweeps a load current out of one output and into the other, and reports the current at which the follower's incremental output resistance first passes 1 kOhm. The class-A output sources at most its source current, and sinks far more.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The output sourced only 26.5 uA at slow_cold (40.0 uA at typical). | The source was eight bias units, and at -40 C the trimmed unit current falls to 3.37 uA. | Ten source units and ten driver fingers (33.5 uA at slow_cold). Each op-amp now draws 60 uA at typical, over its 55 uA budget, and the macro 673.2 uA against the 760 uA limit. Phase margin rose from 72.4 to 76.3 degrees on the op-amp bench. |
+
+### Settle window
+
+`benches/settle.sp` drives section q1, the slowest, from a follower 20 mV above VREF, with PD, HOLD and SETTLE as the wake control gives them and a settle window of 60 us, the shortest in the plan. The capacitor node is read 2 us after SETTLE has fallen, so the charge that the switch injects as it opens is counted, and compared with its active operating point. The error was 0.09 mV at typical, with the settle switch working. With its gates tied off the node stays near VREF, and the error reads 18.4 mV.
 
 ## Drawn section
 
