@@ -1,6 +1,8 @@
 """Drawn all-pass section i1"""
 
 import math
+import re
+import sys
 from pathlib import Path
 
 import gdstk
@@ -15,8 +17,8 @@ CUTS = {"M1": (19, 0), "M2": (29, 0), "M3": (49, 0), "M4": (66, 0), "M5": (125, 
 LABEL = 25
 STACK = list(METALS)
 
-# R1 (A) and R2 (B) in the ten inner slots: five each cannot share one centroid, so this
-# order leaves them 0.2 pitch apart with equal second moments
+# Five R1 (A) and five R2 (B) units cannot share one centroid in ten slots, so this
+# order leaves their centroids 0.2 pitch apart with equal second moments
 GAIN_ORDER = "ABBABABAAB"
 GAIN_PITCH = 5.2
 POLE_PITCH = 2.0
@@ -104,10 +106,10 @@ def mos(name, x, y, gate_side):
             "right": x + width}
 
 
-def drop(x, y0, y1, metal="M2"):
-    """M1 from a device strip at y0 to a bus at y1, with a via onto the bus."""
+def drop(x, y0, y1):
+    """M1 from a device strip at y0 to a Metal2 bus at y1, with a via onto the bus."""
     box(METALS["M1"], x - 0.08, min(y0, y1), x + 0.08, max(y0, y1))
-    via(x, y1, "M1", metal)
+    via(x, y1, "M1", "M2")
 
 
 def gate_line(device, x0=None, x1=None):
@@ -116,13 +118,9 @@ def gate_line(device, x0=None, x1=None):
          max(pads[-1], x1 if x1 is not None else pads[-1]), device["gate_y"])
 
 
-def ptap_rail(name, x, y):
-    place(name, x, y, turned=True)
-
-
 # Gain pair
 x0 = 10.0
-gain_length = 550.0
+gain_length = length("gain_unit")
 for slot in range(12):
     place("gain_unit", x0, slot * GAIN_PITCH, turned=True)
 inn_bar = (x0 - 1.65, x0 - 0.15)
@@ -136,9 +134,9 @@ for slot, side in enumerate(GAIN_ORDER, start=1):
     via(end, middle, "M1", "M2")
 
 # Guard rails, with the dummies at both ends shorted to them
-ptap_rail("ptap_gain", x0 - 4.0, -2.0)
+place("ptap_gain", x0 - 4.0, -2.0, turned=True)
 rail_top = 11 * GAIN_PITCH + 5.0
-ptap_rail("ptap_gain", x0 - 4.0, rail_top)
+place("ptap_gain", x0 - 4.0, rail_top, turned=True)
 for head in (x0 - 0.41, right):
     box(METALS["M1"], head, -1.5, head + 0.26, 1.0)
     box(METALS["M1"], head, 11 * GAIN_PITCH + 3.0, head + 0.26, rail_top + 0.5)
@@ -148,12 +146,17 @@ for x in (x0 - 3.0, x0 + gain_length + 11.5):
     via(x, rail_top + 0.5, "M1", "M2")
 
 # Pole resistor, a serpentine of equal units and the short last one
-pole_x, pole_y = x0 + gain_length - 297.0, 66.0
-units = 14
+pole = re.search(r"^\.subckt pole_i1 .*?^\.ends", (ROOT / "spice" / "sections.spice").read_text(),
+                 re.M | re.S)
+units = len(re.findall(r"^x\w+ .* rhigh ", pole[0], re.M))
+if units % 2:
+    # The last unit must start at the left end, where an odd count of equal units stops
+    sys.exit("section: pole_i1 needs an odd count of equal units")
+unit_length, last_length = length("pole_unit"), length("pole_last")
+pole_x, pole_y = x0 + gain_length - unit_length, 66.0
 for row in range(units):
     place("pole_last" if row == units - 1 else "pole_unit", pole_x, pole_y + row * POLE_PITCH,
           turned=True)
-unit_length, last_length = length("pole_unit"), length("pole_last")
 for row in range(units - 1):
     head = pole_x - 0.41 if row % 2 == 0 else pole_x + unit_length + 0.15
     box(METALS["M1"], head, pole_y + row * POLE_PITCH + 0.02, head + 0.26,
@@ -184,13 +187,15 @@ bias_tap = sources["right"] + 1.2
 place("ntap_row", bias_tap, oy + 44.0)
 pair_tap = pair1["right"] + 1.7
 
-ptap_rail("ptap_opamp", ox - 1.0, oy)
+place("ptap_opamp", ox - 1.0, oy, turned=True)
 for x in (ox + 25.0, ox + 45.0):
     box(METALS["M1"], x - 0.4, rail_top + 0.5, x + 0.4, oy + 0.5)
 box(TGO, ox - 1.5, oy - 1.0, driver["right"] + 3.0, oy + 55.5)
 box(NWELL, ox - 0.62, oy + 19.38, pair2["right"] + 0.62, oy + 38.62)
 box(NWELL, ox - 0.62, oy + 43.38, bias_tap + 1.62, oy + 54.9)
 
+# Drains of both neighbouring rows meet in channel 2 on Metal1, so a load drain must never
+# share its x with a pair drain of the other net
 bus = {"out2": oy + 16.4, "stage1": oy + 17.4, "diode": oy + 18.4,
        "tail": oy + 40.0, "out1": oy + 41.0, "vdd": oy + 42.0}
 first = math.ceil(max(driver["right"], bias_tap) + 4.0)
@@ -277,7 +282,7 @@ via(null_x + 2.0, bus["out2"], "M2", "M5")
 box(METALS["M5"], null_x + 2.0, bus["out2"] - 0.4, miller_x - 0.4, bus["out2"] + 0.4)
 
 # Hold and settle switches: NMOS over a substrate rail, PMOS in a well at VDD
-ptap_rail("ptap_switch", sx - 1.0, sy)
+place("ptap_switch", sx - 1.0, sy, turned=True)
 box(METALS["M1"], sx + 9.6, rail_top + 0.5, sx + 10.4, sy + 0.5)
 box(TGO, sx - 1.5, sy - 1.0, sx + 20.0, sy + 16.0)
 box(NWELL, sx - 0.62, sy + 7.88, sx + 19.52, sy + 15.12)
