@@ -5,8 +5,9 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG = signoff/phoq.toml
+SECTION = signoff/section.toml
 
-.PHONY: all macro check test signoff gmid poles opamp layout clean
+.PHONY: all macro check test signoff gmid poles opamp gds layout clean
 
 all: macro
 
@@ -22,8 +23,9 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(SECTION)
 
 # Regenerate the gm/ID tables from an ngspice sweep
 gmid:
@@ -37,10 +39,13 @@ poles:
 opamp:
 	cd benches && ngspice -b opamp_ac.sp
 
-# Draw section i1 into build/gds/section_i1.gds and redraw doc/section_layout.png
-layout:
+# Draw section i1 into build/gds/section_i1.gds
+gds:
 	$(KLAYOUT_PYTHON) layout/devices.py
 	$(PYTHON) layout/section.py
+
+# Draw section i1 and redraw doc/section_layout.png
+layout: gds
 	$(KLAYOUT_PYTHON) layout/picture.py
 
 clean:

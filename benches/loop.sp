@@ -1,6 +1,9 @@
 PHOQ loop gain of the op-amp loops
 .include spice/phoq.spice
 .include benches/probed_sections.spice
+* the drawn section with its feedback pair's output end brought out on fb,
+* written by phoq/bench.py from the extracted netlist
+.include probed_drawn_i1.spice
 
 * trim pins from the code
 .include benches/trim_pins.spice
@@ -80,6 +83,18 @@ xnq5 nq4 nq vref low high low high vbp vdd vss section_q5
 rnload nq vref 100k
 cnload nq 0 5p
 
+* drawn section i1, opened at the output end of its R2 units, loaded by i2 to i5
+vddrive din 0 dc {vdd/2}
+xdrawn din dout vref low high low high vbp vdd vss dnet probed_drawn_i1
+vprobed dnet dout dc 0 ac 0
+iprobed 0 dnet dc 0 ac 0
+xdi2 dout di2 vref low high low high vbp vdd vss section_i2
+xdi3 di2 di3 vref low high low high vbp vdd vss section_i3
+xdi4 di3 di4 vref low high low high vbp vdd vss section_i4
+xdi5 di4 di vref low high low high vbp vdd vss section_i5
+rdload di vref 100k
+cdload di 0 5p
+
 * section q1 in settle mode, driving the q2 capacitor through its settle switch
 vtdrive tin 0 dc {vdd/2}
 xsettle tin tnet tamp vref low high high low vbp vdd vss probed_q1
@@ -138,6 +153,16 @@ alter iproben ac=1
 ac dec 40 100 100meg
 wrdata loop_inner_current.txt v(nnet) i(vproben)
 alter iproben ac=0
+
+* drawn: series voltage, then shunt current
+alter vprobed ac=1
+ac dec 40 100 100meg
+wrdata loop_drawn_voltage.txt v(dout) v(dnet) v(xdrawn.inn)
+alter vprobed ac=0
+alter iprobed ac=1
+ac dec 40 100 100meg
+wrdata loop_drawn_current.txt v(dnet) i(vprobed)
+alter iprobed ac=0
 
 * settle section: series voltage, then shunt current
 alter vprobet ac=1

@@ -18,8 +18,10 @@ TONE_START_S = 12e-3
 TONE_PERIODS = 4
 RUNNING_SHARE = 0.5
 DRIVE_LIMIT_OHM = 1000.0
-LOOP_CASES = ("buffer", "buffer_settle", "output", "inner", "settle_section")
-FEEDBACK_CASES = ("output", "inner")
+LOOP_CASES = ("buffer", "buffer_settle", "output", "inner", "drawn", "settle_section")
+FEEDBACK_CASES = ("output", "inner", "drawn")
+DRAWN_SECTION = "section_i1"
+GAIN_UNITS = 5
 
 
 def read_columns(path, names):
@@ -159,11 +161,43 @@ def probe(name):
     return name if name in ("i", "q") else f"xdut.{name}"
 
 
+def probed_drawn(netlist):
+    """The drawn section's extraction with the output end of its R2 units on a port fb.
+
+    The extraction is flat, so its loop cannot be opened at the op-amp output.
+    It is opened instead between the output net and the R2 units, which carry
+    the whole feedback path from there.
+    """
+    lines = Path(netlist).read_text().splitlines()
+    header = f".subckt {DRAWN_SECTION} "
+    starts = [n for n, line in enumerate(lines) if line.lower().startswith(header)]
+    if len(starts) != 1:
+        raise measure.MeasureError(f"the netlist holds no extracted {DRAWN_SECTION}")
+    ends = [n for n in range(starts[0], len(lines)) if lines[n].lower().startswith(".ends")]
+    if not ends:
+        raise measure.MeasureError(f"{DRAWN_SECTION} has no .ends")
+    body, moved = [], 0
+    for line in lines[starts[0] + 1:ends[0]]:
+        fields = line.split()
+        if len(fields) > 4 and fields[4].lower() == "rhigh" and \
+                sorted(field.lower() for field in fields[1:3]) == ["inn", "out"]:
+            fields[1:3] = ["fb" if field.lower() == "out" else field for field in fields[1:3]]
+            line = " ".join(fields)
+            moved += 1
+        body.append(line)
+    if moved != GAIN_UNITS:
+        raise measure.MeasureError(f"found {moved} R2 units in {DRAWN_SECTION}, "
+                                   f"not {GAIN_UNITS}")
+    return "\n".join([lines[starts[0]].replace(DRAWN_SECTION, "probed_drawn_i1", 1) + " fb"]
+                     + body + [".ends probed_drawn_i1"]) + "\n"
+
+
 def loop(corner, code):
     """Least phase margin of the op-amp loops, each opened at its op-amp output."""
+    folder = Path(corner["folder"])
+    (folder / "probed_drawn_i1.spice").write_text(probed_drawn(corner["netlist"]))
     found = ngspice.run_with_code("loop", corner, code, active_op=True)
     check_running(ngspice.need(found, "op_sense")[0], "loop", corner)
-    folder = Path(corner["folder"])
     margins, ratios = {}, {}
     for case in LOOP_CASES:
         count = 3 if case in FEEDBACK_CASES else 2
