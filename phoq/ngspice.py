@@ -19,10 +19,10 @@ TRANSIENT_OP = re.compile(r"(?i)transient op started")
 # by gmin or source stepping. They change only the numerical path: KLU pivots
 # differently, 10 TOhm from each node to ground adds under 0.2 pA a node, and a
 # nodeset of the settle timer's ramp at the supply (its active level) guides
-# the first Newton steps, after which every node is free again.
-OPERATING_POINT_AIDS = ((), (".option klu",), (".option rshunt=1e13",),
-                        (".option klu rshunt=1e13",), ("{ramp}",),
-                        (".option klu", "{ramp}"))
+# the first Newton steps, after which every node is free again. The nodeset
+# comes first, because KLU alone was seen to run for many minutes.
+OPERATING_POINT_AIDS = ((), ("{ramp}",), (".option klu", "{ramp}"), (".option klu",),
+                        (".option rshunt=1e13",), (".option klu rshunt=1e13",))
 
 
 class SimulationError(RuntimeError):
@@ -90,9 +90,23 @@ def split_deck(text):
     return lines[0], circuit, control
 
 
+def corner_params(header):
+    """The corner's own .param cards, which the header writes after vdd."""
+    lines = Path(header).read_text().splitlines()
+    marks = [n for n, line in enumerate(lines) if line.lower().startswith(".param vdd=")]
+    if not marks:
+        return []
+    return [line for line in lines[marks[0] + 1:] if line.lower().startswith(".param ")]
+
+
 def compose(title, corner, circuit, control, params=()):
-    """A deck of the corner's header, a bench circuit, later cards and a control block."""
+    """A deck of the corner's header, a bench circuit, later cards and a control block.
+
+    The corner's own parameters are repeated after the circuit, because the last
+    .param wins and a bench may hold a default for one of them.
+    """
     return (preamble(title, corner["header"], corner["netlist"]) + "\n".join(circuit) + "\n"
+            + "".join(f"{card}\n" for card in corner_params(corner["header"]))
             + "".join(f"{card}\n" for card in params)
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
@@ -208,6 +222,8 @@ def run(deck, folder, name, active_op=False):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if FAILURE.search(line)]
+    if active_op and re.search(r"(?i)transient op failed", log):
+        raise TransientOperatingPoint(f"{name}: the operating point was not reached")
     if active_op and result.returncode == 0 and not bad and TRANSIENT_OP.search(log):
         raise TransientOperatingPoint(f"{name}: the operating point needed the transient "
                                       "fallback")
