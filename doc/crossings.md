@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-PHOQ is signed off at three locked corners: typical (tt, 3.3 V, 27 C), slow_cold (ss with wcs resistors, capacitors and HBT, 3.0 V, -40 C) and fast_hot (ff with bcs, 3.6 V, 85 C). Those corners pair slow process with cold and low supply, and fast process with hot and high supply. The specification's ranges also allow the other pairings, so each block's shortest bench was run once at the crossings below, outside CI. The configuration is `signoff/crossings.toml`. It has the benches of `signoff/phoq.toml`, its own corners, and its own rows with the specification's limits. It includes no locked file, and the Makefile does not run it, so CI does not run it either.
+PHOQ is signed off at three locked corners: typical (tt, 3.3 V, 27 C), slow_cold (ss with wcs resistors, capacitors and HBT, 3.0 V, -40 C) and fast_hot (ff with bcs, 3.6 V, 85 C). Those corners pair slow process with cold and low supply, and fast process with hot and high supply. The specification's ranges also allow the other pairings, so each block's shortest bench was run once at the crossings below, outside CI. The configuration is `crossings/crossings.toml`. It has the benches of `signoff/phoq.toml`, the drawn section's extraction, its own corners, and its own rows with the specification's limits. It includes no locked file and lies outside `signoff/`, so CI does not run it.
 
 ## Cases
 
@@ -20,7 +20,7 @@ In the loads_to_vss cases the two 100 kOhm output loads of the fixture return to
 Run one bench at one case, on one core, with its own output folder:
 
 ```
-signoff sim signoff/crossings.toml BENCH --corner CASE -j 1 --out build/crossings/BENCH.CASE
+signoff sim crossings/crossings.toml BENCH --corner CASE --samples 0 -j 1 --out build/crossings/BENCH.CASE
 ```
 
 Note that `--corner` replaces the corners of every row, so a row that is limited to other cases is still printed as met or missed. Read the trim row only at ss_bcs and ff_wcs, because it is defined at 27 C. The command exits with 1 when a row is missed.
@@ -29,46 +29,25 @@ Note that `--corner` replaces the corners of every row, so a row that is limited
 
 `benches/fixture.spice` holds `.param loads_to_vss=0` and returns the loads to VSS under `.if (loads_to_vss == 1)`. The loads_to_vss corners set `loads_to_vss = 1` in their params. With the default, every bench that includes the fixture gets exactly its former netlist. The typical sideband run gave 58.771 dB before and after the change, with byte-identical AC output for both trim codes.
 
-The corner's params are written into the header, which the command benches include at the top of each deck. Because the last `.param` wins, the fixture's default would override the corner's value. The runs below therefore used one more change, in `phoq/ngspice.py`: `compose()` repeats the header's own `.param` lines that follow `vdd` after the bench circuit. A locked corner has none, so its decks are unchanged. This change is not committed. Until it is, a loads_to_vss corner runs with the loads on VREF and prints the figures of its locked corner.
+The corner's params are written into the header, which the command benches include at the top of each deck. Because the last `.param` wins, the fixture's default would override the corner's value, so `compose()` in `phoq/ngspice.py` repeats the header's own `.param` lines that follow `vdd` after the bench circuit. A locked corner has none, so its decks are unchanged.
 
 ## Results
 
-Every figure is from the schematic netlists of a clone at commit `6ef9448`, with the fixture change and the `compose()` change applied, and from one run of each bench at each case. The trim search ran at 27 C and 3.3 V on each case's process. It chose code 0 at ff_hot_low, ff_cold_high, ss_bcs and loads_to_vss_fast_hot, code 12 at ss_hot_low, ff_wcs and loads_to_vss_slow_cold, and code 6 at loads_to_vss_typical. Every row is met.
+Two runs made the figures below, one bench at one case each. The first ran at commit `6ef9448` with section i1 as its schematic, and gave the startup, trim and wake figures. The second ran at commit `3510ffe`, where every bench simulates the extracted netlist of section i1, and gave the sideband, loop, drive, settle and tone figures. The trim search ran at 27 C and 3.3 V on each case's process. It chose code 0 at ff_hot_low, ff_cold_high, ss_bcs and loads_to_vss_fast_hot, code 12 at ss_hot_low, ff_wcs and loads_to_vss_slow_cold, and code 6 at loads_to_vss_typical. Every row is met.
 
-| Case | Bench | Figure | Limit | Result |
-|---|---|---|---|---|
-| ff_hot_low | startup | 1.88 us | at most 100 us | met |
-| ff_hot_low | trim | 34.4 % at 85 C | at most 5 % at 27 C | printed, not judged |
-| ff_hot_low | loop | 72.79 deg | at least 60 deg | met |
-| ff_hot_low | wake | 69.24 us | at most 500 us | met |
-| ff_hot_low | sideband | 56.10 dB | at least 45 dB | met |
-| ss_hot_low | startup | 2.22 us | at most 100 us | met |
-| ss_hot_low | trim | 38.2 % at 85 C | at most 5 % at 27 C | printed, not judged |
-| ss_hot_low | loop | 74.41 deg | at least 60 deg | met |
-| ss_hot_low | wake | 81.43 us | at most 500 us | met |
-| ss_hot_low | sideband | 59.21 dB | at least 45 dB | met |
-| ff_cold_high | startup | 1.99 us | at most 100 us | met |
-| ff_cold_high | trim | 34.6 % at -40 C | at most 5 % at 27 C | printed, not judged |
-| ff_cold_high | loop | 71.81 deg | at least 60 deg | met |
-| ff_cold_high | wake | 163.89 us | at most 500 us | met |
-| ff_cold_high | sideband | 58.55 dB | at least 45 dB | met |
-| ss_bcs | startup | 1.90 us | at most 100 us | met |
-| ss_bcs | trim | 1.79 % | at most 5 % | met |
-| ss_bcs | loop | 72.86 deg | at least 60 deg | met |
-| ss_bcs | wake | 104.03 us | at most 500 us | met |
-| ss_bcs | sideband | 57.37 dB | at least 45 dB | met |
-| ff_wcs | startup | 2.19 us | at most 100 us | met |
-| ff_wcs | trim | 0.85 % | at most 5 % | met |
-| ff_wcs | loop | 73.86 deg | at least 60 deg | met |
-| ff_wcs | wake | 119.34 us | at most 500 us | met |
-| ff_wcs | sideband | 60.36 dB | at least 45 dB | met |
-| loads_to_vss_typical | sideband | 58.77 dB | at least 45 dB | met |
-| loads_to_vss_typical | wake | 111.72 us | at most 500 us | met |
-| loads_to_vss_typical | tone | 64.50 dB | at least 45 dB | met |
-| loads_to_vss_slow_cold | sideband | 62.40 dB | at least 45 dB | met |
-| loads_to_vss_slow_cold | wake | 165.03 us | at most 500 us | met |
-| loads_to_vss_fast_hot | sideband | 56.11 dB | at least 45 dB | met |
-| loads_to_vss_fast_hot | wake | 81.63 us | at most 500 us | met |
+| Case | startup | trim | wake | sideband | loop, least margin | feedback pole over crossover | drive | settle |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | 1.88 us | 34.4 % at 85 C, not judged | 69.24 us | 71.09 dB | 72.79 deg | 7.54 | 67.0 uA | 0.08 mV |
+| ss_hot_low | 2.22 us | 38.2 % at 85 C, not judged | 81.43 us | 67.76 dB | 74.41 deg | 5.54 | 69.0 uA | 0.01 mV |
+| ff_cold_high | 1.99 us | 34.6 % at -40 C, not judged | 163.89 us | 66.70 dB | 71.81 deg | 6.83 | 32.5 uA | 0.14 mV |
+| ss_bcs | 1.90 us | 1.79 % | 104.03 us | 69.24 dB | 72.86 deg | 7.48 | 49.0 uA | 0.07 mV |
+| ff_wcs | 2.19 us | 0.85 % | 119.34 us | 67.84 dB | 73.86 deg | 5.01 | 50.5 uA | 0.11 mV |
+| loads_to_vss_typical | | | 111.72 us | 67.34 dB | | | | |
+| loads_to_vss_slow_cold | | | 165.03 us | 65.76 dB | | | | |
+| loads_to_vss_fast_hot | | | 81.63 us | 71.23 dB | | | | |
+| limit | at most 100 us | at most 5 % at 27 C | at most 500 us | at least 45 dB | at least 60 deg | at least 5 | at least 30 uA | at most 2 mV |
+
+The tone bench at loads_to_vss_typical gave 71.55 dB against at least 45 dB. The untrimmed suppression at code 6 (before_db) lay between 65.33 and 70.96 dB over the eight cases.
 
 The trimmed current at 85 C and -40 C is off target by design. The bias is a weak-inversion beta multiplier on rhigh, so its current rises with temperature and lets the op-amp bandwidth follow the filter poles. The trim row is stated at 27 C only.
 
@@ -76,9 +55,9 @@ The trimmed current at 85 C and -40 C is off target by design. The bias is a wea
 
 Every bcs case sits on code 0, the lowest code. At ss_bcs code 0 reads 4.911 uA, so the untrimmed current there can rise by only about 7 % more before the trim row is missed. Keep this in mind if the bias resistor or the trim units change.
 
-Suppression has its worst point at or near 300 Hz in every case, and ff_hot_low gives the least (56.10 dB). The cause is the last pole unit of section i1, which was shortened from 137.385 um to 127.375 um to suit the extracted capacitor node, while the sideband bench still simulates the schematic of i1. A check run at typical with the former length gave 66.58 dB with its worst point at 2.6 kHz, against 58.77 dB with the new length. To mend it, bring the extracted netlist of section i1 into the sideband bench, or keep the former length in the schematic until then.
+The feedback pole reads 5.01 times the crossover at ff_wcs, the least of all cases, because wcs resistors slow the feedback pole while fast devices raise the crossover. The drive reads 32.5 uA at ff_cold_high, where the cold bias current is lowest. Both hold their limits with little to spare.
 
-The loop bench also prints the gain pair's feedback pole over the crossover (`loop.feedback_ratio`, at least 5 in `signoff/phoq.toml`). It reads 5.015 at ff_wcs, the least of these cases, because wcs resistors slow the feedback pole while fast devices raise the crossover. This configuration has no row on it.
+With section i1 as its schematic, the first run gave 56.10 to 62.40 dB of suppression, because the last pole unit of i1 had been shortened for its extracted capacitor node. The second run, on the extraction, gave the figures above.
 
 ## Loop gain with the loads on VSS
 
@@ -94,14 +73,11 @@ The DC load (15 to 18 uA over the supply range) takes a large share of the secon
 
 ## Operating point with the loads on VSS
 
-At commit `decad12` the sideband and wake benches stopped at loads_to_vss_typical on the active operating point. Gmin stepping and source stepping failed, and ngspice's transient fallback then failed with "timestep too small". `run_with_code()` in `phoq/ngspice.py` tries its solver aids (KLU, 10 TOhm shunts, the timer ramp nodeset) only when the transient fallback succeeds, so none of them was tried. Each of four aids, tried alone, reached the active operating point of that deck directly, with 4.994 uA of sense current and SETTLE, MUTE and HOLD low. At `6ef9448` the same case reaches its operating point and both benches run.
-
-The stop is numerical, and it can come back with any change of the netlist. To avoid it, let `run()` raise `TransientOperatingPoint` when the transient fallback of an active operating point fails, so that the aids are tried in turn. With that change at `decad12`, the sideband bench reached the operating point with `.option klu` and gave 67.23 dB, and the wake bench gave 110.55 us.
+At commit `decad12` the sideband and wake benches stopped at loads_to_vss_typical on the active operating point. Gmin stepping and source stepping failed, and ngspice's transient fallback then failed with "timestep too small". The solver aids were tried only after a fallback that succeeded, so none was tried. Each aid alone reached the active operating point of that deck. A failed fallback is now retried with the aids in turn as well.
 
 ## Not run
 
-- The settle, supply and drive benches at any crossing, and the trim bench at 3.0 V and 3.6 V for ss_bcs and ff_wcs.
+- The supply bench at any crossing, and the trim bench at 3.0 V and 3.6 V for ss_bcs and ff_wcs.
 - The tone bench at the five crossings of process, temperature and supply, and at loads_to_vss_slow_cold and loads_to_vss_fast_hot.
-- Startup and trim at the loads_to_vss cases, because the start-up bench has no output loads and the output loads do not reach the bias.
+- Startup, trim and wake on the extracted netlist of section i1 (the first run used its schematic).
 - Mismatch samples at any crossing.
-- The extracted netlist of section i1, which the sideband bench did not use at `6ef9448`.
