@@ -33,7 +33,7 @@ The corner's params are written into the header, which the command benches inclu
 
 ## Results
 
-Two runs made the figures below, one bench at one case each. The first ran at commit `6ef9448` with section i1 as its schematic, and gave the startup, trim and wake figures. The second ran at commit `3510ffe`, where every bench simulates the extracted netlist of section i1, and gave the sideband, loop, drive, settle and tone figures. The trim search ran at 27 C and 3.3 V on each case's process. It chose code 0 at ff_hot_low, ff_cold_high, ss_bcs and loads_to_vss_fast_hot, code 12 at ss_hot_low, ff_wcs and loads_to_vss_slow_cold, and code 6 at loads_to_vss_typical. Every row is met.
+Two runs made the figures below, one bench at one case each. The first ran at commit `6ef9448` with section i1 as its schematic, and gave the startup, trim and wake figures. The second ran at commit `b0cec9e`, where every bench simulates the extracted netlist of section i1, and gave the sideband, loop, drive, settle and tone figures. The trim search ran at 27 C and 3.3 V on each case's process. It chose code 0 at ff_hot_low, ff_cold_high, ss_bcs and loads_to_vss_fast_hot, code 12 at ss_hot_low, ff_wcs and loads_to_vss_slow_cold, and code 6 at loads_to_vss_typical. Every row is met.
 
 | Case | startup | trim | wake | sideband | loop, least margin | feedback pole over crossover | drive | settle |
 |---|---|---|---|---|---|---|---|---|
