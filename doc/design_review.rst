@@ -5,7 +5,9 @@ The plan was reviewed before any circuit work, against the specification
 alone, by working concrete cases through it. The table keeps each fault that
 held, the fix taken and the test or run that covers it. A second reading of the
 plan raised four more cases (R1 to R4), each of which held for the plan. The sign-off rows are those of
-``signoff/phoq.toml``; "spec:ROW" names a row and "bench" the bench behind it.
+``signoff/phoq.toml`` unless another configuration is named; "spec:ROW" names a row and "bench" the bench behind it.
+Every row and fault named below was met or caught in the clean-clone CI run
+that the README's results name. The crossings are in ``doc/crossings.md``.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +40,7 @@ plan raised four more cases (R1 to R4), each of which held for the plan. The sig
      - R1 = R2 from parallel long units, later set to 30 to 50 kOhm (DR15,
        DR17).
      - spec:stability (loop bench: buffer, output section, inner section,
-       section in settle mode)
+       drawn section, section in settle mode)
    * - DR4
      - medium
      - 0.1% per pole with opposite signs leaves 1.5 dB of margin.
@@ -96,22 +98,23 @@ plan raised four more cases (R1 to R4), each of which held for the plan. The sig
      - Time from the supply reaching its final value or PD falling, against
        the settled current of an active operating point; a bias that has not
        settled by the end of the run gives a lower bound (DR16).
-     - spec:startup (startup bench); planted start-up fault (not built,
-       pending)
+     - spec:startup (startup bench); fault startup_device_left_out (the
+       bench reads its 150 us lower bound)
    * - DR14
      - high
      - A late or dead wake-up reads as settled.
      - settle_us is the latest of SETTLE falling, the bias band and every
        output's last exit; a wake-up not done by the end of the run gives a
        lower bound (DR16).
-     - spec:wake (wake bench); tests/test_measure.py; planted timer fault
-       (not built, pending)
+     - spec:wake (wake bench); tests/test_measure.py; fault
+       timer_capacitor_ten_times (1050 us lower bound at slow_cold)
    * - DR15
      - high
      - A drawn gain pair of 6780 um2 a side misses the 0.3% ratio limit in
        about 7% of 30-sample runs.
      - Every gain resistor has W L of at least 10000 um2 (11000 um2 built).
-     - spec:gain_match of the drawn section (not built, pending)
+     - spec:gain_match of ``signoff/section.toml`` (30 samples on the
+       extraction, 0.115% worst)
    * - DR16
      - high
      - A planted start-up or timer fault voids its run instead of failing a
@@ -119,17 +122,19 @@ plan raised four more cases (R1 to R4), each of which held for the plan. The sig
      - The wake and startup benches print the time to the end of the run as
        a lower bound; only a missing probe or measurement voids a run. The
        startup bench ramps the supply from zero with every node at zero.
-     - tests/test_measure.py (lower bound cases); startup bench (removed
-       start-up device reads the lower bound, run once outside CI); planted
-       faults not built, pending
+     - tests/test_measure.py (lower bound cases); faults
+       startup_device_left_out and timer_capacitor_ten_times, each failing
+       its row on a printed figure
    * - DR17
      - high
      - At 100 kOhm the gain pair's body capacitance puts the feedback pole
        only three times above crossover (41 to 43 degrees) and adds
        unbudgeted error.
      - R1 = R2 of 30 to 50 kOhm at the same area (38 kOhm built), and an
-       op-amp that sources and sinks at least 30 uA.
-     - spec:stability (loop bench at every corner); spec:suppression
+       op-amp that sources and sinks at least 30 uA (ten output units).
+     - spec:stability and spec:feedback_pole (loop bench at every corner,
+       drawn section included); spec:output_drive (drive bench);
+       spec:suppression
    * - DR18
      - medium
      - A bare all-pass fitted to a section AC with op-amp lag reads 59 dB at
@@ -141,15 +146,17 @@ plan raised four more cases (R1 to R4), each of which held for the plan. The sig
      - Under the layout fault the match bench probes an unlabelled V- and
        voids.
      - V- is labelled in the section's top cell; the fault names one target.
-     - layout fault (not built, pending)
+     - fault r2_unit_unconnected of ``signoff/section.toml`` (gain_match
+       reads 25% on the faulted extraction)
    * - DR20
      - medium
      - Precharge alone leaves 2 to 5 mV, inside the wake band, so no corner
        run catches a dead settle switch.
      - An own settle row on the slowest section alone, 2 mV at the end of a
        fixed window.
-     - settle row and settle-switch fault (not built, pending); the wake
-       bench also runs on three mismatch samples (spec:wake_mismatch)
+     - spec:settle (settle bench, at most 0.11 mV over the corners); fault
+       settle_switch_tied_off (18.4 mV at typical); the wake bench also runs
+       on three mismatch samples (spec:wake_mismatch)
    * - R1
      - high
      - Bands centred on the end of the transient accept an output still
@@ -165,16 +172,17 @@ plan raised four more cases (R1 to R4), each of which held for the plan. The sig
        because the op-amps have no offset to store.
      - The wake bench also runs on three fixed-seed mismatch samples, held
        to 500 us.
-     - spec:wake_mismatch; planted dead settle switch (not built, pending)
+     - spec:wake_mismatch; spec:settle with fault settle_switch_tied_off
    * - R3
      - medium
      - Benches at code 6 judge a part that no trimmed corner part matches,
        which moves the settle window by 20%.
      - Every bench runs the trim search of its part at 27 C and 3.3 V and
        uses that code; code 6 remains only for the before-trim figure.
-     - phoq/bench.py and phoq/trim.py (each bench repeats the search on its
-       own circuit, so a mismatch sample draws the same devices, and prints
-       its code)
+     - phoq/bench.py and phoq/trim.py (each bench repeats the search on the
+       bias block alone, which is the first instance everywhere, so a
+       mismatch sample draws the same bias devices; a bench at 27 C and 3.3 V
+       fails if it reads another current at that code)
    * - R4
      - medium
      - Signed error figures pass rows that have only an upper limit.

@@ -187,6 +187,9 @@ The bias is the first instance of the macro, of every bench and of the search de
 | The sideband bench at slow_cold stopped on the operating point. | At -40 C gmin stepping ran out of iterations, and the fallback left the settle timer running (SETTLE and MUTE high). | `noopiter itl1=2000` in the sign-off options. |
 | Eleven of thirty mismatch samples of the sideband bench, and one wake sample, stopped on the active operating point. | The same fallback, with a singular matrix at an inner pole resistor node during gmin stepping. | An active operating point that needs the fallback is run again with KLU, then with 10 TOhm from each node to ground, then with both. These change only the numerical path, and the accepted point is a converged one. |
 | After the bias was moved first in the macro, typical sample 9 of the sideband bench stopped on its operating point with every aid. | A singular matrix in the wake block during gmin stepping, for this draw of devices. | A nodeset of the timer ramp at VDD, its active level, joins the aids as the last two steps. It only guides the first Newton steps, and the sample then read 50.6 dB. |
+| With the drawn section's extraction in the macro, the wake reference at typical and at typical sample 2 ran for over 15 minutes after its first operating point failed. | The next aid was KLU alone, which did not finish. | The ramp nodeset is now the first aid, and the same deck reached its operating point in 6 s. |
+| At the loads_to_vss crossing the sideband and wake benches stopped without trying any aid. | The transient fallback itself failed, and the aids were tried only after a fallback that succeeded. | A failed fallback of an active operating point is retried with the aids as well. |
+| A crossing corner that returned the output loads to VSS ran with them on VREF. | The fixture's default `.param loads_to_vss=0` came after the corner's value in the header, and the last `.param` wins. | The command benches repeat the corner's own `.param` cards after the bench circuit. |
 
 ## Output drive and settle
 
