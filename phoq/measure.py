@@ -13,9 +13,9 @@ class NotSettled(MeasureError):
     """The waveform had not settled by the end of the run."""
 
 
-def _series(time_s, value):
+def _series(time_s, value, kind=float):
     time_s = np.asarray(time_s, dtype=float)
-    value = np.asarray(value, dtype=float)
+    value = np.asarray(value, dtype=kind)
     if time_s.ndim != 1 or time_s.shape != value.shape or time_s.size < 2:
         raise MeasureError("time and value differ in shape or hold no waveform")
     if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(value))):
@@ -142,14 +142,7 @@ def feedback_pole(freq_hz, beta):
 
     Returns the top of the sweep, marked as a lower bound, when it never does.
     """
-    freq = np.asarray(freq_hz, dtype=float)
-    beta = np.asarray(beta, dtype=complex)
-    if freq.ndim != 1 or freq.shape != beta.shape or freq.size < 2:
-        raise MeasureError("feedback factor and frequency differ in shape")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(beta))):
-        raise MeasureError("feedback factor holds a value that is not finite")
-    if np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequency points are not rising")
+    freq, beta = _series(freq_hz, beta, complex)
     if not 0.05 < abs(beta[0]) < 1.0 or np.real(beta[0]) <= 0:
         raise MeasureError(f"feedback factor {beta[0]:.4g} at the lowest frequency is not "
                            "a divider ratio")
