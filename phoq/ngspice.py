@@ -195,8 +195,14 @@ def run_with_code(name, corner, code, tag=None, control=None, active_op=False):
 
 def ramp_nodeset(circuit):
     """Nodeset card of the timer ramp at the supply, or None with no wake block."""
+    inside = False
     for line in circuit:
         fields = line.split()
+        card = fields[0].lower() if fields else ""
+        if card in (".subckt", ".ends"):
+            inside = card == ".subckt"
+        if inside:
+            continue
         if fields and fields[0].lower() == "xdut" and fields[-1].lower() == "phoq":
             return ".nodeset v(xdut.xwake.ramp)={vdd}"
         if fields and fields[0].lower() == "xwake" and fields[-1].lower() == "wake":

@@ -62,3 +62,21 @@ def test_drop_cells_refuses_an_open_subcircuit():
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.netlist_cells(tmp_path / "absent.spice")
+
+
+def test_ramp_of_the_macro_after_its_definition():
+    # The macro's own wake instance lies inside its subcircuit, not at the top
+    circuit = [".subckt phoq vdd vss vref in i q pd trim0 trim1 trim2 trim3 isense",
+               "xwake vdd vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake",
+               ".ends phoq",
+               "xdut vdd vss vref in i q pd trim0 trim1 trim2 trim3 isense phoq"]
+    assert ngspice.ramp_nodeset(circuit) == ".nodeset v(xdut.xwake.ramp)={vdd}"
+
+
+def test_ramp_of_every_macro_bench(tmp_path):
+    netlist = leaf_netlist(tmp_path)
+    for name in ("sideband", "wake", "supply", "tone", "trim"):
+        _, circuit, _ = ngspice.bench_deck(name, netlist)
+        assert ngspice.ramp_nodeset(circuit) == ".nodeset v(xdut.xwake.ramp)={vdd}", name
+    _, circuit, _ = ngspice.bench_deck("loop", netlist)
+    assert ngspice.ramp_nodeset(circuit) == ".nodeset v(xwake.ramp)={vdd}"
