@@ -17,35 +17,56 @@ The ten poles are placed for a band four times wider than the one used (150 Hz t
 
 ## Results
 
-Every figure below is from the schematic netlists (transistors, kit resistors and capacitors, estimated wire loads), from one `signoff run signoff/phoq.toml` of this tree in a clean clone under `.ci/run` (7 minutes on 8 cores). Each bench first searches the trim code of its own part at 27 C and 3.3 V. The model, the drawn section and the planted faults are not built yet, and are listed in `signoff/pending`.
+Every figure below comes from one clean-clone run of `.ci/run` at commit `e500716`, which ran pytest and then `signoff run` on `signoff/phoq.toml` and on `signoff/section.toml`, in 11.4 minutes of wall time on 8 cores. The macro configuration ended SIGNOFF OPEN, with every row met but model_agreement, whose model is not built yet. The drawn section ended SIGNOFF PASS. In the macro benches section i1 is its extracted layout and every other block is its schematic netlist (transistors, kit resistors and capacitors, estimated wire loads). Each bench first searches the trim code of its own part at 27 C and 3.3 V on the bias block alone, and runs at that code.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Suppression after trim, AC | at least 45 dB | 66.9 dB | 65.4 dB | 70.0 dB | sideband |
-| Suppression before trim (code 6), AC | | 66.9 dB | 64.8 dB | 70.1 dB | sideband |
+| Suppression after trim, AC | at least 45 dB | 67.1 dB | 65.6 dB | 71.0 dB | sideband |
+| Suppression before trim (code 6), AC | | 67.1 dB | 65.1 dB | 71.0 dB | sideband |
 | Trim code chosen | | 6 | 12 | 0 | sideband |
-| Suppression, 1 kHz tone from PD release | at least 45 dB | 71.5 dB | 70.6 dB | 77.5 dB | tone |
-| Trimmed bias error, worst of 3.0, 3.3, 3.6 V | at most 5% | 0.18% | 1.05% | 2.07% | trim |
-| Wake-up after PD release | at most 500 us | 111.5 us | 164.6 us | 82.0 us | wake |
-| Least phase margin | at least 60 deg | 71.4 deg | 71.7 deg | 70.9 deg | loop |
-| Bias start-up, worst case | at most 100 us | 2.0 us | 2.3 us | 1.7 us | startup |
-| Active supply current | at most 760 uA (typical) | 562.9 uA | | 759.5 uA | supply |
-| Power-down supply current | at most 100 nA (fast_hot) | 0.014 nA | | 2.15 nA | supply |
-| Suppression, 30 mismatch samples at typical | at least 40 dB | 49.6 dB worst (sample 4), 61.7 dB best | | | sideband |
-| Wake-up, 3 mismatch samples at typical | at most 500 us | 112.4 us worst, 109.5 us best | | | wake |
+| Suppression, 1 kHz tone from PD release | at least 45 dB | 71.4 dB | 70.5 dB | 74.7 dB | tone |
+| Trimmed bias error, worst of 3.0, 3.3 and 3.6 V | at most 5% | 0.18% | 1.05% | 2.07% | trim |
+| Wake-up after PD release | at most 500 us | 110.6 us | 165.0 us | 81.5 us | wake |
+| Least phase margin | at least 60 deg | 73.2 deg | 73.6 deg | 72.8 deg | loop |
+| Phase margin of the drawn section | at least 60 deg | 78.7 deg | 78.4 deg | 79.4 deg | loop |
+| Feedback pole over crossover, least | at least 5 | 5.92 | 5.03 | 7.52 | loop |
+| Bias start-up, worst case | at most 100 us | 2.08 us | 2.30 us | 1.72 us | startup |
+| Settle error of the slowest section | at most 2 mV | 0.09 mV | 0.03 mV | 0.11 mV | settle |
+| Op-amp output drive, least of source and sink | at least 30 uA | 50.0 uA | 33.5 uA | 67.0 uA | drive |
+| Active supply current | at most 760 uA (typical) | 673.2 uA | | 908.1 uA | supply |
+| Power-down supply current | at most 100 nA (fast_hot) | 0.015 nA | | 2.39 nA | supply |
+| Suppression, 30 mismatch samples at typical | at least 40 dB | 49.7 dB worst (sample 14), 63.9 dB best | | | sideband |
+| Wake-up, 3 mismatch samples at typical | at most 500 us | 112.7 us worst, 108.8 us best | | | wake |
 
-The corners are tt at 3.3 V and 27 C (typical), ss with wcs resistors and capacitors at 3.0 V and -40 C (slow_cold), and ff with bcs resistors and capacitors at 3.6 V and 85 C (fast_hot). The active current at fast_hot is printed for information only, because the specification states it at typical.
+The corners are tt at 3.3 V and 27 C (typical), ss with wcs resistors and capacitors at 3.0 V and -40 C (slow_cold), and ff with bcs resistors and capacitors at 3.6 V and 85 C (fast_hot). The settle, drive and feedback pole rows are the project's own. The active current at fast_hot is printed for information only, because the specification states it at typical.
+
+The five planted faults of the two configurations were each caught on a printed figure in the same run: the start-up device left out (startup), the settle timer capacitor ten times too large (wake), one settle switch with its gates tied off (settle), MUTE released at PD release (function), and one R2 unit of the drawn section left unconnected (gain_match).
+
+The crossings of process, supply and temperature and the output loads returned to VSS were run once outside CI. Every case met its limits, and `doc/crossings.md` gives the figures.
+
+### Drawn section
+
+![Section i1](doc/section_layout.png)
+
+Section i1 is drawn by `layout/section.py` from the kit's PCells, 568.2 x 297.8 um. The gain pair is interdigitated between dummies along the bottom, the pole resistor is a serpentine above it, the 72 capacitor cells fill the upper right, and the op-amp and switches sit at the left.
+
+| Check | Result (same run, extracted) |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | match |
+| gain_match, R2/R1 error in 30 samples at typical | 0.115% worst (sample 19), at most 0.3% |
 
 ## Use
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, SciPy and pytest, and `signoff`, the project's sign-off tool. Two commands do all the set-up and checking:
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, SciPy, pytest, gdstk and the klayout module, and `signoff`, the project's sign-off tool. Two commands do all the set-up and checking:
 
 ```
 make          # runs the macro at typical and prints its suppression and currents
-make check    # the test command: pytest, then signoff run signoff/phoq.toml whole
+make check    # the test command: pytest, the drawn section's GDS, then signoff run on
+              # signoff/phoq.toml and signoff/section.toml, each whole
 ```
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is on the pending list, which CI prints. While you design, `signoff sim signoff/phoq.toml BENCH --corner typical` runs one bench at one corner.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, for each configuration. `SIGNOFF OPEN` means that every item that failed is on the pending list, which CI prints. While you design, `signoff sim signoff/phoq.toml BENCH --corner typical` runs one bench at one corner.
 
 Other targets are listed below.
 
@@ -54,6 +75,8 @@ Other targets are listed below.
 | `make poles` | places the poles, tunes every section at typical and rewrites `spice/sections.spice` and `benches/probed_sections.spice` |
 | `make opamp` | op-amp open-loop gain, phase margin, offset and current at typical |
 | `make gmid` | regenerates the gm/ID tables in `data/gmid/` from an ngspice sweep |
+| `make gds` | draws section i1 into `build/gds/section_i1.gds` |
+| `make layout` | draws section i1 and redraws `doc/section_layout.png` |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
@@ -71,4 +94,4 @@ CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 ## Files
 
-Subcircuits are in `spice/`, one block a file, and `spice/sections.spice` is written by `phoq/poles.py`. Benches are in `benches/`, and every macro bench includes the fixture `benches/fixture.spice`. The Python package in `phoq/` holds the suppression, trim, pole, DFT and waveform measurements and the command benches. The sign-off configuration and the pending list are in `signoff/`, tests and their cases are in `tests/`, and the design review table and the design notes are in `doc/`.
+Subcircuits are in `spice/`, one block a file, and `spice/sections.spice` is written by `phoq/poles.py`. Benches are in `benches/`, and every macro bench includes the fixture `benches/fixture.spice`. The Python package in `phoq/` holds the suppression, trim, pole, DFT and waveform measurements and the command benches. The layout scripts are in `layout/`. The sign-off configurations and the pending list are in `signoff/`, and the crossings configuration, which CI does not run, is in `crossings/`. Tests, their cases and the planted fault patches are in `tests/`, and the design review table, the crossings and the design notes are in `doc/`.

@@ -190,6 +190,7 @@ The bias is the first instance of the macro, of every bench and of the search de
 | With the drawn section's extraction in the macro, the wake reference at typical and at typical sample 2 ran for over 15 minutes after its first operating point failed. | The next aid was KLU alone, which did not finish. | The ramp nodeset is now the first aid, and the same deck reached its operating point in 6 s. |
 | At the loads_to_vss crossing the sideband and wake benches stopped without trying any aid. | The transient fallback itself failed, and the aids were tried only after a fallback that succeeded. | A failed fallback of an active operating point is retried with the aids as well. |
 | A crossing corner that returned the output loads to VSS ran with them on VREF. | The fixture's default `.param loads_to_vss=0` came after the corner's value in the header, and the last `.param` wins. | The command benches repeat the corner's own `.param` cards after the bench circuit. |
+| The first clean-clone run after the includes were put in line failed its sideband and wake runs at typical with a .nodeset syntax error. | The nodeset took the macro's own wake instance, inside the phoq subcircuit, as a top-level one and named a node the bench does not have. | Only top-level lines are searched for the wake instance, and a test covers every macro bench. |
 
 ## Output drive and settle
 
