@@ -193,7 +193,7 @@ def probed_drawn(netlist):
 
 
 def loop(corner, code):
-    """Least phase margin of the op-amp loops, each opened at its op-amp output."""
+    """Least phase margin of the op-amp loops, and the feedback pole over each crossover."""
     folder = Path(corner["folder"])
     (folder / "probed_drawn_i1.spice").write_text(probed_drawn(corner["netlist"]))
     found = ngspice.run_with_code("loop", corner, code, active_op=True)

@@ -203,9 +203,9 @@ def ramp_nodeset(circuit):
             inside = card == ".subckt"
         if inside:
             continue
-        if fields and fields[0].lower() == "xdut" and fields[-1].lower() == "phoq":
+        if card == "xdut" and fields[-1].lower() == "phoq":
             return ".nodeset v(xdut.xwake.ramp)={vdd}"
-        if fields and fields[0].lower() == "xwake" and fields[-1].lower() == "wake":
+        if card == "xwake" and fields[-1].lower() == "wake":
             return ".nodeset v(xwake.ramp)={vdd}"
     return None
 
