@@ -1,15 +1,11 @@
 PHOQ settle window on the slowest section
 .include spice/opamp.spice
-.include spice/bias.spice
 .include spice/section.spice
 .include spice/sections.spice
-.include benches/trim_pins.spice
+.include benches/bias_line.spice
 
-* supply, reference and sense pin
-vsupply vdd 0 dc {vdd}
-vground vss 0 dc 0
+* reference
 vreference vref 0 dc {vdd/2}
-vsense isense 0 dc 1.0
 
 * Drive PD, HOLD and SETTLE as the wake control does, with 100 ns edges: PD and
 * HOLD fall at the release, and SETTLE is high for a fixed window from there.
@@ -23,13 +19,6 @@ vsettle settle 0 dc 0 pwl(0 0 {release} 0 {release+edge} {vdd} {release+window} 
 + {release+window+edge} 0)
 vsettleb settleb 0 dc {vdd} pwl(0 {vdd} {release} {vdd} {release+edge} 0 {release+window} 0
 + {release+window+edge} {vdd})
-
-* Keep the bias the first instance, as in the macro and the trim search.
-xbias vdd vss pd pdb trim0 trim1 trim2 trim3 vbp isense bias
-
-* gate line load: 132 op-amp bias units and the wire
-xunits vdd vbp vdd vdd sg13_hv_pmos w=1320u l=2u ng=132 as=253.8p ad=250.8p ps=1390.76u pd=1370.16u
-xwire vbp vss cparasitic c=200f
 
 * preceding stage, a follower 20 mV above VREF
 voffset drive vref dc 20m

@@ -48,18 +48,18 @@ def read_complex(path, count):
     return frequency, [columns[f"re{n}"] + 1j * columns[f"im{n}"] for n in range(count)]
 
 
-def check_running(sense, tag, corner=None):
+def check_running(sense, tag, corner=None, code=None):
     if not sense > RUNNING_SHARE * trim.TARGET_A:
         raise trim.TrimError(f"{tag}: bias current {sense:.3g} A is under half its target")
-    if corner and corner.get("searched_a") and \
-            trim.same_part(corner, corner["searched_a"], sense):
+    searched = (corner or {}).get("searched", {})
+    if code in searched and trim.same_part(corner, searched[code], sense):
         print(f"{tag}: the macro reads the searched current", flush=True)
 
 
-def check_active(found, tag, corner):
+def check_active(found, tag, corner, code):
     sense, settle, mute, hold = ngspice.need(found, "op_sense", "op_settle", "op_mute",
                                              "op_hold")
-    check_running(sense, tag, corner)
+    check_running(sense, tag, corner, code)
     for name, level in (("settle", settle), ("mute", mute), ("hold", hold)):
         if level > 0.2 * corner["vdd"]:
             raise trim.TrimError(f"{tag}: {name} is still asserted at the operating point")
@@ -71,7 +71,7 @@ def sideband(corner, code):
     for tag, each in (("before", trim.TARGET_CODE), ("after", code)):
         found = ngspice.run_with_code("sideband", corner, each, f"sideband_{tag}",
                                       active_op=True)
-        check_active(found, tag, corner if tag == "after" else dict(corner, searched_a=None))
+        check_active(found, tag, corner, each)
         path = Path(corner["folder"]) / "ac.txt"
         results[tag] = suppression.worst_from_file(path)
         path.rename(Path(corner["folder"]) / f"ac_{tag}.txt")
@@ -130,7 +130,7 @@ def settle(corner, code):
     reference = ngspice.run_with_code("settle", corner, code, "settle_reference", control,
                                       active_op=True)
     ref_cap, ref_sense = ngspice.need(reference, "ref_cap", "ref_sense")
-    check_running(ref_sense, "settle reference", corner)
+    check_running(ref_sense, "settle reference", corner, code)
 
     found = ngspice.run_with_code("settle", corner, code)
     cap_end, in_end, sense_end = ngspice.need(found, "cap_end", "in_end", "sense_end")
@@ -144,7 +144,7 @@ def settle(corner, code):
 def drive(corner, code):
     """Largest current each op-amp output sources and sinks at the signal peaks."""
     found = ngspice.run_with_code("drive", corner, code, active_op=True)
-    check_running(ngspice.need(found, "op_sense")[0], "drive", corner)
+    check_running(ngspice.need(found, "op_sense")[0], "drive", corner, code)
     folder = Path(corner["folder"])
     limits = {}
     for case, column in (("source", "sourced"), ("sink", "sunk")):
@@ -197,7 +197,7 @@ def loop(corner, code):
     folder = Path(corner["folder"])
     (folder / "probed_drawn_i1.spice").write_text(probed_drawn(corner["netlist"]))
     found = ngspice.run_with_code("loop", corner, code, active_op=True)
-    check_running(ngspice.need(found, "op_sense")[0], "loop", corner)
+    check_running(ngspice.need(found, "op_sense")[0], "loop", corner, code)
     margins, ratios = {}, {}
     for case in LOOP_CASES:
         count = 3 if case in FEEDBACK_CASES else 2
@@ -241,7 +241,7 @@ def run(name, corner, code=None):
     if code is None:
         try:
             code, currents = trim.search(corner)
-            corner = dict(corner, searched_a=currents[code])
+            corner = dict(corner, searched=currents)
         except trim.NotStarted as error:
             # A bias that does not start is what the startup bench measures, so
             # it goes on at the target code and its own figure shows the failure.
