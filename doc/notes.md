@@ -176,7 +176,7 @@ Not run yet: mismatch of the bias and trim, the bias inside the whole macro at s
 
 Every macro bench is a plain deck around `benches/fixture.spice`, run by `phoq/bench.py` or `phoq/trim.py` at the code that the trim search picks for the same part. The search runs the bias block alone (`benches/trim_search.sp`), with the gate line loaded as in the macro. PD is released at 2 us, the bias is given 100 us to start, and the trim pins then step through the sixteen codes in 20 us slots of one transient, which takes a few seconds.
 
-The bias is the first instance of the macro, of every bench and of the search deck. ngspice draws mismatch in instance order, so a sample then draws the same bias devices in the search and in the bench. A bench that runs at 27 C and 3.3 V checks this, and fails if its sense current at the chosen code differs from the search's by more than 0.2%. On typical sample 7 the bias alone and the macro both read 5.09052 uA at code 6.
+The bias is the first instance of the macro, of every bench and of the search deck. ngspice draws mismatch in instance order, so a sample then draws the same bias devices in the search and in the bench. A bench that runs at 27 C and 3.3 V checks this, and fails if its sense current at the chosen code differs from the search's by more than 0.2%. On typical sample 7, transients of the bias alone and of the macro (trim bench, schematic netlists, run by hand) both read 5.09052 uA at code 6.
 
 ### Failures met
 
@@ -186,7 +186,7 @@ The bias is the first instance of the macro, of every bench and of the search de
 | The search by operating points took 4.5 minutes on the loop bench. | Sixteen operating points of a circuit with three copies of the chains, each through gmin stepping. | One transient with the trim pins stepped through the codes takes about a minute there and 5 s on the macro. |
 | The sideband bench at slow_cold stopped on the operating point. | At -40 C gmin stepping ran out of iterations, and the fallback left the settle timer running (SETTLE and MUTE high). | `noopiter itl1=2000` in the sign-off options. |
 | Eleven of thirty mismatch samples of the sideband bench, and one wake sample, stopped on the active operating point. | The same fallback, with a singular matrix at an inner pole resistor node during gmin stepping. | An active operating point that needs the fallback is run again with KLU, then with 10 TOhm from each node to ground, then with both. These change only the numerical path, and the accepted point is a converged one. |
-| After the bias was moved first in the macro, typical sample 9 of the sideband bench stopped on its operating point with every aid. | A singular matrix in the wake block during gmin stepping, for this draw of devices. | A nodeset of the timer ramp at VDD, its active level, joins the aids as the last two steps. It only guides the first Newton steps, and the sample then read 50.6 dB. |
+| After the bias was moved first in the macro, typical sample 9 of the sideband bench stopped on its operating point with every aid. | A singular matrix in the wake block during gmin stepping, for this draw of devices. | A nodeset of the timer ramp at VDD, its active level, joins the aids (first in the order since, see below). It only guides the first Newton steps, and the sample then read 50.6 dB in the sideband bench on the schematic netlists. |
 | With the drawn section's extraction in the macro, the wake reference at typical and at typical sample 2 ran for over 15 minutes after its first operating point failed. | The next aid was KLU alone, which did not finish. | The ramp nodeset is now the first aid, and the same deck reached its operating point in 6 s. |
 | At the loads_to_vss crossing the sideband and wake benches stopped without trying any aid. | The transient fallback itself failed, and the aids were tried only after a fallback that succeeded. | A failed fallback of an active operating point is retried with the aids as well. |
 | A crossing corner that returned the output loads to VSS ran with them on VREF. | The fixture's default `.param loads_to_vss=0` came after the corner's value in the header, and the last `.param` wins. | The command benches repeat the corner's own `.param` cards after the bench circuit. |
@@ -196,7 +196,7 @@ The bias is the first instance of the macro, of every bench and of the search de
 
 ### Output drive
 
-Each op-amp output drives its own R2 and the next section's R1, and must source and sink 30 uA at the signal peaks. `benches/drive.sp` runs two op-amps as followers at VREF plus and minus 200 mV on the real bias, sweeps a load current out of one output and into the other, and reports the current at which the follower's incremental output resistance first passes 1 kOhm. The class-A output sources at most its source current, and sinks far more.
+Each op-amp output drives its own R2 and the next section's R1, and must source and sink 30 uA at the signal peaks. `benches/drive.sp` runs two op-amps as followers at VREF plus and minus 200 mV on the real bias, sweeps a load current out of one output and into the other, and reports the current at which the follower's incremental output resistance first passes 1 kOhm. The class-A output sources at most its source current, and sinks far more. The figures below are from the drive bench on the schematic netlists, run by `signoff sim` at slow_cold and typical before and after the change, and from `make opamp` for the phase margin.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -204,7 +204,7 @@ Each op-amp output drives its own R2 and the next section's R1, and must source 
 
 ### Settle window
 
-`benches/settle.sp` drives section q1, the slowest, from a follower 20 mV above VREF, with PD, HOLD and SETTLE as the wake control gives them and a settle window of 60 us, the shortest in the plan. The capacitor node is read 2 us after SETTLE has fallen, so the charge that the switch injects as it opens is counted, and compared with its active operating point. The error was 0.09 mV at typical, with the settle switch working. With its gates tied off the node stays near VREF, and the error reads 18.4 mV.
+`benches/settle.sp` drives section q1, the slowest, from a follower 20 mV above VREF, with PD, HOLD and SETTLE as the wake control gives them and a settle window of 60 us, the shortest in the plan. The capacitor node is read 2 us after SETTLE has fallen, so the charge that the switch injects as it opens is counted, and compared with its active operating point. The settle bench gave 0.09 mV at typical on the schematic netlists, with the settle switch working. With its gates tied off (the settle_switch_tied_off patch, applied to a copy and run at typical) the node stays near VREF, and the error reads 18.4 mV.
 
 ## Drawn section
 
