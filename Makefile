@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/phoq.toml
 SECTION = signoff/section.toml
 
-.PHONY: all macro check test signoff gmid poles opamp gds layout clean
+.PHONY: all macro check test signoff gmid poles opamp gds layout model clean
 
 all: macro
 
@@ -23,7 +23,7 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds model
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(SECTION)
 
@@ -47,6 +47,15 @@ gds:
 # Draw section i1 and redraw doc/section_layout.png
 layout: gds
 	$(KLAYOUT_PYTHON) layout/picture.py
+
+# Compile the Verilog-A model into build/model
+MODELS = $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 clean:
 	rm -rf build

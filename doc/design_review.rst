@@ -62,7 +62,7 @@ that the README's results name. The crossings are in ``doc/crossings.md``.
      - medium
      - A model from each pole's -90 degree point misses the in-band shape.
      - Pole and gain of each section fitted by complex least squares.
-     - spec:model_agreement (not built, pending)
+     - spec:model_agreement at every corner (model bench)
    * - DR8
      - medium
      - A DFT on a 10 us maximum step reads 52 dB on a 76 dB network.
@@ -140,7 +140,8 @@ that the README's results name. The crossings are in ``doc/crossings.md``.
      - A bare all-pass fitted to a section AC with op-amp lag reads 59 dB at
        slow_cold on a 77 dB network.
      - The op-amp's gain and bandwidth stay inside the fitted form.
-     - spec:model_agreement (model not built, pending)
+     - spec:model_agreement at slow_cold; tests/test_model.py (known section
+       back within 0.01%, half the bandwidth and a bare all-pass both miss)
    * - DR19
      - medium
      - Under the layout fault the match bench probes an unlabelled V- and
@@ -186,6 +187,7 @@ that the README's results name. The crossings are in ``doc/crossings.md``.
    * - R4
      - medium
      - Signed error figures pass rows that have only an upper limit.
-     - trim.error_pct is the magnitude of the error; model.error_db will be
-       the magnitude of the worst difference.
-     - tests/test_trim.py (negative error); model not built, pending
+     - trim.error_pct is the magnitude of the error; model.error_db is the
+       magnitude of the difference of the two worst suppressions.
+     - tests/test_trim.py (negative error); tests/test_model.py (both
+       orders)

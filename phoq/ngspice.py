@@ -53,11 +53,12 @@ def corner_from_environment():
     }
 
 
-def write_spiceinit(folder):
+def write_spiceinit(folder, osdi=()):
     pdk = Path(pdk_root()) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
         lines.append(f"osdi '{pdk / 'osdi' / name}'")
+    lines += [f"osdi '{path}'" for path in osdi]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
@@ -141,7 +142,7 @@ def expand_includes(lines):
     for line in lines:
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include" and \
-                fields[1].startswith(("benches/", "spice/")):
+                fields[1].startswith(("benches/", "spice/", "model/")):
             path = ROOT / fields[1]
             if not path.is_file():
                 raise SimulationError(f"included file {path} is missing")
@@ -210,7 +211,7 @@ def ramp_nodeset(circuit):
     return None
 
 
-def run(deck, folder, name, active_op=False):
+def run(deck, folder, name, active_op=False, osdi=()):
     """Run one batch ngspice on a deck and return what it printed.
 
     With active_op, an operating point that ngspice could only reach by its
@@ -219,7 +220,7 @@ def run(deck, folder, name, active_op=False):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+    write_spiceinit(folder, osdi)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     print(f"ngspice: {path.name}", flush=True)

@@ -1,0 +1,242 @@
+"""Model bench: section fits, the Verilog-A cascade and the transistor macro"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from phoq import bench, measure, ngspice, poles, suppression, trim
+
+BAND_HZ = suppression.BAND_HZ
+I_NAMES, Q_NAMES = poles.chain_names()
+SECTIONS = I_NAMES + Q_NAMES
+MODEL_FILES = ("section", "follower")
+GAIN_PAIR_UNITS = 5
+GAIN_UNIT_UM = (4.0, 550.0)
+FIT_GAIN_RANGE = (0.5, 2.0)
+FIT_RESIDUAL_LIMIT = 1e-3
+OPAMP_LOW_SHARE = 0.1
+
+
+class FitError(measure.MeasureError):
+    pass
+
+
+def closed_loop(frequency_hz, gain, a0, gbw_hz):
+    """Closed-loop factor of a section's op-amp, with feedback factor 1 / (1 + gain)."""
+    frequency = np.asarray(frequency_hz, dtype=float)
+    amplifier = a0 / (1.0 + 1j * frequency * a0 / gbw_hz)
+    loop = amplifier / (1.0 + gain)
+    return loop / (1.0 + loop)
+
+
+def section_response(frequency_hz, pole_hz, gain, a0, gbw_hz):
+    """All-pass section with gain pair R2 / R1 = gain, on an op-amp of one pole.
+
+    The op-amp output is (1 + gain) v(cap) - gain v(in) times the closed-loop
+    factor, so the ideal section is (1 - gain s tau) / (1 + s tau).
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    cap = 1.0 / (1.0 + 1j * frequency / pole_hz)
+    return closed_loop(frequency, gain, a0, gbw_hz) * ((1.0 + gain) * cap - gain)
+
+
+def opamp_gain(frequency_hz, gain, band=BAND_HZ):
+    """DC gain and gain-bandwidth of an open-loop op-amp AC.
+
+    The gain-bandwidth is the least-squares slope of the imaginary part of 1/A
+    against frequency over the band, where a one-pole amplifier gives f / GBW.
+    The DC gain is the lowest point, corrected for that pole.
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 3:
+        raise FitError("op-amp AC has no usable sweep")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise FitError("op-amp AC holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0):
+        raise FitError("op-amp AC frequencies are not rising")
+    inside = (frequency >= band[0] * (1 - 1e-6)) & (frequency <= band[1] * (1 + 1e-6))
+    if inside.sum() < 3:
+        raise FitError("op-amp AC has fewer than three points in the band")
+    inverse = 1.0 / gain[inside]
+    slope = np.sum(frequency[inside] * inverse.imag) / np.sum(frequency[inside] ** 2)
+    if not slope > 0:
+        raise FitError("op-amp AC does not lag in the band: its phase has the wrong sign")
+    gbw = 1.0 / slope
+    a0 = abs(gain[0])
+    for _ in range(3):
+        a0 = abs(gain[0]) * math.hypot(1.0, frequency[0] * a0 / gbw)
+    if not frequency[0] < OPAMP_LOW_SHARE * gbw / a0:
+        raise FitError(f"op-amp AC starts at {frequency[0]:g} Hz, not well under its "
+                       f"dominant pole at {gbw / a0:.3g} Hz")
+    if not a0 > 1.0:
+        raise FitError(f"op-amp DC gain {a0:.3g} is under one")
+    return a0, gbw
+
+
+def start_pole(frequency_hz, response):
+    """Pole of an ideal all-pass with the same phase, taken as a median over the sweep."""
+    phase = np.angle(response)
+    phase = np.where(phase > 0, phase - 2 * np.pi, phase)
+    lag = np.tan(-phase / 2)
+    usable = (lag > 0) & np.isfinite(lag)
+    if not usable.any():
+        raise FitError("the section's phase does not lag, so it is no all-pass")
+    return float(np.median(np.asarray(frequency_hz)[usable] / lag[usable]))
+
+
+def fit_section(frequency_hz, response, a0, gbw_hz, band=BAND_HZ):
+    """Pole and gain of a section by complex least squares over the band.
+
+    The op-amp's closed-loop factor stays inside the fitted form, so that its
+    lag is not taken for a pole shift. Returns (pole, gain, rms residual).
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.shape != response.shape:
+        raise FitError("section AC has unequal columns")
+    suppression._check_grid(frequency, band)
+    inside = (frequency >= band[0] * (1 - 1e-6)) & (frequency <= band[1] * (1 + 1e-6))
+    frequency, response = frequency[inside], response[inside]
+    if not np.all(np.isfinite(response)):
+        raise FitError("section AC holds a value that is not finite")
+    pole0 = start_pole(frequency, response)
+
+    def residual(x):
+        error = section_response(frequency, pole0 * math.exp(x[0]), x[1], a0, gbw_hz) - response
+        return np.concatenate([error.real, error.imag])
+
+    result = optimize.least_squares(residual, [0.0, 1.0], method="lm", xtol=1e-15,
+                                    ftol=1e-15, gtol=1e-15, max_nfev=2000)
+    if not result.success:
+        raise FitError(f"the section fit did not converge: {result.message}")
+    pole, gain = pole0 * math.exp(result.x[0]), float(result.x[1])
+    rms = float(np.sqrt(np.mean(result.fun ** 2) * 2))
+    if not (math.isfinite(pole) and FIT_GAIN_RANGE[0] < gain < FIT_GAIN_RANGE[1]):
+        raise FitError(f"the section fit ended at pole {pole:.4g} Hz and gain {gain:.4g}")
+    if rms > FIT_RESIDUAL_LIMIT:
+        raise FitError(f"the fitted form leaves an rms error of {rms:.3g}")
+    return pole, gain, rms
+
+
+def agreement_db(model_db, transistor_db):
+    """Size of the difference between two worst suppressions."""
+    values = (float(model_db), float(transistor_db))
+    if not all(math.isfinite(value) for value in values):
+        raise FitError(f"suppression {values} is not finite")
+    return abs(values[0] - values[1])
+
+
+def read_response(path):
+    frequency, (response,) = bench.read_complex(path, 1)
+    return frequency, response
+
+
+def model_paths():
+    paths = [ngspice.ROOT / "build" / "model" / f"{name}.osdi" for name in MODEL_FILES]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise ngspice.SimulationError("compiled model missing (make model): "
+                                      + " ".join(missing))
+    return paths
+
+
+def gain_pair_ohm():
+    """R1 of the gain pair at the typical sheet resistance."""
+    return poles.unit_ohm(*GAIN_UNIT_UM) / GAIN_PAIR_UNITS
+
+
+def model_cards(a0, gbw_hz, fits, designs):
+    """Model cards of the buffer and of every section."""
+    amplifier = f"a0={a0:.10g} gbw={gbw_hz:.10g}"
+    lines = [f".model ap_buffer phoq_follower {amplifier}"]
+    for name in SECTIONS:
+        pole, gain = fits[name]
+        capacitance = designs[name]["cells"] * poles.cell_farad()
+        lines.append(f".model ap_{name} phoq_section pole={pole:.12g} gain={gain:.12g} "
+                     f"{amplifier} cpole={capacitance:.6g} r1={gain_pair_ohm():.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def fit_blocks(corner, code):
+    """Op-amp gain and GBW, and every section's fitted pole and gain, at the code."""
+    found = ngspice.run_with_code("model_blocks", corner, code, active_op=True)
+    bench.check_running(ngspice.need(found, "op_sense")[0], "model blocks", corner, code)
+    folder = Path(corner["folder"])
+    a0, gbw = opamp_gain(*read_response(folder / "model_opamp.txt"))
+    print(f"a0_db = {20 * math.log10(a0):.3f}")
+    print(f"gbw_mhz = {gbw / 1e6:.5f}")
+    fits = {}
+    for name in SECTIONS:
+        pole, gain, rms = fit_section(*read_response(folder / f"model_{name}.txt"), a0, gbw)
+        fits[name] = (pole, gain)
+        print(f"  {name}: pole {pole:10.4f} Hz, gain {gain:.6f}, rms error {rms:.2e}",
+              flush=True)
+    for name in SECTIONS:
+        print(f"pole_{name}_hz = {fits[name][0]:.6f}")
+        print(f"gain_{name} = {fits[name][1]:.7f}")
+    return a0, gbw, fits
+
+
+def run_cascade(folder, cards, vdd):
+    """AC of the model cascade; worst in-band suppression and its frequency."""
+    folder = Path(folder)
+    (folder / "model_cards.spice").write_text(cards)
+    title, circuit, control = ngspice.bench_deck("model_ac")
+    deck = (f"* {title}\n" + "\n".join(circuit) + f"\n.param vdd={vdd:g}\n"
+            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    path = folder / "model_ac.txt"
+    if path.exists():
+        path.unlink()
+    ngspice.run(deck, folder, "model_ac", osdi=model_paths())
+    return suppression.worst_from_file(path)
+
+
+def model(corner, code):
+    a0, gbw, fits = fit_blocks(corner, code)
+    cards = model_cards(a0, gbw, fits, poles.stored_designs())
+    model_db, model_hz = run_cascade(corner["folder"], cards, corner["vdd"])
+
+    found = ngspice.run_with_code("sideband", corner, code, "model_macro", active_op=True)
+    bench.check_active(found, "macro", corner, code)
+    macro_db, macro_hz = suppression.worst_from_file(Path(corner["folder"]) / "ac.txt")
+    print(f"model_worst_hz = {model_hz:.1f}")
+    print(f"transistor_worst_hz = {macro_hz:.1f}")
+    print(f"transistor_db = {macro_db:.3f}")
+    print(f"suppression_db = {model_db:.3f}")
+    print(f"error_db = {agreement_db(model_db, macro_db):.3f}")
+
+
+def sections(corner, code):
+    fit_blocks(corner, code)
+
+
+BENCHES = {"model": model, "sections": sections}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES), nargs="?", default="model")
+    parser.add_argument("--code", type=int, help="skip the trim search")
+    args = parser.parse_args(argv)
+    try:
+        corner = ngspice.corner_from_environment()
+        code = args.code
+        if code is None:
+            code, currents = trim.search(corner)
+            corner = dict(corner, searched=currents)
+        print(f"code = {code}", flush=True)
+        BENCHES[args.bench](corner, code)
+    except (ngspice.SimulationError, trim.TrimError, measure.MeasureError,
+            suppression.ACResultError, ValueError) as error:
+        print(f"{args.bench} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
