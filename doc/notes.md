@@ -256,3 +256,23 @@ The pole is measured as in `phoq/poles.py`, as the frequency where the capacitor
 | DRC V1.a at the tail bus. | The tail drain and a pair source landed 0.18 um apart, and their vias merged. | The bias row moved 1 um to the right. |
 | LVS: a device reached the rest of its net only through the substrate. | The two guard rails of the gain pair met only through the substrate, and the vss label was on the lower one. | Metal2 straps join the rails at both ends. |
 | The extracted pole was 0.33% low. | The capacitor node carried about 330 fF of plate fringe and wiring against the 37.7 fF estimate. | The plate bridges were cut to one tree (40 fF less), and the last pole unit was shortened by 10.01 um. |
+
+## Model
+
+Each section of the Verilog-A model (`model/section.va`) is the circuit's own equation set: the pole resistor and capacitor, the gain pair R2 = gain R1, and an op-amp of one pole at GBW / A0 whose output drives the next stage. The buffer (`model/follower.va`) is the same op-amp as a follower. The model bench (`python3 -m phoq.model`) reads A0 and GBW from the open-loop AC of one op-amp loaded by two gain pairs, then fits the pole and gain of every section to its own AC on transistors. Each section is swept alone from an ideal source, one at a time, and loaded by a transistor copy of its next stage (or by the output load), so the op-amp's output resistance and the load are already inside the fitted pole and gain, and the model's output is ideal.
+
+The op-amp alone follows one pole closely. At fast_hot its 1/A has a real part within 0.06% of 1/A0 up to 2.2 kHz and an imaginary part within 0.001% of f/GBW above 15 Hz (model bench, `signoff sim signoff/phoq.toml model --corner fast_hot`).
+
+### Fit residual
+
+The fitted form leaves an rms error of 1.1e-4 to 2.6e-4 of the section's gain over the band, mostly in magnitude and growing toward 3 kHz. The model leaves out the body capacitance spread along the pole resistor (0.4% of the pole capacitor) and along the gain pair, which gives each section a shape that no pole or gain can take. In the high sections, whose poles lie far above the band, the band fixes only the product of pole time constant and 1 + gain, so the fitted gain of i5 reads 1.013 at typical and 1.094 at fast_hot while its in-band response still fits to 1.3e-4.
+
+| Corner | Code | Transistors | Model | Difference |
+|---|---|---|---|---|
+| typical | 6 | 67.113 dB | 68.357 dB | 1.244 dB |
+| slow_cold | 12 | 65.564 dB | 67.062 dB | 1.498 dB |
+| fast_hot | 0 | 71.047 dB | 69.940 dB | 1.107 dB |
+
+These come from `signoff sim signoff/phoq.toml model` at each corner, at commit 57ab829's sources, with section i1 extracted. The model reads high at typical and slow_cold, and low at fast_hot.
+
+With one of the 37 unit capacitors of section q4 left out, the model reads 37.42 dB and the transistors 37.45 dB at typical, so the model follows a real fault of the circuit.
