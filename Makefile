@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/phoq.toml
 SECTION = signoff/section.toml
 
-.PHONY: all macro check test signoff gmid poles opamp gds layout model clean
+.PHONY: all macro check test signoff gmid poles opamp gds layout model curves clean
 
 all: macro
 
@@ -56,6 +56,10 @@ model: $(MODELS)
 build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# Redraw the datasheet's curves from the last signoff run of the macro
+curves:
+	$(PYTHON) -m phoq.curves build/signoff/phoq/spec doc
 
 clean:
 	rm -rf build
