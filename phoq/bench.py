@@ -24,14 +24,22 @@ DRAWN_SECTION = "section_i1"
 GAIN_UNITS = 5
 
 
-def read_columns(path, names):
-    """Read a wrdata file with one scale column and the named vectors."""
+def read_columns(path, names, vectors=None):
+    """Read a wrdata file with one scale column and the named vectors.
+
+    With vectors, the header must name exactly those ngspice vectors in that
+    order, so that a reordered wrdata line cannot swap two waveforms.
+    """
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path} is missing")
     lines = path.read_text().splitlines()
     if not lines or len(lines[0].split()) != len(names) + 1:
         raise measure.MeasureError(f"{path}: expected {len(names) + 1} columns")
+    if vectors is not None and [field.lower() for field in lines[0].split()[1:]] != \
+            [vector.lower() for vector in vectors]:
+        raise measure.MeasureError(f"{path}: header names {lines[0].split()[1:]}, "
+                                   f"not {list(vectors)}")
     try:
         data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
     except ValueError as error:
@@ -112,7 +120,9 @@ def wake(corner, code):
     found = ngspice.run_with_code("wake", corner, code)
     (release,) = ngspice.need(found, "release_s")
     time, waves = read_columns(Path(corner["folder"]) / "wake.txt",
-                               ["settle", "sense"] + OUTPUTS)
+                               ["settle", "sense"] + OUTPUTS,
+                               ["v(xdut.settle)", "i(vsense)"]
+                               + [f"v({probe(name)})" for name in OUTPUTS])
     total, bound, parts = measure.wake_time(
         time, release, waves["settle"], waves["sense"], sense_op,
         {name: waves[name] for name in OUTPUTS}, centres, corner["vdd"],
@@ -148,7 +158,8 @@ def drive(corner, code):
     folder = Path(corner["folder"])
     limits = {}
     for case, column in (("source", "sourced"), ("sink", "sunk")):
-        current, waves = read_columns(folder / f"drive_{case}.txt", [column])
+        current, waves = read_columns(folder / f"drive_{case}.txt", [column],
+                                      [f"v({column})"])
         limits[case], bound = measure.drive_limit(current, waves[column], DRIVE_LIMIT_OHM)
         if bound:
             print(f"{case}_ua is a lower bound: the sweep ended first")

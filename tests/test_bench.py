@@ -38,3 +38,22 @@ def test_wrong_r2_count_fails(tmp_path, units):
 def test_schematic_only_netlist_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         bench.probed_drawn(extraction(tmp_path, name="section_i2"))
+
+
+def table(folder, header):
+    path = folder / "wave.txt"
+    path.write_text(header + "\n 0 1 2\n 1 3 4\n")
+    return path
+
+
+def test_columns_by_vector_name(tmp_path):
+    path = table(tmp_path, " time v(a) v(b)")
+    time, waves = bench.read_columns(path, ["a", "b"], ["v(a)", "v(b)"])
+    assert list(time) == [0, 1]
+    assert list(waves["a"]) == [1, 3] and list(waves["b"]) == [2, 4]
+
+
+def test_swapped_vectors_fail(tmp_path):
+    path = table(tmp_path, " time v(b) v(a)")
+    with pytest.raises(measure.MeasureError):
+        bench.read_columns(path, ["a", "b"], ["v(a)", "v(b)"])
