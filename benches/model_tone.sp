@@ -1,0 +1,20 @@
+PHOQ model cascade tone
+.include model/cascade.spice
+.include model_cards.spice
+
+* 200 mV peak through the source impedance, as on the macro
+vsource src 0 dc {vdd/2} sin({vdd/2} 0.2 {tone_hz})
+rsource src in 10k
+vreference vref 0 dc {vdd/2}
+xmodel in i q vref phoq_model_loaded
+
+* Keep 1.001 s from 99 ms on. The slowest pole (38 Hz, 4.1 ms) has then
+* decayed by more than 20 time constants before the record starts at 100 ms.
+.control
+tran 1u 1.1 0.099 1u
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata model_tone.txt v(i) v(q)
+.endc
+.end
