@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/phoq.toml
 SECTION = signoff/section.toml
 
-.PHONY: all macro check test signoff gmid poles opamp gds layout model curves clean
+.PHONY: all macro check test signoff gmid poles opamp gds layout model curves long clean
 
 all: macro
 
@@ -56,6 +56,12 @@ model: $(MODELS)
 build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# Long-tone spectra and the Monte Carlo yield on the model, with spreads from
+# a mismatch run of the sections; writes doc/long_runs.md (outside CI)
+long: gds model
+	$(SIGNOFF) sim long/long.toml sections --corner typical --samples 60 -j 4 --out build/long/sections
+	$(PYTHON) -m phoq.long --sections build/long/sections --folder build/long/model
 
 # Redraw the datasheet's curves from the last signoff run of the macro
 curves:

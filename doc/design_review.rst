@@ -52,7 +52,8 @@ that the README's results name. The crossings are in ``doc/crossings.md``.
      - The mismatch allowance left out the systematic error.
      - Random sigma with the systematic part at most 0.0046; area rules on
        gain and pole resistors.
-     - spec:suppression_mismatch (30 samples)
+     - spec:suppression_mismatch (30 samples); model Monte Carlo yield of
+       ``make long`` (10000 samples, spreads from 60 mismatch samples)
    * - DR6
      - high
      - The example trim reaches only 0.64 to 1.32 and leaves 7.7% error.

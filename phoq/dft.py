@@ -31,6 +31,11 @@ def tone_phasor(time_s, value, freq_hz, start_s, periods, max_step_s=MAX_STEP_S)
         raise WaveformError(f"waveform from {time_s[0]:g} to {time_s[-1]:g} s does not cover "
                             f"{start_s:g} to {stop_s:g} s")
 
+    # Drop repeated time points, which ngspice writes when its step falls
+    # below the printed resolution of the time column
+    distinct = np.concatenate(([True], np.diff(time_s) != 0))
+    time_s, value = time_s[distinct], value[distinct]
+
     # Cut the window and put its ends on exact times
     inside = (time_s > start_s) & (time_s < stop_s)
     window_t = np.concatenate(([start_s], time_s[inside], [stop_s]))

@@ -69,3 +69,20 @@ def test_missing_and_garbled_files_fail(tmp_path):
     bad.write_text(" time v(i) v(q)\n 0 1.6 1.6\n 1e-6 1.6 nan\n")
     with pytest.raises(dft.WaveformError):
         dft.read_transient(bad)
+
+
+def test_repeated_time_point_is_dropped():
+    time, value = sampled(0.2, 30.0)
+    middle = int(np.searchsorted(time, 14e-3))
+    time = np.insert(time, middle, time[middle])
+    value = np.insert(value, middle, value[middle])
+    phasor = dft.tone_phasor(time, value, 1000.0, 12e-3, 4)
+    assert abs(phasor) == pytest.approx(0.2, rel=1e-5)
+
+
+def test_time_going_back_fails():
+    time, value = sampled(0.2, 30.0)
+    middle = int(np.searchsorted(time, 14e-3))
+    time[middle] = time[middle - 2]
+    with pytest.raises(dft.WaveformError):
+        dft.tone_phasor(time, value, 1000.0, 12e-3, 4)
