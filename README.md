@@ -17,7 +17,7 @@ The ten poles are placed for a band four times wider than the one used (150 Hz t
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit `e500716`, which ran pytest and then `signoff run` on `signoff/phoq.toml` and on `signoff/section.toml`, in 11.4 minutes of wall time on 8 cores. The macro configuration ended SIGNOFF OPEN, with every row met but model_agreement, whose model is not built yet. The drawn section ended SIGNOFF PASS. In the macro benches section i1 is its extracted layout and every other block is its schematic netlist (transistors, kit resistors and capacitors, estimated wire loads). Each bench first searches the trim code of its own part at 27 C and 3.3 V on the bias block alone, and runs at that code.
+Every figure below comes from one clean-clone run of `.ci/run` at commit `abed2b8`, which ran pytest (170 tests passed) and then `signoff run` on `signoff/phoq.toml` and on `signoff/section.toml`, in 12.7 minutes of wall time on 8 cores. Both configurations ended SIGNOFF PASS. In the macro benches section i1 is its extracted layout and every other block is its schematic netlist (transistors, kit resistors and capacitors, estimated wire loads). Each bench first searches the trim code of its own part at 27 C and 3.3 V on the bias block alone, and runs at that code.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -37,10 +37,14 @@ Every figure below comes from one clean-clone run of `.ci/run` at commit `e50071
 | Power-down supply current | at most 100 nA (fast_hot) | 0.015 nA | | 2.39 nA | supply |
 | Suppression, 30 mismatch samples at typical | at least 40 dB | 49.7 dB worst (sample 14), 63.9 dB best | | | sideband |
 | Wake-up, 3 mismatch samples at typical | at most 500 us | 112.7 us worst, 108.8 us best | | | wake |
+| Model against transistors, worst in-band suppression | at most 2 dB | 1.24 dB | 1.50 dB | 1.11 dB | model |
+| Suppression on the model after trim | at least 45 dB (own row), 52 dB at typical (stretch) | 68.36 dB | 67.06 dB | 69.94 dB | model |
 
-The corners are tt at 3.3 V and 27 C (typical), ss with wcs resistors and capacitors at 3.0 V and -40 C (slow_cold), and ff with bcs resistors and capacitors at 3.6 V and 85 C (fast_hot). The settle, drive and feedback pole rows are the project's own. The active current at fast_hot is printed for information only, because the specification states it at typical.
+The corners are tt at 3.3 V and 27 C (typical), ss with wcs resistors and capacitors at 3.0 V and -40 C (slow_cold), and ff with bcs resistors and capacitors at 3.6 V and 85 C (fast_hot). The settle, drive, feedback pole and model_band rows are the project's own. The active current at fast_hot is printed for information only, because the specification states it at typical.
 
-The five planted faults of the two configurations were each caught on a printed figure in the same run: the start-up device left out (startup), the settle timer capacitor ten times too large (wake), one settle switch with its gates tied off (settle), MUTE released at PD release (function), and one R2 unit of the drawn section left unconnected (gain_match).
+The six planted faults of the two configurations were each caught on a printed figure in the same run: the start-up device left out (startup), the settle timer capacitor ten times too large (wake), one settle switch with its gates tied off (settle), MUTE released at PD release (function), one unit capacitor of section q4 left out (model_band, 37.42 dB), and one R2 unit of the drawn section left unconnected (gain_match).
+
+The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum, its limit and its source, together with the trim procedure, the wake-up timing, the model and its curves. On the Verilog-A model at typical, `make long` recorded 69.65 to 70.69 dB from 1 s tones at 300 Hz, 1 kHz and 3 kHz, and a yield of 99.94% at 45 dB over 10000 samples with the section spreads of 60 transistor mismatch samples (`doc/long_runs.md`, run at commit `c3a82a6`).
 
 The crossings of process, supply and temperature and the output loads returned to VSS were run once outside CI. Every case met its limits, and `doc/crossings.md` gives the figures.
 
@@ -58,12 +62,12 @@ Section i1 is drawn by `layout/section.py` from the kit's PCells, 568.2 x 297.8 
 
 ## Use
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, SciPy, pytest, gdstk and the klayout module, and `signoff`, the project's sign-off tool. Two commands do all the set-up and checking:
+You need ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, SciPy, pytest, gdstk and the klayout module (and matplotlib for `make curves`), and `signoff`, the project's sign-off tool. Two commands do all the set-up and checking:
 
 ```
 make          # runs the macro at typical and prints its suppression and currents
-make check    # the test command: pytest, the drawn section's GDS, then signoff run on
-              # signoff/phoq.toml and signoff/section.toml, each whole
+make check    # the test command: pytest, the drawn section's GDS and the compiled model,
+              # then signoff run on signoff/phoq.toml and signoff/section.toml, each whole
 ```
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, for each configuration. `SIGNOFF OPEN` means that every item that failed is on the pending list, which CI prints. While you design, `signoff sim signoff/phoq.toml BENCH --corner typical` runs one bench at one corner.
@@ -77,6 +81,9 @@ Other targets are listed below.
 | `make gmid` | regenerates the gm/ID tables in `data/gmid/` from an ngspice sweep |
 | `make gds` | draws section i1 into `build/gds/section_i1.gds` |
 | `make layout` | draws section i1 and redraws `doc/section_layout.png` |
+| `make model` | compiles the Verilog-A model in `model/` with OpenVAF into `build/model/` |
+| `make long` | long-tone spectra and a 10000-sample Monte Carlo yield on the model, with spreads from 60 mismatch samples of the sections; writes `doc/long_runs.md` (about 25 minutes, outside CI) |
+| `make curves` | redraws the datasheet's curves in `doc/` from the last `signoff run` of the macro |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
@@ -94,4 +101,4 @@ CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 ## Files
 
-Subcircuits are in `spice/`, one block a file, and `spice/sections.spice` is written by `phoq/poles.py`. Benches are in `benches/`, and every macro bench includes the fixture `benches/fixture.spice`. The Python package in `phoq/` holds the suppression, trim, pole, DFT and waveform measurements and the command benches. The layout scripts are in `layout/`. The sign-off configurations and the pending list are in `signoff/`, and the crossings configuration, which CI does not run, is in `crossings/`. Tests, their cases and the planted fault patches are in `tests/`, and the design review table, the crossings and the design notes are in `doc/`.
+Subcircuits are in `spice/`, one block a file, and `spice/sections.spice` is written by `phoq/poles.py`. Benches are in `benches/`, and every macro bench includes the fixture `benches/fixture.spice`. The Python package in `phoq/` holds the suppression, trim, pole, DFT, spectrum and waveform measurements, the section fit, the command benches, the long runs and the curves. The Verilog-A model is in `model/`, and the layout scripts are in `layout/`. The sign-off configurations and the pending list are in `signoff/`. The crossings configuration and the configuration of the section mismatch run for the long runs, which CI does not run, are in `crossings/` and `long/`. Tests, their cases and the planted fault patches are in `tests/`, and the datasheet, the long runs, the design review table, the crossings and the design notes are in `doc/`.

@@ -276,3 +276,13 @@ The fitted form leaves an rms error of 1.1e-4 to 2.6e-4 of the section's gain ov
 These come from `signoff sim signoff/phoq.toml model` at each corner, at commit 57ab829's sources, with section i1 extracted. The model reads high at typical and slow_cold, and low at fast_hot.
 
 With one of the 37 unit capacitors of section q4 left out, the model reads 37.42 dB and the transistors 37.45 dB at typical, so the model follows a real fault of the circuit.
+
+### Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first 300 Hz tone of the long runs failed with time points that were not rising. | ngspice cut its step below the printed resolution of the time column, so two rows read the same time. | The spectrum and the tone DFT drop exactly repeated time points, and still fail on a time that goes back. |
+
+## Trim range
+
+At fast_hot the search chooses code 0, the lowest code, at 4.900 uA (2.0% under the target), and the trim row holds there at 1.9 to 2.1% (clean-clone run at commit abed2b8). A part whose bias runs faster than that corner has no lower code, so its error grows with its distance from the corner. The 30 mismatch samples at typical chose codes 5 to 8, far from the ends.
