@@ -19,7 +19,7 @@ Each section is an op-amp with an equal gain pair (R1 = R2, 38 kOhm at typical),
 
 | Section | i1 | i2 | i3 | i4 | i5 | q1 | q2 | q3 | q4 | q5 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Pole at typical (Hz) | 125.57 | 431.00 | 1230.89 | 3661.75 | 23389.49 | 38.48 | 245.78 | 731.18 | 2088.15 | 7167.09 |
+| Design pole (Hz) | 125.57 | 431.00 | 1230.89 | 3661.75 | 23389.49 | 38.48 | 245.78 | 731.18 | 2088.15 | 7167.09 |
 | Capacitor cells | 72 | 45 | 41 | 34 | 34 | 129 | 51 | 44 | 37 | 32 |
 
 ## Pins
@@ -53,8 +53,8 @@ The corners of the characteristics below are typical (tt devices, typical resist
 
 The trim sets the bias current, and with it the op-amp bandwidth, to its target of 5.0 uA at 27 C. The sense current is 16 fixed units plus the code, against 22 units at the target code of 6.
 
-1. Hold the part at 27 C and 3.3 V, with ISENSE held at 1.0 V and PD low.
-2. Step TRIM[3:0] through the codes 0 to 15 and read the ISENSE current at each, 20 us after each change.
+1. Hold the part at 27 C and 3.3 V, with ISENSE held at 1.0 V, and release PD. Wait 100 us for the bias to start.
+2. Step TRIM[3:0] through the codes 0 to 15, 20 us a code, and read the ISENSE current of each code 10 to 20 us after its change.
 3. Choose the code whose current lies nearest 5.0 uA, the lower code on a tie, and keep it on TRIM[3:0].
 
 `phoq/trim.py` does exactly this on the bias block alone. The chosen code sets the current within 5% at every supply of the range at 27 C (trim row below). Note that fast_hot chooses code 0, the lowest code, at 2.0% under the target, so a part faster than that corner has no code left below it.
