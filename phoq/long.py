@@ -235,13 +235,7 @@ def run_batch(folder, cards_list, vdd):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_batch.spice").write_text(batch_netlist(cards_list))
-    title, circuit, control = ngspice.bench_deck("model_yield")
-    deck = (f"* {title}\n" + "\n".join(circuit) + f"\n.param vdd={vdd:g}\n"
-            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    path = folder / "model_yield.txt"
-    if path.exists():
-        path.unlink()
-    ngspice.run(deck, folder, "model_yield", osdi=model.model_paths())
+    path = model.run_model_deck(folder, "model_yield", vdd, "model_yield.txt")
     frequency, i_out, q_out = read_copies(path, len(cards_list))
     return [suppression.worst_in_band(frequency, i_copy, q_copy)
             for i_copy, q_copy in zip(i_out, q_out)]
@@ -290,15 +284,9 @@ def run_tone(folder, cards, vdd, tone_hz):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model_cards.spice").write_text(cards)
-    title, circuit, control = ngspice.bench_deck("model_tone")
-    deck = (f"* {title} at {tone_hz:g} Hz\n" + "\n".join(circuit)
-            + f"\n.param vdd={vdd:g}\n.param tone_hz={tone_hz:g}\n"
-            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    path = folder / "model_tone.txt"
-    if path.exists():
-        path.unlink()
     start = time.time()
-    ngspice.run(deck, folder, "model_tone", osdi=model.model_paths())
+    path = model.run_model_deck(folder, "model_tone", vdd, "model_tone.txt",
+                                [f".param tone_hz={tone_hz:g}"], note=f" at {tone_hz:g} Hz")
     seconds = time.time() - start
     time_s, i_wave, q_wave = dft.read_transient(path)
     waves = [spectrum.resample(time_s, wave, TONE_START_S, RECORD_S, SAMPLE_RATE_HZ,
@@ -316,13 +304,14 @@ def ac_at_tones(folder, cards, vdd, tones=TONES_HZ):
     """Suppression of the same cascade from AC at each tone alone."""
     folder = Path(folder)
     (folder / "model_cards.spice").write_text(cards)
-    title, circuit, _ = ngspice.bench_deck("model_ac")
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     for tone in tones:
-        control += [f"ac lin 1 {tone:g} {tone:g}", f"wrdata model_ac_{tone:g}.txt v(i) v(q)"]
-    deck = (f"* {title} at the tones\n" + "\n".join(circuit) + f"\n.param vdd={vdd:g}\n"
-            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    ngspice.run(deck, folder, "model_ac_tones", osdi=model.model_paths())
+        path = folder / f"model_ac_{tone:g}.txt"
+        if path.exists():
+            path.unlink()
+        control += [f"ac lin 1 {tone:g} {tone:g}", f"wrdata {path.name} v(i) v(q)"]
+    model.run_model_deck(folder, "model_ac", vdd, control=control, tag="model_ac_tones",
+                         note=" at the tones")
     result = {}
     for tone in tones:
         frequency, i_out, q_out = suppression.read_ac(folder / f"model_ac_{tone:g}.txt")

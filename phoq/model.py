@@ -182,18 +182,31 @@ def fit_blocks(corner, code):
     return a0, gbw, fits
 
 
+def run_model_deck(folder, name, vdd, result=None, params=(), control=None, tag=None,
+                   note=""):
+    """Run a bench deck of the model with the compiled OSDI; return the result's path.
+
+    A result file left by an earlier run is removed first, so that a run that
+    writes none cannot pass on old data.
+    """
+    folder = Path(folder)
+    title, circuit, own = ngspice.bench_deck(name)
+    deck = (f"* {title}{note}\n" + "\n".join(circuit) + f"\n.param vdd={vdd:g}\n"
+            + "".join(f"{card}\n" for card in params)
+            + ".control\n" + "\n".join(own if control is None else control)
+            + "\n.endc\n.end\n")
+    path = folder / result if result else None
+    if path and path.exists():
+        path.unlink()
+    ngspice.run(deck, folder, tag or name, osdi=model_paths())
+    return path
+
+
 def run_cascade(folder, cards, vdd):
     """AC of the model cascade; worst in-band suppression and its frequency."""
     folder = Path(folder)
     (folder / "model_cards.spice").write_text(cards)
-    title, circuit, control = ngspice.bench_deck("model_ac")
-    deck = (f"* {title}\n" + "\n".join(circuit) + f"\n.param vdd={vdd:g}\n"
-            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    path = folder / "model_ac.txt"
-    if path.exists():
-        path.unlink()
-    ngspice.run(deck, folder, "model_ac", osdi=model_paths())
-    return suppression.worst_from_file(path)
+    return suppression.worst_from_file(run_model_deck(folder, "model_ac", vdd, "model_ac.txt"))
 
 
 def model(corner, code):
