@@ -48,6 +48,15 @@ The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical 
 
 The crossings of process, supply and temperature and the output loads returned to VSS were run once outside CI. Every case met its limits, and `doc/crossings.md` gives the figures.
 
+### Release
+
+With nothing left on the pending list, `signoff run --release` was run on both configurations in the clean clone at commit `0298bda` (16.6 minutes for the two), and their last lines were:
+
+```
+SIGNOFF PASS phoq: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS section: 6 passed; not applicable: lef, rebuilt, goals
+```
+
 ### Drawn section
 
 ![Section i1](doc/section_layout.png)

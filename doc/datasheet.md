@@ -141,6 +141,7 @@ Section i1 is drawn from the kit's PCells, 568.2 x 297.8 um, with its op-amp, it
 | Run | What it made |
 |---|---|
 | `.ci/run` on a clean clone at commit abed2b8: pytest (170 tests passed), then `signoff run` on `signoff/phoq.toml` and `signoff/section.toml`, 12.7 minutes on 8 cores | every figure of the electrical characteristics and of the model table, and the curves (`make curves` on its run folders). Both configurations ended SIGNOFF PASS, and the six planted faults were each caught. |
+| `signoff run --release` on both configurations at commit 0298bda | SIGNOFF PASS for both, with the same figures |
 | `make long` at commit c3a82a6, at typical | the spectra and the yield of the model (`doc/long_runs.md`) |
 | `signoff sim crossings/crossings.toml` at each crossing | the crossings of process, supply and temperature and the output loads returned to VSS, all met (`doc/crossings.md`) |
 
