@@ -119,10 +119,7 @@ def wake(corner, code):
 
     found = ngspice.run_with_code("wake", corner, code)
     (release,) = ngspice.need(found, "release_s")
-    time, waves = read_columns(Path(corner["folder"]) / "wake.txt",
-                               ["settle", "sense"] + OUTPUTS,
-                               ["v(xdut.settle)", "i(vsense)"]
-                               + [f"v({probe(name)})" for name in OUTPUTS])
+    time, waves = read_wake_table(Path(corner["folder"]) / "wake.txt")
     total, bound, parts = measure.wake_time(
         time, release, waves["settle"], waves["sense"], sense_op,
         {name: waves[name] for name in OUTPUTS}, centres, corner["vdd"],
@@ -165,6 +162,12 @@ def drive(corner, code):
             print(f"{case}_ua is a lower bound: the sweep ended first")
         print(f"{case}_ua = {limits[case] * 1e6:.2f}")
     print(f"drive_ua = {min(limits.values()) * 1e6:.2f}")
+
+
+def read_wake_table(path):
+    """SETTLE, the sense current and every section output of a wake run."""
+    vectors = ["v(xdut.settle)", "i(vsense)"] + [f"v({probe(name)})" for name in OUTPUTS]
+    return read_columns(path, ["settle", "sense"] + OUTPUTS, vectors)
 
 
 def probe(name):

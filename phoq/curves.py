@@ -131,11 +131,6 @@ def read_suppression(folder):
     return curves
 
 
-def wake_header():
-    return (["time", "v(xdut.settle)", "i(vsense)"]
-            + [f"v({bench.probe(name)})" for name in bench.OUTPUTS])
-
-
 def read_wake(folder):
     """Section outputs against their active operating point, from PD release."""
     folder = Path(folder)
@@ -143,14 +138,8 @@ def read_wake(folder):
     if not path.is_file():
         raise CurveError(f"{path} is missing")
 
-    # Check the columns by name, because a swapped pair would still parse
-    first = path.read_text().split("\n", 1)[0].split()
-    if first != wake_header():
-        raise CurveError(f"{path}: columns are {' '.join(first) or 'missing'}, "
-                         f"not {' '.join(wake_header())}")
-
-    # Read the waveforms
-    time, waves = bench.read_columns(path, ["settle", "sense"] + bench.OUTPUTS)
+    # Read the waveforms, checked by name
+    time, waves = bench.read_wake_table(path)
     if not (np.all(np.isfinite(time)) and np.all(np.diff(time) > 0)):
         raise CurveError(f"{path}: time is not finite and rising")
     if not all(np.all(np.isfinite(wave)) for wave in waves.values()):

@@ -12,6 +12,17 @@ class WaveformError(ValueError):
     pass
 
 
+def distinct_points(time_s, value):
+    """Waveform without exactly repeated time points.
+
+    ngspice writes a time twice when its step falls below the printed
+    resolution of the time column. A time that goes back is kept, so that
+    the caller's check still fails on it.
+    """
+    distinct = np.concatenate(([True], np.diff(time_s) != 0))
+    return time_s[distinct], value[distinct]
+
+
 def tone_phasor(time_s, value, freq_hz, start_s, periods, max_step_s=MAX_STEP_S):
     """Complex amplitude of one tone over whole periods from start_s.
 
@@ -31,10 +42,7 @@ def tone_phasor(time_s, value, freq_hz, start_s, periods, max_step_s=MAX_STEP_S)
         raise WaveformError(f"waveform from {time_s[0]:g} to {time_s[-1]:g} s does not cover "
                             f"{start_s:g} to {stop_s:g} s")
 
-    # Drop repeated time points, which ngspice writes when its step falls
-    # below the printed resolution of the time column
-    distinct = np.concatenate(([True], np.diff(time_s) != 0))
-    time_s, value = time_s[distinct], value[distinct]
+    time_s, value = distinct_points(time_s, value)
 
     # Cut the window and put its ends on exact times
     inside = (time_s > start_s) & (time_s < stop_s)

@@ -349,8 +349,11 @@ def run(sections_folder, folder, samples=YIELD_SAMPLES, seed=SEED):
     nominal, mismatch = read_sections(sections_folder)
     record.update(nominal=nominal, mismatch=mismatch)
     designs = poles.stored_designs()
-    vdd = float(re.search(r"(?im)^\.param vdd=(\S+)",
-                          (nominal["folder"] / "header.spice").read_text()).group(1))
+    supply = re.search(r"(?im)^\.param vdd=(\S+)",
+                       (nominal["folder"] / "header.spice").read_text())
+    if not supply:
+        raise LongRunError(f"{nominal['folder'] / 'header.spice'} sets no vdd")
+    vdd = float(supply.group(1))
     record["vdd"] = vdd
     cards = model.model_cards(nominal["a0"], nominal["gbw"], nominal["fits"], designs)
     print(f"nominal fit at code {nominal['code']}, {len(mismatch)} mismatch samples",

@@ -39,10 +39,7 @@ def resample(time_s, value, start_s, record_s, rate_hz, max_step_s=dft.MAX_STEP_
         raise dft.WaveformError(f"waveform from {time_s[0]:g} to {time_s[-1]:g} s does not "
                                 f"cover {grid[0]:g} to {grid[-1]:g} s")
 
-    # Drop repeated time points. ngspice at times cuts its step below the
-    # printed resolution of the time column, so that two rows read the same time.
-    distinct = np.concatenate(([True], np.diff(time_s) != 0))
-    time_s, value = time_s[distinct], value[distinct]
+    time_s, value = dft.distinct_points(time_s, value)
 
     # Check the steps that the record uses
     first = max(np.searchsorted(time_s, grid[0], side="right") - 1, 0)

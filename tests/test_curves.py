@@ -104,7 +104,7 @@ def test_wake_swapped_columns_fail(wake):
     path = wake / "wake.txt"
     path.write_text(path.read_text().replace("v(xdut.q4)", "v(swap)").replace(
         "v(q) ", "v(xdut.q4) ").replace("v(swap)", "v(q)"))
-    with pytest.raises(curves.CurveError, match="columns"):
+    with pytest.raises(measure.MeasureError, match="header names"):
         curves.read_wake(wake)
 
 
