@@ -17,6 +17,8 @@ A unity-gain buffer drives two chains of five first-order RC op-amp all-pass sec
 
 Each section is an op-amp with an equal gain pair (R1 = R2, 38 kOhm at typical), a pole resistor of long rhigh units and a pole capacitor of identical cap_cmim cells. The ten poles are placed for a band four times wider than the one used (150 Hz to 6 kHz), so the common shift of every RC over process and temperature only slides the band. The bias is a weak-inversion beta multiplier on rhigh, so the op-amp bandwidth follows the poles over temperature, and the trim removes its process spread.
 
+The design poles below are those that `phoq/poles.py` placed and wrote into `spice/sections.spice`, each tuned on its own section at typical (on the extraction for i1).
+
 | Section | i1 | i2 | i3 | i4 | i5 | q1 | q2 | q3 | q4 | q5 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Design pole (Hz) | 125.57 | 431.00 | 1230.89 | 3661.75 | 23389.49 | 38.48 | 245.78 | 731.18 | 2088.15 | 7167.09 |
@@ -65,6 +67,8 @@ The trim sets the bias current, and with it the op-amp bandwidth, to its target 
 
 While PD is high every bias leg is off, each pole capacitor is held at VREF by its hold switch, and the buffer input is switched from IN to VREF (MUTE). When you release PD the bias starts within a few microseconds, HOLD opens, and a settle window of about 110 us at typical begins. During the window SETTLE closes a switch across every pole resistor, so that each capacitor charges to its own stage's DC level through tens of kilohms, op-amp offsets included, while the input stays muted. At the end of the window the settle switches open and IN is reconnected.
 
+The times below come from the wake bench of the clean-clone run at commit abed2b8, with section i1 extracted.
+
 | Phase | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | Bias within 5% of its current, from PD release | 2.05 us | 2.38 us | 1.84 us |
@@ -107,6 +111,8 @@ The active current is limited at typical only, and its fast_hot figure is given 
 The Verilog-A model in `model/` is for system simulation and for records too long for transistors. Each section is its pole resistor and capacitor, its gain pair R2 = gain R1 and an op-amp of one pole at GBW / A0, written with `ddt`, and the buffer is the same op-amp as a follower. `model/cascade.spice` connects them as the macro (`phoq_model`) and adds the output loads (`phoq_model_loaded`). Compile it with `make model` and load `build/model/section.osdi` and `build/model/follower.osdi` with the `osdi` command of ngspice.
 
 The parameters come from transistor runs at the corner and trim code of interest, which `python3 -m phoq.model` makes under `signoff`. It reads A0 and GBW from the open-loop AC of one op-amp, then fits the pole and gain of every section by complex least squares to that section's own AC from 300 Hz to 3 kHz, with the op-amp's closed-loop factor inside the fitted form. The model is linear and has no power-down, hold or settle path, so it cannot stand in for the wake-up, supply or start-up figures.
+
+The figures below come from the model bench of the clean-clone run at commit abed2b8, with section i1 extracted in the transistor runs.
 
 | Figure | slow_cold | typical | fast_hot | Limit |
 |---|---|---|---|---|
