@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from phoq import dft, measure, ngspice, suppression, trim
+from phoq import dft, measure, ngspice, noise as noise_measure, suppression, trim
 
 OUTPUTS = [f"i{n}" for n in range(1, 5)] + ["i"] + [f"q{n}" for n in range(1, 5)] + ["q"]
 WAKE_BAND_V = 5e-3
@@ -22,6 +22,8 @@ LOOP_CASES = ("buffer", "buffer_settle", "output", "inner", "drawn", "settle_sec
 FEEDBACK_CASES = ("output", "inner", "drawn")
 DRAWN_SECTION = "section_i1"
 GAIN_UNITS = 5
+NOISE_DEVICES = ("pole", "gain", "input", "settle")
+NOISE_SPOT_HZ = 1000.0
 
 
 def read_columns(path, names, vectors=None):
@@ -164,6 +166,30 @@ def drive(corner, code):
     print(f"drive_ua = {min(limits.values()) * 1e6:.2f}")
 
 
+def noise(corner, code):
+    """Output noise of I and Q over the band, and the dynamic range against 200 mV peak."""
+    devices = ngspice.run_with_code("noise_devices", corner, code)
+    for name in NOISE_DEVICES:
+        density, ohm = ngspice.need(devices, f"density_{name}", f"ohm_{name}")
+        ratio = noise_measure.check_thermal(name, density, ohm, corner["temp"])
+        print(f"  {name:8s} {ohm / 1e3:9.2f} kOhm, noise {ratio:.4f} times 4kTR", flush=True)
+
+    found = ngspice.run_with_code("noise", corner, code, active_op=True, klu=False)
+    check_active(found, "noise", corner, code)
+    folder = Path(corner["folder"])
+    ranges = {}
+    for output in ("i", "q"):
+        freq, density = noise_measure.read_spectrum(folder / f"noise_{output}.txt")
+        total = noise_measure.integrated(freq, density, suppression.BAND_HZ)
+        noise_measure.check_total(total, ngspice.need(found, f"total_{output}")[0])
+        ranges[output] = noise_measure.dynamic_range_db(total)
+        print(f"density_{output}_nv = "
+              f"{noise_measure.density_at(freq, density, NOISE_SPOT_HZ) * 1e9:.2f}")
+        print(f"noise_{output}_uv = {total * 1e6:.3f}")
+        print(f"range_{output}_db = {ranges[output]:.2f}")
+    print(f"dynamic_range_db = {noise_measure.worst_range(ranges)[1]:.2f}")
+
+
 def read_wake_table(path):
     """SETTLE, the sense current and every section output of a wake run."""
     vectors = ["v(xdut.settle)", "i(vsense)"] + [f"v({probe(name)})" for name in OUTPUTS]
@@ -248,7 +274,7 @@ def startup(corner, code):
 
 BENCHES = {"sideband": sideband, "supply": supply, "tone": tone, "wake": wake,
            "loop": loop, "startup": startup, "settle": settle,
-           "drive": drive}
+           "drive": drive, "noise": noise}
 
 
 def run(name, corner, code=None):

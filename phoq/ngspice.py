@@ -169,10 +169,12 @@ def drop_cells(lines, names):
     return kept
 
 
-def run_with_code(name, corner, code, tag=None, control=None, active_op=False):
+def run_with_code(name, corner, code, tag=None, control=None, active_op=False, klu=True):
     """Run a bench deck at the corner with a trim code; return what it printed.
 
     A control block given here replaces the deck's own, on the same circuit.
+    Without klu, the aids that switch to KLU are left out, because KLU breaks
+    a noise analysis.
     """
     if not 0 <= int(code) <= 15 or int(code) != code:
         raise ValueError(f"trim code {code} is not 0 to 15")
@@ -180,7 +182,8 @@ def run_with_code(name, corner, code, tag=None, control=None, active_op=False):
     ramp = ramp_nodeset(circuit)
     aids = OPERATING_POINT_AIDS if active_op else OPERATING_POINT_AIDS[:1]
     aids = [tuple(card.format(ramp=ramp) for card in aid) for aid in aids
-            if ramp or not any("{ramp}" in card for card in aid)]
+            if (ramp or not any("{ramp}" in card for card in aid))
+            and (klu or not any("klu" in card for card in aid))]
     for number, aid in enumerate(aids, 1):
         deck = compose(f"{title} (code {code})", corner, circuit,
                        own if control is None else control,
