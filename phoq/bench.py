@@ -24,6 +24,8 @@ DRAWN_SECTION = "section_i1"
 GAIN_UNITS = 5
 NOISE_DEVICES = ("pole", "gain", "input", "settle")
 NOISE_SPOT_HZ = 1000.0
+REJECTION_CASES = ("steady", "divider")
+REJECTION_SPOTS_HZ = (100.0, 1000.0)
 
 
 def read_columns(path, names, vectors=None):
@@ -187,7 +189,23 @@ def noise(corner, code):
               f"{noise_measure.density_at(freq, density, NOISE_SPOT_HZ) * 1e9:.2f}")
         print(f"noise_{output}_uv = {total * 1e6:.3f}")
         print(f"range_{output}_db = {ranges[output]:.2f}")
-    print(f"dynamic_range_db = {noise_measure.worst_range(ranges)[1]:.2f}")
+    print(f"dynamic_range_db = {measure.least(ranges)[1]:.2f}")
+
+
+def rejection(corner, code):
+    """Supply ripple at I and Q, with VREF steady and with VREF following VDD."""
+    found = ngspice.run_with_code("rejection", corner, code, active_op=True)
+    check_active(found, "rejection", corner, code)
+    figures = {}
+    for case in REJECTION_CASES:
+        frequency, (i_out, q_out) = read_complex(Path(corner["folder"]) /
+                                                 f"rejection_{case}.txt", 2)
+        for output, wave in (("i", i_out), ("q", q_out)):
+            for spot in REJECTION_SPOTS_HZ:
+                name = f"{case}_{output}_{spot:g}hz_db"
+                figures[name] = measure.rejection_db(frequency, wave, spot)
+                print(f"{name} = {figures[name]:.2f}")
+    print(f"rejection_db = {measure.least(figures)[1]:.2f}")
 
 
 def read_wake_table(path):
@@ -274,7 +292,8 @@ def startup(corner, code):
 
 BENCHES = {"sideband": sideband, "supply": supply, "tone": tone, "wake": wake,
            "loop": loop, "startup": startup, "settle": settle,
-           "drive": drive, "noise": noise}
+           "drive": drive, "noise": noise,
+           "rejection": rejection}
 
 
 def run(name, corner, code=None):

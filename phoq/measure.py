@@ -173,3 +173,27 @@ def drive_limit(current_a, voltage_v, resistance_ohm):
     if above.size == 0:
         return float(current_a[-1]), True
     return float(current_a[above[0]]), False
+
+
+def rejection_db(frequency_hz, gain, at_hz):
+    """Supply rejection at one swept frequency, from the gain of a 1 V supply ripple."""
+    frequency = np.asarray(frequency_hz, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 1:
+        raise MeasureError("supply sweep has no points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise MeasureError("supply sweep holds a value that is not finite")
+    index = int(np.argmin(np.abs(frequency / at_hz - 1.0)))
+    if abs(frequency[index] / at_hz - 1.0) > 1e-6:
+        raise MeasureError(f"the supply sweep holds no point at {at_hz:g} Hz")
+    if abs(gain[index]) == 0:
+        raise MeasureError(f"no ripple at all reaches the output at {at_hz:g} Hz")
+    return float(-20.0 * math.log10(abs(gain[index])))
+
+
+def least(figures):
+    """Name and value of the least of several named figures."""
+    if not figures:
+        raise MeasureError("no figures to compare")
+    name = min(figures, key=figures.get)
+    return name, figures[name]

@@ -85,14 +85,6 @@ def dynamic_range_db(noise_rms_v, peak_v=SIGNAL_PEAK_V):
     return 20.0 * math.log10(peak_v / math.sqrt(2.0) / noise_rms_v)
 
 
-def worst_range(ranges):
-    """Output and dynamic range of the noisiest output."""
-    if not ranges:
-        raise NoiseError("no dynamic range to compare")
-    name = min(ranges, key=ranges.get)
-    return name, ranges[name]
-
-
 def thermal_ratio(density_v, resistance_ohm, temp_c):
     """Noise density squared over 4kTR, which a noisy resistor makes 1."""
     if not (math.isfinite(density_v) and density_v > 0):

@@ -225,3 +225,30 @@ def test_feedback_factor_with_a_gap_fails():
     beta[10] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.feedback_pole(freq, beta)
+
+
+@pytest.mark.parametrize("figures", [{"i": 70.0, "q": 72.0}, {"q": 72.0, "i": 70.0}])
+def test_least_in_both_orders(figures):
+    assert measure.least(figures) == ("i", 70.0)
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.least({})
+
+
+def test_rejection_known_answer():
+    frequency = np.array([100.0, 1000.0])
+    gain = np.array([1e-3, -2e-3j])
+    assert measure.rejection_db(frequency, gain, 100.0) == pytest.approx(60.0)
+    assert measure.rejection_db(frequency, gain, 1000.0) == pytest.approx(53.98, abs=0.01)
+
+
+@pytest.mark.parametrize("frequency, gain", [
+    ([100.0, 1000.0], [1e-3, float("nan")]),
+    ([100.0, 900.0], [1e-3, 1e-3]),
+    ([], []),
+])
+def test_rejection_bad_sweep_fails(frequency, gain):
+    with pytest.raises(measure.MeasureError):
+        measure.rejection_db(np.array(frequency), np.array(gain, dtype=complex), 1000.0)

@@ -48,16 +48,6 @@ def test_dynamic_range_known_answer():
     assert noise.dynamic_range_db(2e-6) == pytest.approx(103.01 - 6.02, abs=0.01)
 
 
-@pytest.mark.parametrize("ranges", [{"i": 70.0, "q": 72.0}, {"q": 72.0, "i": 70.0}])
-def test_worst_range_in_both_orders(ranges):
-    assert noise.worst_range(ranges) == ("i", 70.0)
-
-
-def test_worst_range_of_nothing_fails():
-    with pytest.raises(noise.NoiseError):
-        noise.worst_range({})
-
-
 def test_resistor_noise_is_four_k_t_r():
     density = math.sqrt(4 * noise.BOLTZMANN * 300.15 * 1e6)
     assert noise.thermal_ratio(density, 1e6, 27.0) == pytest.approx(1.0, rel=1e-9)
