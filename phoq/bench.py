@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from phoq import dft, measure, ngspice, noise as noise_measure, suppression, trim
+from phoq import dft, measure, ngspice, noise as noise_measure, poles, suppression, trim
 
 OUTPUTS = [f"i{n}" for n in range(1, 5)] + ["i"] + [f"q{n}" for n in range(1, 5)] + ["q"]
 WAKE_BAND_V = 5e-3
@@ -16,6 +16,12 @@ WAKE_LEAST_RUN_S = 500e-6
 TONE_HZ = 1000.0
 TONE_START_S = 12e-3
 TONE_PERIODS = 4
+SLIDING_PERIODS = 1
+SLIDING_HOP_S = 50e-6
+SLIDING_LIMIT_DB = 45.0
+IDEAL_RUN_S = 16e-3
+IDEAL_STEP_S = 0.5e-6
+IDEAL_PHASES = 12
 RUNNING_SHARE = 0.5
 DRIVE_LIMIT_OHM = 1000.0
 LOOP_CASES = ("buffer", "buffer_settle", "output", "inner", "drawn", "settle_section")
@@ -99,9 +105,43 @@ def supply(corner, code):
     print(f"active_ua = {active_ua:.4g}")
 
 
+def ideal_release(corner, phase_rad):
+    """Time for the ideal network at the corner's RC to read the limit after the tone comes on."""
+    i_names, q_names = poles.chain_names()
+    scale = poles.rc_scale(*poles.header_corners(corner["header"]), corner["temp"])
+    chains = [[poles.sections_pole(poles.SECTIONS_FILE, name) / scale for name in names]
+              for names in (i_names, q_names)]
+    time = np.arange(0.0, IDEAL_RUN_S, IDEAL_STEP_S)
+    i_wave, q_wave = (poles.tone_response(chain, TONE_HZ, time, phase_rad) for chain in chains)
+    ends, values = dft.sliding_suppression(time, i_wave, q_wave, TONE_HZ, SLIDING_PERIODS,
+                                           0.0, SLIDING_HOP_S)
+    return scale, dft.time_to_hold(ends, values, SLIDING_LIMIT_DB)
+
+
 def tone(corner, code):
-    ngspice.run_with_code("tone", corner, code)
+    found = ngspice.run_with_code("tone", corner, code)
     time, i_wave, q_wave = dft.read_transient(Path(corner["folder"]) / "tone.txt")
+
+    # time from PD release until every later window reads the limit
+    (release,) = ngspice.need(found, "release_s")
+    ends, values = dft.sliding_suppression(time, i_wave, q_wave, TONE_HZ, SLIDING_PERIODS,
+                                           release, SLIDING_HOP_S)
+    ready, bound = dft.time_to_hold(ends, values, SLIDING_LIMIT_DB, release)
+
+    # The ideal network from the input's phase at reconnection, and at its worst phase
+    (reconnect,) = ngspice.need(found, "reconnect_s")
+    phase = 2.0 * math.pi * TONE_HZ * reconnect
+    scale, (ideal, ideal_bound) = ideal_release(corner, phase)
+    phases = [ideal_release(corner, 2.0 * math.pi * n / IDEAL_PHASES)[1]
+              for n in range(IDEAL_PHASES)]
+    slowest, slowest_bound = max(phases)
+    if bound or ideal_bound or slowest_bound:
+        print("a release time is a lower bound: its last window still misses the limit")
+    print(f"ideal_rc_scale = {scale:.3f}")
+    print(f"reconnect_us = {(reconnect - release) * 1e6:.1f}")
+    print(f"release_to_45db_us = {ready * 1e6:.1f}")
+    print(f"ideal_to_45db_us = {ideal * 1e6:.1f}")
+    print(f"ideal_worst_to_45db_us = {slowest * 1e6:.1f}")
     i_phasor = dft.tone_phasor(time, i_wave, TONE_HZ, TONE_START_S, TONE_PERIODS)
     q_phasor = dft.tone_phasor(time, q_wave, TONE_HZ, TONE_START_S, TONE_PERIODS)
     ratio, deviation = suppression.imbalance(i_phasor, q_phasor)

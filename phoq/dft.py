@@ -61,6 +61,54 @@ def tone_phasor(time_s, value, freq_hz, start_s, periods, max_step_s=MAX_STEP_S)
     return 2.0 * integral / (stop_s - start_s)
 
 
+def sliding_suppression(time_s, i_wave, q_wave, freq_hz, periods, start_s, hop_s,
+                        max_step_s=MAX_STEP_S):
+    """Suppression of I against Q in windows of whole periods, slid from start_s.
+
+    Returns the end time of each window and its suppression in dB.
+    """
+    from phoq import suppression
+
+    time_s = np.asarray(time_s, dtype=float)
+    width = periods / freq_hz
+    if hop_s <= 0:
+        raise WaveformError("the window must move forward")
+    if time_s.size < 2 or time_s[-1] < start_s + width:
+        raise WaveformError(f"the waveform ends before its first window from {start_s:g} s")
+    count = int(math.floor((time_s[-1] * (1 + 1e-9) - start_s - width) / hop_s)) + 1
+    ends, values = [], []
+    for number in range(count):
+        begin = start_s + number * hop_s
+        i_phasor = tone_phasor(time_s, i_wave, freq_hz, begin, periods, max_step_s)
+        q_phasor = tone_phasor(time_s, q_wave, freq_hz, begin, periods, max_step_s)
+        ratio, deviation = suppression.imbalance(i_phasor, q_phasor)
+        ends.append(begin + width)
+        values.append(float(suppression.suppression_db(ratio, deviation)))
+    return np.array(ends), np.array(values)
+
+
+def time_to_hold(ends_s, values, limit, origin_s=0.0):
+    """Time from origin_s to the end of the first window from which every later one meets limit.
+
+    Returns the time and whether it is only a lower bound, which it is when
+    the last window still misses: the time to the end of the run is given then.
+    """
+    ends_s = np.asarray(ends_s, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if ends_s.ndim != 1 or ends_s.shape != values.shape or ends_s.size == 0:
+        raise WaveformError("no windows to judge")
+    if not (np.all(np.isfinite(ends_s)) and np.all(np.isfinite(values))):
+        raise WaveformError("a window holds a value that is not finite")
+    if np.any(np.diff(ends_s) <= 0):
+        raise WaveformError("window ends are not rising")
+    missing = np.nonzero(values < limit)[0]
+    if missing.size == 0:
+        return float(ends_s[0] - origin_s), False
+    if missing[-1] == ends_s.size - 1:
+        return float(ends_s[-1] - origin_s), True
+    return float(ends_s[missing[-1] + 1] - origin_s), False
+
+
 def read_transient(path):
     """Read an ngspice wrdata file of time, v(i) and v(q)."""
     path = Path(path)

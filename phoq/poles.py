@@ -24,6 +24,9 @@ NEWTON_STEPS = 20
 
 # rhigh at typical, as the kit's model has it
 SHEET_OHM = 1360.0
+SHEET_OHM_CORNERS = {"res_typ": 1360.0, "res_bcs": 1020.0, "res_wcs": 1700.0}
+SHEET_TC_PER_K = -2300e-6
+CMIM_CORNERS = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
 NARROWING_UM = 0.08
 BODY_AREA_AF_UM2 = 90.0
 BODY_EDGE_AF_UM = 50.0
@@ -88,6 +91,54 @@ def ideal_suppression(freq_hz, q_poles_hz, i_poles_hz):
     amplitude, deviation = suppression.imbalance(chain_response(freq_hz, i_poles_hz),
                                                  chain_response(freq_hz, q_poles_hz))
     return suppression.suppression_db(amplitude, deviation)
+
+
+def tone_response(poles_hz, freq_hz, time_s, phase_rad=0.0):
+    """Output of an ideal lag chain for a unit sine of the given phase switched on at time zero.
+
+    The chain is (-1)^n plus one first-order term for each pole, whose
+    responses to a switched sine and a switched cosine are closed-form.
+    """
+    tau = 1.0 / (2.0 * math.pi * np.asarray(poles_hz, dtype=float))
+    if tau.ndim != 1 or tau.size == 0 or np.any(~np.isfinite(tau)) or np.any(tau <= 0):
+        raise PoleError("poles must be positive and finite")
+    if np.unique(tau).size != tau.size:
+        raise PoleError("poles must be distinct")
+    omega = 2.0 * math.pi * freq_hz
+    t = np.asarray(time_s, dtype=float)
+    sine, cosine = np.sin(omega * t), np.cos(omega * t)
+    weight_sine, weight_cosine = math.cos(phase_rad), math.sin(phase_rad)
+    output = (-1.0) ** tau.size * (weight_sine * sine + weight_cosine * cosine)
+    for k, tau_k in enumerate(tau):
+        others = np.delete(tau, k)
+        residue = 2.0 * np.prod((1.0 + others / tau_k) / (1.0 - others / tau_k))
+        wt = omega * tau_k
+        decay = np.exp(-t / tau_k)
+        switched_sine = sine - wt * cosine + wt * decay
+        switched_cosine = cosine + wt * sine - decay
+        output += residue * (weight_sine * switched_sine
+                             + weight_cosine * switched_cosine) / (1.0 + wt * wt)
+    return output
+
+
+def rc_scale(res_corner, cap_corner, temp_c):
+    """RC of the pole network at a corner over its value at typical and 27 C."""
+    if res_corner not in SHEET_OHM_CORNERS or cap_corner not in CMIM_CORNERS:
+        raise PoleError(f"no RC figures for {res_corner} and {cap_corner}")
+    return (SHEET_OHM_CORNERS[res_corner] / SHEET_OHM * (1.0 + SHEET_TC_PER_K * (temp_c - 27.0))
+            * CMIM_CORNERS[cap_corner])
+
+
+def header_corners(header):
+    """The resistor and capacitor corners that a sign-off header loads."""
+    text = Path(header).read_text()
+    found = {}
+    for kind, library in (("res", "cornerRES.lib"), ("cap", "cornerCAP.lib")):
+        names = re.findall(rf"^\.lib\s+\S*{re.escape(library)}\s+(\S+)", text, re.M | re.I)
+        if len(names) != 1:
+            raise PoleError(f"{header} loads {len(names)} {library} corners, not one")
+        found[kind] = names[0].lower()
+    return found["res"], found["cap"]
 
 
 def split_chains(poles_hz):

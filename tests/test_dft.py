@@ -86,3 +86,54 @@ def test_time_going_back_fails():
     time[middle] = time[middle - 2]
     with pytest.raises(dft.WaveformError):
         dft.tone_phasor(time, value, 1000.0, 12e-3, 4)
+
+
+def quadrature(time, ratio_before, ratio_after, switch_s, freq=1000.0):
+    """I leads Q by 90 degrees; I's amplitude over Q's changes at switch_s."""
+    ratio = np.where(time < switch_s, ratio_before, ratio_after)
+    q_wave = 0.2 * np.sin(2 * math.pi * freq * time)
+    i_wave = 0.2 * ratio * np.cos(2 * math.pi * freq * time)
+    return i_wave, q_wave
+
+
+def test_sliding_windows_read_the_imbalance():
+    time = np.arange(0.0, 6e-3 + 1e-9, 0.5e-6)
+    i_wave, q_wave = quadrature(time, 1.01, 1.0001, 3e-3)
+    ends, values = dft.sliding_suppression(time, i_wave, q_wave, 1000.0, 1, 0.0, 0.5e-3)
+    assert ends[0] == pytest.approx(1e-3)
+    assert ends[-1] == pytest.approx(6e-3)
+    # an amplitude ratio of 1.01 in quadrature leaves 20 log(2.01 / 0.01)
+    assert values[0] == pytest.approx(20 * math.log10(2.01 / 0.01), abs=0.01)
+    assert values[-1] == pytest.approx(20 * math.log10(2.0001 / 0.0001), abs=0.01)
+
+
+def test_sliding_swapped_outputs_read_negative():
+    time = np.arange(0.0, 3e-3 + 1e-9, 0.5e-6)
+    i_wave, q_wave = quadrature(time, 1.01, 1.01, 0.0)
+    _, values = dft.sliding_suppression(time, q_wave, i_wave, 1000.0, 1, 0.0, 0.5e-3)
+    assert np.all(values < -40)
+
+
+def test_sliding_needs_a_whole_window():
+    time = np.arange(0.0, 0.8e-3, 0.5e-6)
+    i_wave, q_wave = quadrature(time, 1.0, 1.0, 0.0)
+    with pytest.raises(dft.WaveformError):
+        dft.sliding_suppression(time, i_wave, q_wave, 1000.0, 1, 0.0, 0.1e-3)
+
+
+def test_time_to_hold_takes_the_last_miss():
+    ends = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    assert dft.time_to_hold(ends, [40, 50, 44, 46, 47], 45, 0.5) == (3.5, False)
+    assert dft.time_to_hold(ends, [44, 40, 46, 46, 47], 45, 0.5) == (2.5, False)
+    assert dft.time_to_hold(ends, [46, 46, 46, 46, 47], 45, 0.5) == (0.5, False)
+
+
+def test_time_to_hold_is_a_bound_when_the_last_window_misses():
+    assert dft.time_to_hold([1.0, 2.0, 3.0], [50, 50, 44], 45) == (3.0, True)
+
+
+@pytest.mark.parametrize("ends, values", [([], []), ([1.0, 2.0], [50.0, float("nan")]),
+                                          ([2.0, 1.0], [50.0, 50.0])])
+def test_time_to_hold_bad_windows_fail(ends, values):
+    with pytest.raises(dft.WaveformError):
+        dft.time_to_hold(ends, values, 45)

@@ -112,3 +112,64 @@ def test_narrow_units_carry_less_body_per_ohm():
     narrow = poles.body_farad(0.5, 100.0) / poles.unit_ohm(0.5, 100.0)
     wide = poles.body_farad(2.0, 100.0) / poles.unit_ohm(2.0, 100.0)
     assert narrow < wide / 5
+
+
+def test_switched_tone_through_one_section():
+    from scipy import signal
+
+    pole = 200.0
+    tau = 1 / (2 * math.pi * pole)
+    time = np.arange(0.0, 10e-3, 1e-6)
+    ours = poles.tone_response([pole], 1000.0, time)
+    _, reference, _ = signal.lsim(([-tau, 1.0], [tau, 1.0]), np.sin(2 * math.pi * 1000 * time),
+                                  time)
+    assert np.max(np.abs(ours - reference)) < 1e-4
+    # far below the pole the lag section passes the sine with its sign
+    slow = poles.tone_response([1e6], 10.0, np.array([0.025]))
+    assert slow[0] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_switched_tone_through_a_chain_settles_to_its_response():
+    chain = [50.0, 400.0, 3000.0]
+    time = np.arange(0.0, 0.1, 1e-5)
+    ours = poles.tone_response(chain, 1000.0, time)
+    steady = poles.chain_response([1000.0], chain)[0]
+    late = time > 0.09
+    expected = np.imag(steady * np.exp(2j * math.pi * 1000 * time[late]))
+    assert np.max(np.abs(ours[late] - expected)) < 1e-6
+    assert ours[0] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("chain", [[], [100.0, 100.0], [-5.0]])
+def test_switched_tone_bad_poles_fail(chain):
+    with pytest.raises(poles.PoleError):
+        poles.tone_response(chain, 1000.0, np.zeros(3))
+
+
+def test_rc_scale_of_the_corners():
+    assert poles.rc_scale("res_typ", "cap_typ", 27.0) == pytest.approx(1.0)
+    assert poles.rc_scale("res_wcs", "cap_wcs", -40.0) == pytest.approx(1.587, abs=1e-3)
+    assert poles.rc_scale("res_bcs", "cap_bcs", 85.0) == pytest.approx(0.585, abs=1e-3)
+    with pytest.raises(poles.PoleError):
+        poles.rc_scale("res_nokit", "cap_typ", 27.0)
+
+
+def test_header_corners(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerRES.lib res_wcs\n.lib /kit/cornerCAP.lib cap_bcs\n")
+    assert poles.header_corners(header) == ("res_wcs", "cap_bcs")
+    header.write_text(".lib /kit/cornerRES.lib res_wcs\n")
+    with pytest.raises(poles.PoleError):
+        poles.header_corners(header)
+
+
+def test_switched_cosine_through_one_section():
+    from scipy import signal
+
+    pole = 200.0
+    tau = 1 / (2 * math.pi * pole)
+    time = np.arange(0.0, 10e-3, 1e-6)
+    ours = poles.tone_response([pole], 1000.0, time, math.pi / 2)
+    _, reference, _ = signal.lsim(([-tau, 1.0], [tau, 1.0]), np.cos(2 * math.pi * 1000 * time),
+                                  time)
+    assert np.max(np.abs(ours - reference)) < 1e-4
