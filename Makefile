@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/phoq.toml
 SECTION = signoff/section.toml
 
-.PHONY: all macro check test signoff gmid poles opamp gds layout model curves long clean
+.PHONY: all macro check test signoff gmid poles opamp gds layout model curves long distortion clean
 
 all: macro
 
@@ -62,6 +62,12 @@ build/model/%.osdi: model/%.va
 long: gds model
 	$(SIGNOFF) sim long/long.toml sections --corner typical --samples 60 -j 4 --out build/long/sections
 	$(PYTHON) -m phoq.long --sections build/long/sections --folder build/long/model
+
+# Distortion at 300 Hz and 1 kHz and a 1 kHz level sweep to 500 mV peak, at
+# typical and slow_cold; writes doc/distortion.md (outside CI)
+distortion: gds model
+	$(SIGNOFF) sim long/distortion.toml distortion --corner typical,slow_cold -j 1 --out build/distortion
+	$(PYTHON) -m phoq.distortion report build/distortion
 
 # Redraw the datasheet's curves from the last signoff run of the macro
 curves:

@@ -169,10 +169,12 @@ def drop_cells(lines, names):
     return kept
 
 
-def run_with_code(name, corner, code, tag=None, control=None, active_op=False, klu=True):
+def run_with_code(name, corner, code, tag=None, control=None, active_op=False, klu=True,
+                  params=()):
     """Run a bench deck at the corner with a trim code; return what it printed.
 
-    A control block given here replaces the deck's own, on the same circuit.
+    A control block given here replaces the deck's own, on the same circuit,
+    and params are cards put after the circuit, where they win.
     Without klu, the aids that switch to KLU are left out, because KLU breaks
     a noise analysis.
     """
@@ -187,7 +189,7 @@ def run_with_code(name, corner, code, tag=None, control=None, active_op=False, k
     for number, aid in enumerate(aids, 1):
         deck = compose(f"{title} (code {code})", corner, circuit,
                        own if control is None else control,
-                       (f".param code={int(code)}",) + aid)
+                       (f".param code={int(code)}",) + tuple(params) + aid)
         try:
             return figures(run(deck, corner["folder"], tag or name, active_op))
         except TransientOperatingPoint:
