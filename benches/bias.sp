@@ -28,6 +28,7 @@ let volts = vector(3)
 let volts[0] = 3.0
 let volts[1] = 3.3
 let volts[2] = 3.6
+let target = 7
 
 * sweep the code at each supply, reading the settled sense current
 let n = 0
@@ -66,14 +67,14 @@ while c < 16
   end
   let c = c + 1
 end
-let untrimmed_ua = table[22] * 1e6
+let untrimmed_ua = table[16 + target] * 1e6
 let code_ua = table[16 + best] * 1e6
 let error_3v0 = abs(table[best] / 5u - 1) * 100
 let error_3v3 = abs(table[16 + best] / 5u - 1) * 100
 let error_3v6 = abs(table[32 + best] / 5u - 1) * 100
-let supply_3v0 = abs(table[6] / table[22] - 1) * 100
-let supply_3v6 = abs(table[38] / table[22] - 1) * 100
-let active_ua = drawn_table[22] * 1e6
+let supply_3v0 = abs(table[target] / table[16 + target] - 1) * 100
+let supply_3v6 = abs(table[32 + target] / table[16 + target] - 1) * 100
+let active_ua = drawn_table[16 + target] * 1e6
 echo "table (uA): code, 3.0 V, 3.3 V, 3.6 V"
 let c = 0
 while c < 16
@@ -95,7 +96,7 @@ echo "active_ua = $&active_ua"
 
 * power-down current at the bench supply
 alter vsupply dc = $&supply
-alter vtrim0 dc = 0
+alter vtrim0 dc = $&supply
 alter vtrim1 dc = $&supply
 alter vtrim2 dc = $&supply
 alter vtrim3 dc = 0

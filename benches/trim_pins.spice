@@ -1,6 +1,6 @@
 * PHOQ trim pins from the code
 
-.param code=6
+.param code=7
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 vtrim0 trim0 0 dc {vdd*bit0}

@@ -7,7 +7,7 @@ import sys
 from phoq import ngspice
 
 TARGET_A = 5.0e-6
-TARGET_CODE = 6
+TARGET_CODE = 7
 CODES = range(16)
 CODES_BITS = range(4)
 TRIM_TEMP = 27.0

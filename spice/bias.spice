@@ -8,7 +8,7 @@ xcorep1 vpc vpc vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xcorep2 vbn vpc vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * weak-inversion pair, K = 8
-* 44/2 um per finger keeps the diode near gm/ID 27 at 0.45 uA
+* 44/2 um per finger keeps the diode near gm/ID 27 at 0.43 uA
 xcoren1 vbn vbn vss vss sg13_hv_nmos w=44u l=2u ng=1 as=14.96p ad=14.96p ps=88.68u pd=88.68u
 xcoren2 cascode vbn degen vss sg13_hv_nmos w=352u l=2u ng=8 as=80.08p ad=66.88p ps=443.6u pd=355u
 
@@ -17,8 +17,8 @@ xcoren2 cascode vbn degen vss sg13_hv_nmos w=352u l=2u ng=8 as=80.08p ad=66.88p 
 xcorecas vpc vcn cascode vss sg13_hv_nmos w=44u l=1u ng=1 as=14.96p ad=14.96p ps=88.68u pd=88.68u
 
 * degeneration
-* 2 x 175 um gives about 120 kOhm at typical (UT ln 8 over 0.45 uA)
-xcorer degen vss vss rhigh w=2u l=175u b=0
+* 2 x 183 um is about 130 kOhm at typical, which turns the pair's 56 mV into 0.43 uA
+xcorer degen vss vss rhigh w=2u l=183u b=0
 
 * unit gate line, fed from the core
 xcorep3 vcn vpc vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

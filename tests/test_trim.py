@@ -15,15 +15,15 @@ def load(name):
 
 
 def linear_table(scale):
-    return {code: scale * trim.TARGET_A * (16 + code) / 22 for code in trim.CODES}
+    return {code: scale * trim.TARGET_A * (16 + code) / 23 for code in trim.CODES}
 
 
 def test_slow_part_known_code():
-    # 0.81 x (16 + code)/22 is nearest 1 at code 11, which gives 0.99409
+    # 0.81 x (16 + code)/23 is nearest 1 at code 12, which gives 0.98609
     currents = load("trim_table_slow.csv")
     code = trim.choose_code(currents)
-    assert code == 11
-    assert trim.error_pct(currents[code]) == pytest.approx(0.591, abs=0.001)
+    assert code == 12
+    assert trim.error_pct(currents[code]) == pytest.approx(1.391, abs=0.001)
 
 
 def test_typical_part_takes_target_code():
