@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/phoq.toml
 SECTION = signoff/section.toml
 
-.PHONY: all macro check test signoff gmid poles opamp gds layout model curves long clean
+.PHONY: all macro check test signoff gmid poles opamp gds layout model curves long trim-spread clean
 
 all: macro
 
@@ -62,6 +62,11 @@ build/model/%.osdi: model/%.va
 long: gds model
 	$(SIGNOFF) sim long/long.toml sections --corner typical --samples 60 -j 4 --out build/long/sections
 	$(PYTHON) -m phoq.long --sections build/long/sections --folder build/long/model
+
+# Trim of the bias alone on 500 mismatch samples at ff and ss, 27 C, each supply;
+# writes doc/trim_spread.md (outside CI)
+trim-spread:
+	$(PYTHON) -m phoq.spread run --samples 500 -j 2 --folder build/trim_spread
 
 # Redraw the datasheet's curves from the last signoff run of the macro
 curves:

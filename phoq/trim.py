@@ -7,6 +7,7 @@ import sys
 from phoq import ngspice
 
 TARGET_A = 5.0e-6
+FIXED_UNITS = 16
 TARGET_CODE = 7
 CODES = range(16)
 CODES_BITS = range(4)
