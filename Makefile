@@ -7,7 +7,8 @@ SIGNOFF ?= signoff
 CONFIG = signoff/phoq.toml
 SECTION = signoff/section.toml
 
-.PHONY: all macro check test signoff gmid poles opamp gds layout model curves long distortion clean
+.PHONY: all macro check test signoff gmid poles opamp gds layout model curves long distortion \
+	trim-spread clean
 
 all: macro
 
@@ -68,6 +69,11 @@ long: gds model
 distortion: gds model
 	$(SIGNOFF) sim long/distortion.toml distortion --corner typical,slow_cold -j 1 --out build/distortion
 	$(PYTHON) -m phoq.distortion report build/distortion
+
+# Trim of the bias alone on 500 mismatch samples at ff and ss, 27 C, each supply;
+# writes doc/trim_spread.md (outside CI)
+trim-spread:
+	$(PYTHON) -m phoq.spread run --samples 500 -j 2 --folder build/trim_spread
 
 # Redraw the datasheet's curves from the last signoff run of the macro
 curves:
