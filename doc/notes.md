@@ -93,9 +93,9 @@ Not run yet: mismatch, the loop gain of a section in settle mode, and the chain 
 
 ### Bias core
 
-The core is a beta multiplier in weak inversion. Two NMOS devices of 44/2 um and 8 x 44/2 um (K = 8) share their gate, with their bodies at VSS, so the wide device's source sits at UT ln K above ground whatever the slope factor. That voltage across one rhigh unit of 2 x 175 um sets the core current near 0.45 uA per branch at typical. A PMOS mirror of 2/8 um closes the loop. The wide device has an NMOS cascode, so its drain no longer follows the supply. The cascode gate line (`vcn`) is a diode stacked on the unit sink diode.
+The core is a beta multiplier in weak inversion. Two NMOS devices of 44/2 um and 8 x 44/2 um (K = 8) share their gate, with their bodies at VSS, so the wide device's source sits at UT ln K above ground whatever the slope factor. That voltage across one rhigh unit of 2 x 183 um (about 130 kOhm at typical) sets the core current near 0.43 uA per branch. A PMOS mirror of 2/8 um closes the loop. The wide device has an NMOS cascode, so its drain no longer follows the supply. The cascode gate line (`vcn`) is a diode stacked on the unit sink diode.
 
-A third PMOS copy feeds two unit sinks (NMOS 2/8 um each, near gm/ID 9 for matching), whose gate line drives the trim array. The trimmed sink is 16 fixed units plus 1, 2, 4 and 8 units switched by TRIM[3:0], summed under one NMOS cascode into the gate line diode (`vbp`, one op-amp bias unit of 10/2 um). At code 6 the sink is 22 units, or 11 times the core current.
+A third PMOS copy feeds two unit sinks (NMOS 2/8 um each, near gm/ID 9 for matching), whose gate line drives the trim array. The trimmed sink is 16 fixed units plus 1, 2, 4 and 8 units switched by TRIM[3:0], summed under one NMOS cascode into the gate line diode (`vbp`, one op-amp bias unit of 10/2 um). At the target code of 7 the sink is 23 units, or 11.5 times the core current.
 
 ISENSE is a second 10/2 um unit from `vbp` with a PMOS cascode. The cascode gate comes from two stacked diodes at the density of the gate line diode, so the copy's drain sits within 50 mV of `vbp` and the pin voltage does not reach it.
 
@@ -125,7 +125,7 @@ The settle timer is a PMOS of 1/10 um on `vbp` (about 1/50 of a bias unit, 0.1 u
 
 ### Results
 
-The trim table comes from `benches/bias.sp` run at 27 C at each process corner (a second `.temp 27` card after the corner's header), with the code chosen at 3.3 V.
+The trim table comes from `benches/bias.sp` run at 27 C at each process corner (a second `.temp 27` card after the corner's header), with the code chosen at 3.3 V. The tables of this section were run with the first core resistor of 175 um and the target at code 6. The move to 183 um and code 7 is described under Trim range below.
 
 | Process | Untrimmed at code 6 | Ratio to target | Code | Error at 3.0 V | Error at 3.3 V | Error at 3.6 V |
 |---|---|---|---|---|---|---|
@@ -286,3 +286,21 @@ With one of the 37 unit capacitors of section q4 left out, the model reads 37.42
 ## Trim range
 
 At fast_hot the search chooses code 0, the lowest code, at 4.900 uA (2.0% under the target), and the trim row holds there at 1.9 to 2.1% (clean-clone run at commit abed2b8). A part whose bias runs faster than that corner has no lower code, so its error grows with its distance from the corner. The 30 mismatch samples at typical chose codes 5 to 8, far from the ends.
+
+The first build put the target at code 6 with a core resistor of 175 um. The trim then covered untrimmed currents of 0.674 to 1.444 times the target, and fast_hot sat at 1.346, so the fast side had only 7.2% of room against 17.7% on the slow side. The core resistor is now 183 um, which lowers the untrimmed current by about 4.4% and moves the target to code 7 (23 units). The trim covers 0.705 to 1.509 times, and both sides have 12.4% of room. The untrimmed table of `benches/bias.sp` at 27 C, on the bias schematic:
+
+| Process | 175 um, code 6 | 183 um, code 7 |
+|---|---|---|
+| tt, typical resistors and capacitors | 4.9945 uA (0.999) | 4.9848 uA (0.997) |
+| ss, wcs | 3.9688 uA (0.794) | 3.9622 uA (0.792) |
+| ff, bcs | 6.7317 uA (1.346) | 6.7157 uA (1.343) |
+
+`make trim-spread` runs the trim routine on the bias block alone on 500 fixed-seed mismatch samples at ff with bcs and at ss with wcs, both at 27 C, and reads the trimmed current at 3.0, 3.3 and 3.6 V. `doc/trim_spread.md` holds its record (commit a239b5d): the worst error is 3.05% at ff and 1.87% at ss, and no sample misses 5%. The highest fast sample still has 5.6% of room to the top of the range.
+
+### Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With the bias's own mismatch (2.3% sigma at ff, bcs, 27 C), 2 of 500 fast samples were reported 6.0 to 6.8% over target at code 0 in the review of the first build. | The target at code 6 left the fast side 7.2% of room, about three sigma of the bias mismatch. | Core resistor of 183 um and the target at code 7. The spread run of the old design (175 um, code 6, seeds 1 to 500 at ff, bcs, run by hand on the spread bench) did not reproduce the misses: its worst sample read 4.56% with the highest untrimmed current at 1.434. The same seeds read 3.05% worst on the new design. |
+| `benches/bias.sp` read its untrimmed, supply and active figures from fixed table positions of code 6. | The positions were written for the first target. | The deck reads them at `target`, set to 7. |
+| The comment of the core resistor gave 120 kOhm. | It was worked from UT ln 8 over 0.45 uA, not from the kit model. | The comment gives the value that the model reads (about 130 kOhm at 183 um with 56 mV across it). |
