@@ -13,6 +13,8 @@ OUTPUTS = [f"i{n}" for n in range(1, 5)] + ["i"] + [f"q{n}" for n in range(1, 5)
 WAKE_BAND_V = 5e-3
 BIAS_BAND = 0.05
 WAKE_LEAST_RUN_S = 500e-6
+WAKE_RUN_S = 35e-3
+WAKE_DRIFT_FROM_S = 1e-3
 TONE_HZ = 1000.0
 TONE_START_S = 12e-3
 TONE_PERIODS = 4
@@ -89,14 +91,14 @@ def sideband(corner, code):
 
 
 def supply(corner, code):
-    found = ngspice.run_with_code("supply", corner, code)
+    found = ngspice.run_with_code("supply", corner, code, power_down=True)
     pd_na, active_ua = ngspice.need(found, "pd_na", "active_ua")
     print(f"pd_na = {pd_na:.4g}")
     print(f"active_ua = {active_ua:.4g}")
 
 
 def tone(corner, code):
-    ngspice.run_with_code("tone", corner, code)
+    ngspice.run_with_code("tone", corner, code, power_down=True)
     time, i_wave, q_wave = dft.read_transient(Path(corner["folder"]) / "tone.txt")
     i_phasor = dft.tone_phasor(time, i_wave, TONE_HZ, TONE_START_S, TONE_PERIODS)
     q_phasor = dft.tone_phasor(time, q_wave, TONE_HZ, TONE_START_S, TONE_PERIODS)
@@ -117,15 +119,30 @@ def wake(corner, code):
     sense_op = ngspice.need(reference, "ref_sense")[0]
     centres = dict(zip(OUTPUTS, ngspice.need(reference, *(f"ref_{name}" for name in OUTPUTS))))
 
-    found = ngspice.run_with_code("wake", corner, code)
+    found = ngspice.run_with_code("wake", corner, code, power_down=True)
     (release,) = ngspice.need(found, "release_s")
     time, waves = read_wake_table(Path(corner["folder"]) / "wake.txt")
+
+    # Check the run covers five time constants of the slowest pole at slow_cold
+    length = time[-1] - release
+    if length < WAKE_RUN_S * (1 - 1e-6):
+        raise measure.MeasureError(f"the wake run ends {length * 1e3:.2f} ms after release, "
+                                   f"not {WAKE_RUN_S * 1e3:g} ms")
+    print(f"run of {length * 1e3:.2f} ms after release", flush=True)
+
     total, bound, parts = measure.wake_time(
         time, release, waves["settle"], waves["sense"], sense_op,
         {name: waves[name] for name in OUTPUTS}, centres, corner["vdd"],
         WAKE_BAND_V, BIAS_BAND, WAKE_LEAST_RUN_S)
     for name, value in parts.items():
         print(f"  {name:8s} {value * 1e6:8.2f} us", flush=True)
+
+    # Show how far each output strays once the window is long over
+    for name in OUTPUTS:
+        excursion = measure.largest_excursion(time, waves[name], centres[name],
+                                              release + WAKE_DRIFT_FROM_S)
+        print(f"  {name:8s} {excursion * 1e3:8.3f} mV at most from its operating point "
+              f"after {WAKE_DRIFT_FROM_S * 1e3:g} ms", flush=True)
     if bound:
         print("settle_us is a lower bound: a waveform had not settled by the end of the run")
     print(f"settle_us = {total * 1e6:.2f}")
@@ -139,7 +156,7 @@ def settle(corner, code):
     ref_cap, ref_sense = ngspice.need(reference, "ref_cap", "ref_sense")
     check_running(ref_sense, "settle reference", corner, code)
 
-    found = ngspice.run_with_code("settle", corner, code)
+    found = ngspice.run_with_code("settle", corner, code, power_down=True)
     cap_end, in_end, sense_end = ngspice.need(found, "cap_end", "in_end", "sense_end")
     check_running(sense_end, "settle window")
     print(f"settled_v = {ref_cap:.6f}")

@@ -45,6 +45,15 @@ def last_exit(time_s, value, center, half_width, start_s):
     return float(time_s[after][index + 1])
 
 
+def largest_excursion(time_s, value, center, start_s):
+    """Largest distance of value from center at or after start_s, either side."""
+    time_s, value = _series(time_s, value)
+    after = time_s >= start_s
+    if not after.any():
+        raise MeasureError(f"waveform ends before {start_s:g} s")
+    return float(np.max(np.abs(value[after] - center)))
+
+
 def first_fall(time_s, value, threshold, start_s):
     """First time after start_s at which value falls through threshold and stays below."""
     time_s, value = _series(time_s, value)

@@ -14,6 +14,10 @@ FAILURE = re.compile(r"(?i)(^error|\berror:|timestep too small|simulation\(s\) a
 
 TRANSIENT_OP = re.compile(r"(?i)transient op started")
 
+# Op-amp nets that no device holds in power-down
+FLOATING_NETS = ("tail", "diode", "stage1")
+FLATTENED_NET = re.compile(r"^(x\w*)_(" + "|".join(FLOATING_NETS) + r")$")
+
 
 # Solver aids tried in turn on an operating point that ngspice could not reach
 # by gmin or source stepping. They change only the numerical path: KLU pivots
@@ -169,10 +173,13 @@ def drop_cells(lines, names):
     return kept
 
 
-def run_with_code(name, corner, code, tag=None, control=None, active_op=False):
+def run_with_code(name, corner, code, tag=None, control=None, active_op=False,
+                  power_down=False):
     """Run a bench deck at the corner with a trim code; return what it printed.
 
     A control block given here replaces the deck's own, on the same circuit.
+    With power_down, the deck's transient starts with PD high, and every
+    op-amp's first stage starts at VSS (see power_down_conditions).
     """
     if not 0 <= int(code) <= 15 or int(code) != code:
         raise ValueError(f"trim code {code} is not 0 to 15")
@@ -181,10 +188,11 @@ def run_with_code(name, corner, code, tag=None, control=None, active_op=False):
     aids = OPERATING_POINT_AIDS if active_op else OPERATING_POINT_AIDS[:1]
     aids = [tuple(card.format(ramp=ramp) for card in aid) for aid in aids
             if ramp or not any("{ramp}" in card for card in aid)]
+    held = tuple(power_down_conditions(circuit, corner["netlist"])) if power_down else ()
     for number, aid in enumerate(aids, 1):
         deck = compose(f"{title} (code {code})", corner, circuit,
                        own if control is None else control,
-                       (f".param code={int(code)}",) + aid)
+                       (f".param code={int(code)}",) + held + aid)
         try:
             return figures(run(deck, corner["folder"], tag or name, active_op))
         except TransientOperatingPoint:
@@ -211,12 +219,102 @@ def ramp_nodeset(circuit):
     return None
 
 
+def joined_lines(lines):
+    """Deck lines with their continuation lines joined on."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def subcircuits(lines):
+    """Body lines of every subcircuit, by name, and the lines outside them."""
+    bodies, top, current = {}, [], None
+    for line in joined_lines(lines):
+        fields = line.lower().split()
+        if fields[:1] == [".subckt"] and len(fields) > 1:
+            current = bodies.setdefault(fields[1], [])
+        elif fields[:1] == [".ends"]:
+            current = None
+        elif current is not None:
+            current.append(line)
+        else:
+            top.append(line)
+    return bodies, top
+
+
+def instance_cell(fields):
+    """Subcircuit name of an instance line, the last field that is no parameter."""
+    names = [field for field in fields[1:] if "=" not in field]
+    return names[-1].lower() if len(names) > 1 else None
+
+
+def floating_nets(path, body, bodies, found, depth=0):
+    """First-stage nets of every op-amp under one subcircuit body, by op-amp path."""
+    if depth > 20:
+        raise SimulationError(f"subcircuits nest deeper than 20 levels at {path}")
+    for line in body:
+        fields = line.lower().split()
+        if not fields or fields[0][0] != "x":
+            continue
+        cell = instance_cell(fields)
+        inner = f"{path}.{fields[0]}" if path else fields[0]
+        if cell == "opamp":
+            found[inner] = [f"{inner}.{net}" for net in FLOATING_NETS]
+        elif cell in bodies:
+            floating_nets(inner, bodies[cell], bodies, found, depth + 1)
+
+        # A drawn cell is flat, and its extraction names an op-amp net as
+        # the instance and the net joined by an underscore (xamp_tail).
+        for field in fields[1:] if path else ():
+            match = FLATTENED_NET.match(field)
+            if match:
+                nets = found.setdefault(f"{path}.{match.group(1)}", [])
+                if f"{path}.{field}" not in nets:
+                    nets.append(f"{path}.{field}")
+    return found
+
+
+def power_down_conditions(circuit, netlist):
+    """.ic cards that start the first stage of every op-amp at VSS.
+
+    In power-down the tail source, the input pair and the mirror load of an
+    op-amp are all off, so its tail, mirror and first-stage nodes have no DC
+    level but what a few attoamps of leakage give them. At -40 C Newton cannot
+    converge there once gmin stepping removes its diagonal conductance, and
+    ngspice falls back to a transient operating point. The circuit stays as
+    it is: ngspice holds an initial condition through the transient's
+    operating point only and lets the nodes go at time zero.
+    """
+    cells = Path(netlist).read_text().splitlines() if netlist else []
+    bodies, _ = subcircuits(cells)
+    own, top = subcircuits(circuit)
+    bodies.update(own)
+    found = floating_nets("", top, bodies, {})
+    if not found:
+        raise SimulationError("the deck holds no op-amp to start in power-down")
+    cards = []
+    for amp, nets in found.items():
+        named = {net.rsplit(".", 1)[1].rsplit("_", 1)[-1] for net in nets}
+        if named != set(FLOATING_NETS):
+            raise SimulationError(f"op-amp {amp} lacks the nets "
+                                  f"{' '.join(sorted(set(FLOATING_NETS) - named))}")
+        cards.append(".ic " + " ".join(f"v({net})=0" for net in nets))
+    return cards
+
+
 def run(deck, folder, name, active_op=False, osdi=()):
     """Run one batch ngspice on a deck and return what it printed.
 
-    With active_op, an operating point that ngspice could only reach by its
-    transient fallback fails the run, because that fallback can leave the
-    settle timer or the bias start-up latch in a wrong state.
+    An operating point that ngspice could only reach by its transient
+    fallback fails the run. The fallback can leave the settle timer or the
+    bias start-up latch in a wrong state, and the transient after it keeps
+    gmin on the diagonal of every node, a leak of about a picoampere a node
+    that moves megohm nodes by millivolts. With active_op the failure is one
+    that run_with_code answers with its solver aids.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -231,7 +329,7 @@ def run(deck, folder, name, active_op=False, osdi=()):
     bad = [line for line in log.splitlines() if FAILURE.search(line)]
     if active_op and re.search(r"(?i)transient op failed", log):
         raise TransientOperatingPoint(f"{name}: the operating point was not reached")
-    if active_op and result.returncode == 0 and not bad and TRANSIENT_OP.search(log):
+    if TRANSIENT_OP.search(log):
         raise TransientOperatingPoint(f"{name}: the operating point needed the transient "
                                       "fallback")
     if result.returncode != 0 or bad:

@@ -112,7 +112,7 @@ def same_part(corner, searched_a, bench_a, tolerance=SAME_PART_TOLERANCE):
 def trimmed_current(corner):
     """Trim bench: the sense current with the chosen code at the point's supply."""
     code, currents = search(corner)
-    found = ngspice.run_with_code("trim", corner, code)
+    found = ngspice.run_with_code("trim", corner, code, power_down=True)
     (current,) = ngspice.need(found, "sense")
     if same_part(corner, currents[code], current):
         print("the macro reads the searched current at this supply", flush=True)

@@ -40,6 +40,33 @@ def test_latest_of_two_outputs(first, second):
     assert max(exits) == pytest.approx(300e-6, abs=1e-6)
 
 
+def test_largest_excursion_after_a_time():
+    time = ramp_time()
+    value = 1.65 + 0.02 * np.exp(-time / 100e-6)
+    # 20 mV decays to 20 mV * exp(-2) = 2.71 mV by 200 us
+    excursion = measure.largest_excursion(time, value, 1.65, 199.9e-6)
+    assert excursion == pytest.approx(0.02 * np.exp(-2), rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, -4e-3), (-4e-3, 3e-3)])
+def test_largest_excursion_takes_either_side(first, second):
+    time = ramp_time()
+    value = 1.65 + first * (abs(time - 300e-6) < 1e-6) + second * (abs(time - 700e-6) < 1e-6)
+    assert measure.largest_excursion(time, value, 1.65, 100e-6) == pytest.approx(4e-3)
+
+
+def test_largest_excursion_of_a_missing_or_garbled_wave_fails():
+    time = ramp_time()
+    value = np.full_like(time, 1.65)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_excursion(time, value, 1.65, 2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_excursion(time, value[:-1], 1.65, 0.0)
+    value[500] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.largest_excursion(time, value, 1.65, 0.0)
+
+
 def test_first_fall():
     time = ramp_time()
     settle = 3.3 * ((time > 50e-6) & (time < 170e-6))

@@ -1,5 +1,7 @@
 """Deck handling of the command benches"""
 
+import subprocess
+
 import pytest
 
 from phoq import ngspice
@@ -80,3 +82,65 @@ def test_ramp_of_every_macro_bench(tmp_path):
         assert ngspice.ramp_nodeset(circuit) == ".nodeset v(xdut.xwake.ramp)={vdd}", name
     _, circuit, _ = ngspice.bench_deck("loop", netlist)
     assert ngspice.ramp_nodeset(circuit) == ".nodeset v(xwake.ramp)={vdd}"
+
+
+CASES = ngspice.ROOT / "tests" / "cases"
+AMPS = ["xdut.xbuf.xamp"] + [f"xdut.x{chain}{number}.xamp" for chain in "iq"
+                             for number in range(1, 6)]
+
+
+def test_power_down_conditions_of_the_wake_bench():
+    netlist = CASES / "power_down_cells.spice"
+    _, circuit, _ = ngspice.bench_deck("wake", netlist)
+    cards = ngspice.power_down_conditions(circuit, netlist)
+    print(f"{len(cards)} cards, first {cards[0]}")
+    assert len(cards) == len(AMPS)
+    assert cards[0] == (".ic v(xdut.xbuf.xamp.tail)=0 v(xdut.xbuf.xamp.diode)=0 "
+                        "v(xdut.xbuf.xamp.stage1)=0")
+    # The drawn section is flat, so its op-amp nets carry the instance name
+    assert cards[1] == (".ic v(xdut.xi1.xamp_stage1)=0 v(xdut.xi1.xamp_tail)=0 "
+                        "v(xdut.xi1.xamp_diode)=0")
+    assert cards[-1] == (".ic v(xdut.xq5.xamp.tail)=0 v(xdut.xq5.xamp.diode)=0 "
+                         "v(xdut.xq5.xamp.stage1)=0")
+
+
+def test_power_down_conditions_of_the_settle_bench():
+    netlist = CASES / "power_down_cells.spice"
+    _, circuit, _ = ngspice.bench_deck("settle", netlist)
+    cards = ngspice.power_down_conditions(circuit, netlist)
+    amps = [card.split()[1].split(".tail")[0][2:] for card in cards]
+    print("op-amps:", " ".join(amps))
+    assert amps == ["xstage", "xdut.xamp", "xnext.xamp"]
+
+
+def test_drawn_op_amp_without_a_net_fails():
+    netlist = CASES / "power_down_cells_no_diode.spice"
+    _, circuit, _ = ngspice.bench_deck("wake", netlist)
+    with pytest.raises(ngspice.SimulationError, match="xdut.xi1.xamp lacks the nets diode"):
+        ngspice.power_down_conditions(circuit, netlist)
+
+
+def test_deck_without_an_op_amp_fails(tmp_path):
+    netlist = leaf_netlist(tmp_path)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.power_down_conditions(["r1 a 0 1k", "xbias a 0 bias"], netlist)
+
+
+def fake_ngspice(monkeypatch, log):
+    def finished(command, **options):
+        print(f"fake ngspice on {command[-1]}")
+        return subprocess.CompletedProcess(command, 0, stdout=log, stderr="")
+    monkeypatch.setattr(ngspice.subprocess, "run", finished)
+
+
+@pytest.mark.parametrize("active_op", [False, True])
+def test_transient_fallback_fails_every_run(tmp_path, monkeypatch, active_op):
+    fake_ngspice(monkeypatch, (CASES / "ngspice_fallback_log.txt").read_text())
+    with pytest.raises(ngspice.TransientOperatingPoint):
+        ngspice.run("* deck\n.end\n", tmp_path, "plain", active_op=active_op)
+
+
+def test_converged_run_returns_its_figures(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, (CASES / "ngspice_converged_log.txt").read_text())
+    found = ngspice.figures(ngspice.run("* deck\n.end\n", tmp_path, "plain"))
+    assert found == {"settle_us": 164.99}
