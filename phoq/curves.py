@@ -145,8 +145,7 @@ def read_wake(folder):
     if not all(np.all(np.isfinite(wave)) for wave in waves.values()):
         raise CurveError(f"{path}: a waveform holds a value that is not finite")
 
-    # Centre on the bench's own operating point, because the end of the run
-    # still drifts by about 2 mV at slow_cold.
+    # Centre on the bench's own operating point, as the wake measurement does
     (release,) = read_figures(folder / "wake.log", "release_s")
     centres = read_figures(folder / "wake_reference.log",
                            *(f"ref_{name}" for name in bench.OUTPUTS))
