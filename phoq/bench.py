@@ -256,7 +256,7 @@ def loop(corner, code):
 
 
 def startup(corner, code):
-    found = ngspice.run_with_code("startup", corner, code)
+    found = ngspice.run_with_code("startup", corner, code, power_down=True)
     for name, value in found.items():
         if name.endswith("_us"):
             print(f"{name} = {value:.4g}")
