@@ -44,8 +44,9 @@ save i(vsense)
 
 * Take the settled current from the active operating point, held for 200 us
 * to show that it is stable. The end of each case would read a bias stuck
-* at zero as settled. The first stage of each follower starts at VSS in every
-* case, as the power-down release needs, and is back within microseconds.
+* at zero as settled. Where the power-down release needs the first stage of
+* each follower started at VSS, it starts there in this case too, and is back
+* within microseconds.
 echo "case reference: active operating point, then 200 us"
 tran 0.5u 200u 0 0.5u
 meas tran reference avg i(vsense) from=150u to=200u

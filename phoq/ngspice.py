@@ -13,6 +13,14 @@ FAILURE = re.compile(r"(?i)(^error|\berror:|timestep too small|simulation\(s\) a
 
 
 TRANSIENT_OP = re.compile(r"(?i)transient op started")
+NO_OPERATING_POINT = re.compile(r"(?i)transient op failed|"
+                                r"operating point could not be simulated")
+
+# Deselect ngspice's transient fallback, so that an operating point that gmin
+# and source stepping cannot reach stops the run at once rather than after the
+# whole analysis. The first three fields repeat what the sign-off options set:
+# no direct iteration, then dynamic gmin stepping and source stepping.
+NO_FALLBACK = "optran 0 1 1 0 10u 0"
 
 # Op-amp nets that no device holds in power-down
 FLOATING_NETS = ("tail", "diode", "stage1")
@@ -113,7 +121,7 @@ def compose(title, corner, circuit, control, params=()):
     return (preamble(title, corner["header"], corner["netlist"]) + "\n".join(circuit) + "\n"
             + "".join(f"{card}\n" for card in corner_params(corner["header"]))
             + "".join(f"{card}\n" for card in params)
-            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+            + ".control\n" + "\n".join([NO_FALLBACK] + list(control)) + "\n.endc\n.end\n")
 
 
 def bench_deck(name, netlist=None):
@@ -178,8 +186,9 @@ def run_with_code(name, corner, code, tag=None, control=None, active_op=False,
     """Run a bench deck at the corner with a trim code; return what it printed.
 
     A control block given here replaces the deck's own, on the same circuit.
-    With power_down, the deck's transient starts with PD high, and every
-    op-amp's first stage starts at VSS (see power_down_conditions).
+    With power_down, the deck's transient starts with PD high, and a run
+    whose operating point needs the transient fallback is run again with the
+    first stage of every op-amp started at VSS (see power_down_conditions).
     """
     if not 0 <= int(code) <= 15 or int(code) != code:
         raise ValueError(f"trim code {code} is not 0 to 15")
@@ -188,18 +197,21 @@ def run_with_code(name, corner, code, tag=None, control=None, active_op=False,
     aids = OPERATING_POINT_AIDS if active_op else OPERATING_POINT_AIDS[:1]
     aids = [tuple(card.format(ramp=ramp) for card in aid) for aid in aids
             if ramp or not any("{ramp}" in card for card in aid)]
-    held = tuple(power_down_conditions(circuit, corner["netlist"])) if power_down else ()
+    notes = [" ".join(aid) for aid in aids]
+    if power_down:
+        aids.append(tuple(power_down_conditions(circuit, corner["netlist"])))
+        notes.append("the first stage of every op-amp at VSS")
     for number, aid in enumerate(aids, 1):
         deck = compose(f"{title} (code {code})", corner, circuit,
                        own if control is None else control,
-                       (f".param code={int(code)}",) + held + aid)
+                       (f".param code={int(code)}",) + aid)
         try:
-            return figures(run(deck, corner["folder"], tag or name, active_op))
+            return figures(run(deck, corner["folder"], tag or name))
         except TransientOperatingPoint:
             if number == len(aids):
                 raise
-            print(f"{tag or name}: operating point not reached, trying "
-                  f"{' '.join(aids[number])}", flush=True)
+            print(f"{tag or name}: operating point not reached, trying {notes[number]}",
+                  flush=True)
 
 
 def ramp_nodeset(circuit):
@@ -287,7 +299,9 @@ def power_down_conditions(circuit, netlist):
     converge there once gmin stepping removes its diagonal conductance, and
     ngspice falls back to a transient operating point. The circuit stays as
     it is: ngspice holds an initial condition through the transient's
-    operating point only and lets the nodes go at time zero.
+    operating point only and lets the nodes go at time zero. Where the plain
+    operating point converges it is used instead, because it holds these
+    nodes at their leakage level, which the power-down current depends on.
     """
     cells = Path(netlist).read_text().splitlines() if netlist else []
     bodies, _ = subcircuits(cells)
@@ -306,15 +320,15 @@ def power_down_conditions(circuit, netlist):
     return cards
 
 
-def run(deck, folder, name, active_op=False, osdi=()):
+def run(deck, folder, name, osdi=()):
     """Run one batch ngspice on a deck and return what it printed.
 
-    An operating point that ngspice could only reach by its transient
-    fallback fails the run. The fallback can leave the settle timer or the
-    bias start-up latch in a wrong state, and the transient after it keeps
-    gmin on the diagonal of every node, a leak of about a picoampere a node
-    that moves megohm nodes by millivolts. With active_op the failure is one
-    that run_with_code answers with its solver aids.
+    An operating point that ngspice could not reach, or reached only by its
+    transient fallback, fails the run, and run_with_code answers with its
+    solver aids. The fallback can leave the settle timer or the bias start-up
+    latch in a wrong state, and the transient after it keeps gmin on the
+    diagonal of every node, a leak of about a picoampere a node that moves
+    megohm nodes by millivolts.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -327,7 +341,7 @@ def run(deck, folder, name, active_op=False, osdi=()):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if FAILURE.search(line)]
-    if active_op and re.search(r"(?i)transient op failed", log):
+    if NO_OPERATING_POINT.search(log):
         raise TransientOperatingPoint(f"{name}: the operating point was not reached")
     if TRANSIENT_OP.search(log):
         raise TransientOperatingPoint(f"{name}: the operating point needed the transient "

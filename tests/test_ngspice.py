@@ -1,6 +1,7 @@
 """Deck handling of the command benches"""
 
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -133,14 +134,57 @@ def fake_ngspice(monkeypatch, log):
     monkeypatch.setattr(ngspice.subprocess, "run", finished)
 
 
-@pytest.mark.parametrize("active_op", [False, True])
-def test_transient_fallback_fails_every_run(tmp_path, monkeypatch, active_op):
-    fake_ngspice(monkeypatch, (CASES / "ngspice_fallback_log.txt").read_text())
+@pytest.mark.parametrize("log", ["ngspice_fallback_log.txt", "ngspice_no_operating_point_log.txt"])
+def test_operating_point_by_fallback_or_none_fails(tmp_path, monkeypatch, log):
+    fake_ngspice(monkeypatch, (CASES / log).read_text())
     with pytest.raises(ngspice.TransientOperatingPoint):
-        ngspice.run("* deck\n.end\n", tmp_path, "plain", active_op=active_op)
+        ngspice.run("* deck\n.end\n", tmp_path, "plain")
 
 
 def test_converged_run_returns_its_figures(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, (CASES / "ngspice_converged_log.txt").read_text())
     found = ngspice.figures(ngspice.run("* deck\n.end\n", tmp_path, "plain"))
     assert found == {"settle_us": 164.99}
+
+
+def deck_dependent_ngspice(monkeypatch, runs, failure="ngspice_no_operating_point_log.txt"):
+    def finished(command, cwd, **options):
+        deck = (Path(cwd) / command[-1]).read_text()
+        runs.append(deck)
+        log = "ngspice_converged_log.txt" if ".ic v(" in deck else failure
+        print(f"fake ngspice on {command[-1]}, {log}")
+        return subprocess.CompletedProcess(command, 0, stdout=(CASES / log).read_text(),
+                                           stderr="")
+    monkeypatch.setattr(ngspice.subprocess, "run", finished)
+
+
+def corner_in(folder):
+    header = folder / "header.spice"
+    header.write_text("* slow_cold\n.temp -40\n.param vdd=3.0\n")
+    return {"header": header, "netlist": CASES / "power_down_cells.spice", "folder": folder,
+            "vdd": 3.0, "temp": -40.0, "corner": "slow_cold"}
+
+
+@pytest.mark.parametrize("failure", ["ngspice_fallback_log.txt",
+                                     "ngspice_no_operating_point_log.txt"])
+def test_power_down_run_falls_back_on_first_stages_at_vss(tmp_path, monkeypatch, failure):
+    runs = []
+    deck_dependent_ngspice(monkeypatch, runs, failure)
+    found = ngspice.run_with_code("wake", corner_in(tmp_path), 12, power_down=True)
+    assert found == {"settle_us": 164.99}
+    assert len(runs) == 2 and ".ic v(" not in runs[0]
+    assert runs[1].count(".ic v(") == len(AMPS)
+
+
+def test_plain_run_needing_the_fallback_fails(tmp_path, monkeypatch):
+    runs = []
+    deck_dependent_ngspice(monkeypatch, runs)
+    with pytest.raises(ngspice.TransientOperatingPoint):
+        ngspice.run_with_code("wake", corner_in(tmp_path), 12)
+    assert len(runs) == 1
+
+
+def test_every_composed_deck_stops_without_the_fallback(tmp_path):
+    deck = ngspice.compose("bench", corner_in(tmp_path), ["r1 a 0 1k"], ["op"])
+    control = deck.split(".control\n", 1)[1].splitlines()
+    assert control[:2] == [ngspice.NO_FALLBACK, "op"]
