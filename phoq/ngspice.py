@@ -327,8 +327,8 @@ def run(deck, folder, name, osdi=()):
     transient fallback, fails the run, and run_with_code answers with its
     solver aids. The fallback can leave the settle timer or the bias start-up
     latch in a wrong state, and the transient after it keeps gmin on the
-    diagonal of every node, a leak of about a picoampere a node that moves
-    megohm nodes by millivolts.
+    diagonal of every node, which at 1e-12 S moved the megohm pole nodes by
+    millivolts.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
