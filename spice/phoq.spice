@@ -1,5 +1,6 @@
 * PHOQ top level
 .include spice/inbuf.spice
+.include spice/refbuf.spice
 .include spice/section.spice
 .include spice/sections.spice
 
@@ -14,29 +15,35 @@ xwake vdd vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake
 * input buffer
 xbuf in vref buf mute muteb vbp vdd vss inbuf
 
+* reference buffer, the return of every pole capacitor and hold switch
+xrefbuf vref vrefi pdi pdb vbp vdd vss refbuf
+
 * I chain, lowest pole first
-xi1 buf i1 vref hold holdb settle settleb vbp vdd vss section_i1
-xi2 i1 i2 vref hold holdb settle settleb vbp vdd vss section_i2
-xi3 i2 i3 vref hold holdb settle settleb vbp vdd vss section_i3
-xi4 i3 i4 vref hold holdb settle settleb vbp vdd vss section_i4
-xi5 i4 i vref hold holdb settle settleb vbp vdd vss section_i5
+xi1 buf i1 vrefi hold holdb settle settleb vbp vdd vss section_i1
+xi2 i1 i2 vrefi hold holdb settle settleb vbp vdd vss section_i2
+xi3 i2 i3 vrefi hold holdb settle settleb vbp vdd vss section_i3
+xi4 i3 i4 vrefi hold holdb settle settleb vbp vdd vss section_i4
+xi5 i4 i vrefi hold holdb settle settleb vbp vdd vss section_i5
 
 * Q chain, holds the lowest pole
-xq1 buf q1 vref hold holdb settle settleb vbp vdd vss section_q1
-xq2 q1 q2 vref hold holdb settle settleb vbp vdd vss section_q2
-xq3 q2 q3 vref hold holdb settle settleb vbp vdd vss section_q3
-xq4 q3 q4 vref hold holdb settle settleb vbp vdd vss section_q4
-xq5 q4 q vref hold holdb settle settleb vbp vdd vss section_q5
+xq1 buf q1 vrefi hold holdb settle settleb vbp vdd vss section_q1
+xq2 q1 q2 vrefi hold holdb settle settleb vbp vdd vss section_q2
+xq3 q2 q3 vrefi hold holdb settle settleb vbp vdd vss section_q3
+xq4 q3 q4 vrefi hold holdb settle settleb vbp vdd vss section_q4
+xq5 q4 q vrefi hold holdb settle settleb vbp vdd vss section_q5
 
 * estimated wire loads
-* The gate line and the control lines run past all eleven amplifiers, about
-* 2.5 mm of Metal2 at 0.08 fF/um each; the buffer output spans both chains.
+* The gate line and the control lines run past all twelve amplifiers, about
+* 2.5 mm of Metal2 at 0.08 fF/um each, and VREFI, which carries the capacitor
+* returns, runs wider beside them. The buffer output spans both chains, and
+* the pin reaches only the two buffers.
 xwvbp vbp vss cparasitic c=200f
 xwhold hold vss cparasitic c=200f
 xwholdb holdb vss cparasitic c=200f
 xwsettle settle vss cparasitic c=200f
 xwsettleb settleb vss cparasitic c=200f
-xwvref vref vss cparasitic c=300f
+xwvref vref vss cparasitic c=50f
+xwvrefi vrefi vss cparasitic c=300f
 xwbuf buf vss cparasitic c=100f
 xwin in vss cparasitic c=50f
 xwi i vss cparasitic c=50f
