@@ -18,7 +18,8 @@ TONE_START_S = 12e-3
 TONE_PERIODS = 4
 RUNNING_SHARE = 0.5
 DRIVE_LIMIT_OHM = 1000.0
-LOOP_CASES = ("buffer", "buffer_settle", "output", "inner", "drawn", "settle_section")
+LOOP_CASES = ("buffer", "buffer_settle", "output", "inner", "drawn", "settle_section",
+              "refbuf", "refbuf_settle")
 FEEDBACK_CASES = ("output", "inner", "drawn")
 DRAWN_SECTION = "section_i1"
 GAIN_UNITS = 5

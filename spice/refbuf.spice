@@ -48,13 +48,18 @@ xnull stage1 miller vss rppd w=0.5u l=48u b=0
 xmiller miller out cap_cmim w=54u l=54u
 .ends refbuf_amplifier
 
+* Tie switch, closed in power-down, so that the hold switches keep every
+* capacitor at the pin. It carries no DC current, so the mute switch's sizes do.
+.subckt refbuf_tie vrefi vref pd pdb vdd vss
+xtien vrefi pd vref vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtiep vrefi pdb vref vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+.ends refbuf_tie
+
 .subckt refbuf vref vrefi pd pdb vbp vdd vss
 
 * unity follower of the pin, enabled while active
 xamp vref vrefi vrefi pdb vbp vdd vss refbuf_amplifier
 
-* tie switch, closed in power-down, so the hold switches keep every capacitor
-* at the pin; the mute switch's 4/1 and 8/1 um, since it carries no DC current
-xtien vrefi pd vref vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtiep vrefi pdb vref vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* tie to the pin in power-down
+xtie vrefi vref pd pdb vdd vss refbuf_tie
 .ends refbuf
