@@ -11,6 +11,7 @@ vsense isense 0 dc 1.0
 * draws the same bias devices in the trim search and in every bench.
 xbias vdd vss pd pdb trim0 trim1 trim2 trim3 vbp isense bias
 
-* gate line load: 132 op-amp bias units and the wire
-xunits vdd vbp vdd vdd sg13_hv_pmos w=1320u l=2u ng=132 as=253.8p ad=250.8p ps=1390.76u pd=1370.16u
+* gate line load: 137 op-amp bias units (twelve in each op-amp, five in the
+* reference buffer) and the wire
+xunits vdd vbp vdd vdd sg13_hv_pmos w=1370u l=2u ng=137 as=261.8p ad=261.8p ps=1432.36u pd=1432.36u
 xwire vbp vss cparasitic c=200f

@@ -2,7 +2,7 @@ PHOQ op-amp output drive, sourcing and sinking
 .include spice/opamp.spice
 .include benches/bias_line.spice
 
-* reference and power-down
+* Ideal reference and power-down: the followers run alone, with no pole network.
 vreference vref 0 dc {vdd/2}
 vpd pd 0 dc 0
 vpdb pdb 0 dc {vdd}

@@ -5,6 +5,8 @@ PHOQ sections alone and the op-amp open loop, for the model
 .include benches/bias_line.spice
 
 * reference and control lines at the active state
+* The reference is ideal, because each section is fitted alone. The model
+* bench compares the fitted cascade with the macro on the fixture's VREF.
 vreference vref 0 dc {vdd/2}
 vpd pd 0 dc 0
 vpdb pdb 0 dc {vdd}

@@ -4,7 +4,8 @@ PHOQ settle window on the slowest section
 .include spice/sections.spice
 .include benches/bias_line.spice
 
-* reference
+* Ideal reference: the section runs alone here, and in settle the reference
+* buffer's output resistance is a few ohms against the switch's 23 kOhm.
 vreference vref 0 dc {vdd/2}
 
 * Drive PD, HOLD and SETTLE as the wake control does, with 100 ns edges: PD and

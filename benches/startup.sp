@@ -2,13 +2,16 @@ PHOQ bias start-up after supply ramps and power-down release
 .include spice/bias.spice
 .include spice/wake.spice
 .include spice/opamp.spice
+.include spice/refbuf.spice
 
 * trim pins from the code
 .include benches/trim_pins.spice
 .csparam supply={vdd}
 
 * The supply is rewritten for each case below and the reference follows it.
-* The trim pins drive NMOS gates only, so they may stay up during a ramp.
+* The reference is ideal: this bench holds no pole network, and the followers
+* on it only load the gate line. The trim pins drive NMOS gates only, so they
+* may stay up during a ramp.
 vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vground vss 0 dc 0
 ereference vref 0 vdd 0 0.5
@@ -19,7 +22,8 @@ rpd pdsrc pd 1k
 xbias vdd vss pdi pdb trim0 trim1 trim2 trim3 vbp isense bias
 xwake vdd vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake
 
-* eleven op-amps as followers at mid-rail, the real gate line load
+* eleven op-amps and the reference buffer as followers at mid-rail, the real
+* gate line load, with the buffer's own gate switch and clamps
 xamp1 vref out1 out1 vbp vdd vss opamp
 xamp2 vref out2 out2 vbp vdd vss opamp
 xamp3 vref out3 out3 vbp vdd vss opamp
@@ -31,6 +35,7 @@ xamp8 vref out8 out8 vbp vdd vss opamp
 xamp9 vref out9 out9 vbp vdd vss opamp
 xamp10 vref out10 out10 vbp vdd vss opamp
 xamp11 vref out11 out11 vbp vdd vss opamp
+xrefamp vref outref outref pdb vbp vdd vss refbuf_amplifier
 
 * wire loads
 xwirevbp vbp vss cparasitic c=200f

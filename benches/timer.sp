@@ -22,11 +22,13 @@ rpd pdsrc pd 1k
 xbias vdd vss pdi pdb trim0 trim1 trim2 trim3 vbp isense bias
 xwake vddwake vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake
 
-* gate line load: 132 op-amp bias units and the wire
-xunits vdd vbp vdd vdd sg13_hv_pmos w=1320u l=2u ng=132 as=253.8p ad=250.8p ps=1390.76u pd=1370.16u
+* gate line load: 137 op-amp bias units (twelve in each op-amp, five in the
+* reference buffer) and the wire
+xunits vdd vbp vdd vdd sg13_hv_pmos w=1370u l=2u ng=137 as=261.8p ad=261.8p ps=1432.36u pd=1432.36u
 xwirevbp vbp vss cparasitic c=200f
 
 * control loads: ten section switch gates and the wire on each line
+* The ideal reference only sets their channels; this bench holds no pole network.
 xloadhold vref hold vref vss sg13_hv_nmos w=10u l=20u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 xloadholdb vref holdb vref vss sg13_hv_nmos w=10u l=20u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 xloadsettle vref settle vref vss sg13_hv_nmos w=10u l=20u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u

@@ -32,8 +32,10 @@ xstageclamp stage1 disable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p
 xdriver out stage1 vss vss sg13_hv_nmos w=36u l=4u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u
 
 * second-stage source, three bias units (15 uA)
-* The load is the capacitor returns alone: a few uA of signal current, and
-* about 80 kOhm of pole resistors in parallel near the crossover.
+* The load is the capacitor returns alone, a few uA of signal current. Near
+* the crossover it is about 4 pF rather than the pole resistors, because each
+* section's op-amp input rides on VREFI through its capacitor and carries the
+* far end of the next pole resistor with it.
 xsource1 out gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xsource2 out gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xsource3 out gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
