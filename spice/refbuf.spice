@@ -41,11 +41,12 @@ xsource2 out gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u
 xsource3 out gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Miller compensation with nulling resistor
-* 54 x 54 um (4.38 pF) keeps twelve Miller capacitors within the MIM plan.
+* 54 x 54 um (4.38 pF) stays under the 4.4 pF that each of the twelve Miller
+* capacitors may take of the macro's MIM.
 * The zero must sit near the output pole in both loads, active and settle,
-* at every corner. rppd spreads about 0.9 to 1.1 times over the corners;
-* with rhigh's 0.6 to 1.5 times every length tried left one corner under
-* 60 degrees. 0.5 x 48 um is about 24 kOhm.
+* at every corner. rppd spreads 0.91 to 1.09 times over the corners; with
+* rhigh's 0.65 to 1.45 times every length tried left one corner under 60
+* degrees. 0.5 x 48 um is about 24 kOhm.
 xnull stage1 miller vss rppd w=0.5u l=48u b=0
 xmiller miller out cap_cmim w=54u l=54u
 .ends refbuf_amplifier
