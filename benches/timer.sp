@@ -40,6 +40,11 @@ xwiresettleb settleb vss cparasitic c=200f
 xloadmute vref mute vref vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xloadmuteb vref muteb vref vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* reference buffer gates on the PD lines: its tie switch and enable inverter
+xloadpdi vref pdi vref vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xloadpdbn vref pdb vref vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xloadpdbp vref pdb vref vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
 .control
 save v(vbp) v(hold) v(holdb) v(settle) v(settleb) v(mute) v(muteb) v(xwake.ramp) i(vsupply) i(vsupplywake) i(vsense)
 tran 0.2u 900u
