@@ -9,14 +9,13 @@ vground vss 0 dc 0
 vsystem system 0 dc {vdd/2}
 vsense isense 0 dc 1.0
 
-* VREF pin from a 100 kOhm divider of the system, decoupled by 100 nF
-* Keep the capacitor's 0.1 Ohm of series resistance. With 100 nF straight on
-* the pin, the step cut at the settle timer's edge never recovered: at tiny
-* steps its conductance swamps every other on the node.
+* VREF pin from a 100 kOhm divider of the system, decoupled by 100 nF with
+* its series resistance, and the pin's pad and routing
 vreference divider 0 dc {vdd/2}
 rreference divider vref 50k
 rdecoupling vref decoupling 0.1
 creference decoupling 0 100n
+cpad vref 0 1p
 
 * source impedance of the input and of the PD driver
 rsource src in 10k

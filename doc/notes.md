@@ -192,6 +192,60 @@ The bias is the first instance of the macro, of every bench and of the search de
 | A crossing corner that returned the output loads to VSS ran with them on VREF. | The fixture's default `.param loads_to_vss=0` came after the corner's value in the header, and the last `.param` wins. | The command benches repeat the corner's own `.param` cards after the bench circuit. |
 | The first clean-clone run after the includes were put in line failed its sideband and wake runs at typical with a .nodeset syntax error. | The nodeset took the macro's own wake instance, inside the phoq subcircuit, as a top-level one and named a node the bench does not have. | Only top-level lines are searched for the wake instance, and a test covers every macro bench. |
 
+## Reference buffer
+
+Every pole capacitor returns to VREFI, an on-chip copy of the VREF pin made by `spice/refbuf.spice`, and the hold switches hold each capacitor at VREFI. The pin feeds only the buffer's input, its tie switch and the mute switch of the input buffer. Returned straight to the pin, the capacitors' signal current needs a stiff reference: at typical a pin fed through 100 Ohm left 59.8 dB, through 1 kOhm 40.3 dB, and from a 100 kOhm divider with 470 nF 39.0 dB. Every macro bench now feeds VREF through 50 kOhm (the Thevenin source of a 100 kOhm divider) with 100 nF to VSS, and returns the output loads to an ideal VDD/2 of the system.
+
+The buffer is a twelfth two-stage amplifier as a unity follower. Its tail, input pair and mirror are those of the op-amp, so its first-stage gm is the same. The second stage has three source units and a 36/4 um driver at the mirror's current density (15 uA), against ten units in the op-amp, because its load is only the capacitor returns. It draws 25 uA at typical. The Miller capacitor is 54 x 54 um (4.38 pF), and the nulling resistor is an rppd of 0.5 x 48 um (about 24 kOhm). An enable from PDB feeds the local bias gates from `vbp` through a switch and clamps them to VDD when disabled, and clamps the second-stage gate to VSS, so that in power-down the output floats with no current. A transmission gate (4/1 and 8/1 um) then ties VREFI to the pin, so that the hold switches keep every capacitor at the pin's voltage.
+
+Near the crossover the buffer's load is not the pole resistors. Each section's op-amp input rides on VREFI through its capacitor and carries the far end of the next pole resistor with it, so VREFI looks like 3.7 to 4.6 pF from 1 to 4.5 MHz when active, and like 3 to 12 kOhm in parallel with 10 to 22 pF in settle mode. The loop bench opens the buffer's loop in both modes, with both chains on VREFI.
+
+| Loop bench, phase margin | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| reference buffer, active | 87.25 deg | 90.74 deg | 81.84 deg |
+| reference buffer, settle mode | 74.82 deg | 78.15 deg | 70.54 deg |
+
+These come from `signoff sim signoff/phoq.toml loop` at each corner at commit 723b243 (section i1 extracted, the rest schematic, code 6 as the target then). The buffer costs 0.31 dB of worst in-band suppression at typical (67.113 to 66.801 dB, sideband bench at the same commit). In runs by hand on the model bench's macro deck, an ideal follower in place of its amplifier read 67.113 dB on the real pin network, and the real buffer on an ideal pin read 66.801 dB, so the loss is the buffer's closed-loop output impedance and the pin network costs nothing.
+
+The planted fault `refbuf_enable_from_pd` takes the buffer's enable from PDI in place of PDB, so the buffer is off while active and VREFI floats. The sideband bench then reads 0.40, 0.42 and 0.33 dB at typical, slow_cold and fast_hot (patched copy, same commit).
+
+### Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With the op-amp's nulling resistor (rhigh 1 x 4 um) the buffer had 49.0 degrees at typical. | With 15 uA in the second stage, 1/gm2 is about 7.3 kOhm, larger than the resistor, so the zero lay in the right half-plane. | A larger nulling resistor. |
+| No length of rhigh gave 60 degrees at every corner in both modes (12 um: 52.3 degrees in settle mode at fast_hot; 16 um and 20 um: 46.4 and 29.2 degrees active at slow_cold). | rhigh spreads 0.65 to 1.45 times over the corners, which moves the zero away from the output pole. An ideal 20 kOhm gave at least 69.9 degrees everywhere. | An rppd resistor, which spreads about 0.9 to 1.1 times (17.7, 19.4 and 21.2 kOhm at 0.5 x 38 um at fast_hot, typical and slow_cold). |
+| The tone bench stopped at 211 us with a time step too small on the VREF pin. | At the Schmitt trigger's edge at the end of the settle window the step was cut and did not recover. | The fixture's 100 nF was given the series resistance of a real capacitor (0.1 Ohm) and the pin its pad capacitance (1 pF). This alone did not hold over other draws; see the gmin failure under the wake run below. |
+| At PD release VREFI jumps to about 2.58 V for about 0.3 us while the buffer starts (tone bench at typical, run by hand). | The tie switch opens before the buffer's second stage has current. | None needed: HOLD is released and the settle window starts at the same edge, so every capacitor is charged to its stage's level again before the input is reconnected (wake bench, 111.1 us at typical). |
+
+## Wake run and the operating point
+
+The wake row holds only if no output leaves its band after the run ends. The first build's run stopped 1.05 ms after release, while at slow_cold every output was still drifting (q1 at -2.2 mV and growing about 2.4 mV a millisecond), and on a 40 ms run q1 left its band 2.44 ms after release. The drift came from the simulator. In power-down the tail, mirror and first-stage nodes of every op-amp have no DC path but leakage, because the tail source, the input pair and the mirror are all off. At -40 C gmin stepping reaches a diagonal of 1e-12 S and then fails its last step, and ngspice's transient fallback leaves that conductance on every node for the whole run. On q1's 129 capacitor cells that is 1.45 pA each, about 190 pA into its 29 MOhm pole, and the fallback's power-down state was wrong as well (stage1 at 0.575 V and 19.9 uA out of VREF). The kit's PSP and rhigh models ignore gmin, so it acts only through the solver's diagonal.
+
+Every composed deck now switches the fallback off, and a run whose operating point is not reached fails. A power-down bench (wake, tone, supply, trim, settle, startup) first tries the plain operating point, and when it fails the run is repeated with `.ic` cards that start every op-amp's tail, mirror and first-stage nodes at VSS. ngspice holds them only through the operating point and lets them go at time zero, so the circuit is unchanged. gmin is 1e-13 S in the sign-off options (see the failures below for why not lower). The wake run lasts 35 ms after release, 5.3 time constants of q1 at slow_cold (24.07 Hz, 6.61 ms), with breakpoints every 2 us through the first 1.1 ms and steps of up to 20 us after.
+
+| Wake bench | settle_us | Operating point | Largest excursion after 1 ms |
+|---|---|---|---|
+| typical | 111.67 us | plain | 0.263 mV (i4) |
+| slow_cold | 164.99 us | first stages at VSS | 0.107 mV (q1, q3) |
+| fast_hot | 81.41 us | plain | 0.336 mV (i) |
+| typical, 3 mismatch samples | 108.94 to 112.49 us | plain | 0.243 mV |
+
+These come from `signoff sim signoff/phoq.toml wake` at commit fcacbb4, before the reference buffer, with section i1 extracted. At 35 ms every output is within 0.11 mV of its operating point. The tone bench at slow_cold read 70.48 dB from the fallback and 72.80 dB from the converged operating point.
+
+Note that the floating first stages are a property of the op-amp, not of the simulator: a part leaves power-down with its tail and mirror nodes wherever leakage put them. The bias starts within 2.4 us at every corner and the settle window absorbs the rest, but a clamp of the first stage in power-down belongs in the op-amp's next revision.
+
+### Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Wake and tone transients at slow_cold started from the transient fallback. | The floating op-amp first stages in power-down, and the fallback's gmin left on every node. | Fallback off, a failed plain operating point retried with the first stages at VSS, gmin 1e-15 S. |
+| With gmin at 1e-15 S and the VREF pin on 50 kOhm and 100 nF, transients stopped with the time step too small at the settle timer's edge, the first node named being the pin: the tone bench at typical and wake samples at typical and fast_hot in the first whole sign-off run of the merged design. | The step collapses to 1e-17 s as the Schmitt trigger regenerates. It was not a fixed property of the pin network: 0.1, 10 Ohm and 1 nH of series impedance failed, 0.3 to 2 Ohm passed, and a halved maximum step or a larger trigger capacitor only moved the failures to other draws. Over ten fixed-seed mismatch draws each at typical and fast_hot (wake deck cut to 0.3 ms, run by hand), gmin of 1e-15 S failed 2 of 20, 1e-14 S 4 of 20, and 1e-13 S and 1e-12 S none. | gmin 1e-13 S. With the fallback refused no node keeps a diagonal gmin, and the wake run at slow_cold reads the same excursions after 1 ms at 1e-13 S as at 1e-15 S (0.107 mV at most, q1 and q3). |
+| The first breakpoint train took 18,053 points in 1.1 ms and 155 s. | Breakpoints 1 ps apart cut the step to a tenth of that gap. | Triangle marks every 2 us. |
+| Starting the first stages at VSS in every run raised the power-down current at fast_hot from 2.39 to 4.35 nA. | The tails charge from VSS through the 100 to 200 us of power-down before the supply bench reads it. | The plain operating point is tried first, and the nodes are started at VSS only when it fails. |
+| A failing plain attempt ran the whole 35 ms transient before it was judged. | The fallback ran first. | The fallback is switched off in every composed deck, so the run stops at the operating point. |
+| The startup bench failed at slow_cold once the fallback was refused. | Its PD release case started from the fallback. | The same retry path as the other power-down benches. |
+
 ## Output drive and settle
 
 ### Output drive
