@@ -1,5 +1,6 @@
-PHOQ sections alone and the op-amp open loop, for the model
+PHOQ sections alone, the op-amp open loop and the reference buffer, for the model
 .include spice/opamp.spice
+.include spice/refbuf.spice
 .include spice/section.spice
 .include spice/sections.spice
 .include benches/bias_line.spice
@@ -24,6 +25,13 @@ lopen ampout ampinn 1e9
 cground ampinn 0 1
 xownpair vref ampout ownmid vss section_gain
 xnextpair ampout vref nextmid vss section_gain
+
+* reference buffer as built, following the ideal reference, with the wire of VREFI
+* A unit AC current into VREFI reads its closed-loop output impedance in ohms.
+* No section returns to this VREFI, since each is fitted on the ideal reference.
+xreference vref vrefi pd pdb vbp vdd vss refbuf
+xwirevrefi vrefi vss cparasitic c=300f
+ireference 0 vrefi dc 0 ac 0
 
 * each section alone, driven from an ideal source and loaded by its next stage
 vi1 ini1 0 dc {vdd/2} ac 0
@@ -75,6 +83,12 @@ alter @vamplifier[acmag] = 1
 ac dec 50 0.1 3k
 wrdata model_opamp.txt v(ampout)
 alter @vamplifier[acmag] = 0
+
+* reference buffer output impedance
+alter @ireference[acmag] = 1
+ac dec 50 300 3k
+wrdata model_reference.txt v(vrefi)
+alter @ireference[acmag] = 0
 
 * one section at a time, so that none is disturbed through the shared lines
 alter @vi1[acmag] = 1

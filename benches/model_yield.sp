@@ -4,10 +4,17 @@ PHOQ model cascade AC, many copies
 .include model_batch.spice
 
 * input through the source impedance, as on the macro
-* The buffer of each copy draws no input current, so one source serves all.
+* No copy draws current from the input or the pin, so one source and one
+* divider serve all.
 vsource src 0 dc {vdd/2} ac 1
 rsource src in 10k
-vreference vref 0 dc {vdd/2}
+
+* system reference, and the VREF pin from its divider, as in the fixture
+vsystem system 0 dc {vdd/2}
+vreference divider 0 dc {vdd/2}
+rreference divider vref 50k
+rdecoupling vref decoupling 0.1
+creference decoupling 0 100n
 
 .control
 ac dec 50 300 3k

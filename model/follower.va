@@ -19,6 +19,9 @@ module phoq_follower(in, out, vref);
 
         // op-amp with its output on the inverting input
         I(amp, vref) <+ V(amp, vref) + tamp * ddt(V(amp, vref)) - a0 * V(in, out);
-        V(out, vref) <+ V(amp, vref);
+
+        // Drive the output from the supply, so that the pin, fed through the
+        // system's divider, carries none of its current.
+        V(out) <+ V(vref) + V(amp, vref);
     end
 endmodule

@@ -42,6 +42,8 @@ module phoq_section(in, out, vref);
 
         // Drive the next stage from the amplifier node. The fit is made with the
         // next stage in place, so the output resistance is already in pole and gain.
-        V(out, vref) <+ V(amp, vref);
+        // The current comes from the supply, as in the circuit, so that only the
+        // capacitor's current returns through vref, the buffered VREFI.
+        V(out) <+ V(vref) + V(amp, vref);
     end
 endmodule

@@ -65,8 +65,8 @@ def section_figures(folder, mismatch):
         raise LongRunError(f"{header} names no seed")
 
     found = ngspice.figures(log.read_text())
-    names = ["code", "a0_db", "gbw_mhz"] + [f"{kind}_{name}" for name in model.SECTIONS
-                                             for kind in ("pole", "gain")]
+    names = ["code", "a0_db", "gbw_mhz", "reference_ohm", "reference_uh"] + \
+        [f"{kind}_{name}" for name in model.SECTIONS for kind in ("pole", "gain")]
     keys = {name: f"{name}_hz" if name.startswith("pole_") else name for name in names}
     missing = [key for key in keys.values() if key not in found]
     if missing:
@@ -81,6 +81,7 @@ def section_figures(folder, mismatch):
         "code": int(figures["code"]),
         "a0": 10 ** (figures["a0_db"] / 20),
         "gbw": figures["gbw_mhz"] * 1e6,
+        "reference": (figures["reference_ohm"], figures["reference_uh"] * 1e-6),
         "fits": {name: (figures[f"pole_{name}"], figures[f"gain_{name}"])
                  for name in model.SECTIONS},
         "seconds": (log.stat().st_mtime - (folder / "command.log.cmd").stat().st_mtime
@@ -189,7 +190,7 @@ def batch_netlist(cards_list):
     lines = []
     for copy, cards in enumerate(cards_list):
         lines += copy_cards(cards, copy) + copy_cascade(copy)
-        lines.append(f"xcopy{copy} in i{copy} q{copy} vref phoq_model_loaded_{copy}")
+        lines.append(f"xcopy{copy} in i{copy} q{copy} vref system phoq_model_loaded_{copy}")
         lines.append(f".save v(i{copy}) v(q{copy})")
     return "\n".join(lines) + "\n"
 
@@ -355,7 +356,8 @@ def run(sections_folder, folder, samples=YIELD_SAMPLES, seed=SEED):
         raise LongRunError(f"{nominal['folder'] / 'header.spice'} sets no vdd")
     vdd = float(supply.group(1))
     record["vdd"] = vdd
-    cards = model.model_cards(nominal["a0"], nominal["gbw"], nominal["fits"], designs)
+    cards = model.model_cards(nominal["a0"], nominal["gbw"], nominal["fits"], designs,
+                              nominal["reference"])
     print(f"nominal fit at code {nominal['code']}, {len(mismatch)} mismatch samples",
           flush=True)
 
@@ -381,8 +383,8 @@ def run(sections_folder, folder, samples=YIELD_SAMPLES, seed=SEED):
 
     # Run every mismatch sample's own fit, with the nominal in front as a check
     step = time.time()
-    own = [cards] + [model.model_cards(sample["a0"], sample["gbw"], sample["fits"], designs)
-                     for sample in mismatch]
+    own = [cards] + [model.model_cards(sample["a0"], sample["gbw"], sample["fits"], designs,
+                                       sample["reference"]) for sample in mismatch]
     worst, where = run_batches(folder, own, vdd, "mismatch_samples")
     if abs(worst[0] - record["band_db"]) > BATCH_AGREEMENT_DB:
         raise LongRunError(f"the batch reads {worst[0]:.4f} dB for the nominal cascade, "
@@ -395,8 +397,8 @@ def run(sections_folder, folder, samples=YIELD_SAMPLES, seed=SEED):
     record["spreads"] = spreads(mismatch)
     record["correlation"] = correlation(mismatch)
     drawn = draw(nominal["fits"], record["spreads"], samples, seed)
-    drawn_cards = [model.model_cards(nominal["a0"], nominal["gbw"], fits, designs)
-                   for fits in drawn]
+    drawn_cards = [model.model_cards(nominal["a0"], nominal["gbw"], fits, designs,
+                                     nominal["reference"]) for fits in drawn]
     worst, where = run_batches(folder, drawn_cards, vdd, "yield")
     record["yield_db"], record["yield_hz"] = worst, where
     record["yield"] = distribution(worst)
@@ -474,7 +476,9 @@ def document(record):
         "",
         f"The nominal run of the sections bench chose trim code {nominal['code']}. Its op-amp "
         f"reads {20 * math.log10(nominal['a0']):.2f} dB of DC gain and "
-        f"{nominal['gbw'] / 1e6:.4f} MHz of gain-bandwidth. Over 300 Hz to 3 kHz at 50 "
+        f"{nominal['gbw'] / 1e6:.4f} MHz of gain-bandwidth, and the reference buffer "
+        f"{nominal['reference'][0]:.3f} ohm in series with "
+        f"{nominal['reference'][1] * 1e6:.1f} uH. Over 300 Hz to 3 kHz at 50 "
         f"points a decade the model cascade with these parameters reads "
         f"{record['band_db']:.2f} dB of worst suppression, at {fmt_hz(record['band_hz'])}.",
         "",
@@ -552,8 +556,9 @@ def document(record):
         "the mean size of the correlation between two of them is "
         f"{record['correlation'][0]:.3f}, against {record['correlation'][1]:.3f} that "
         f"{len(mismatch)} samples of independent parameters give by chance, so no "
-        "correlation is drawn. The op-amp DC gain and "
-        "gain-bandwidth stay at the nominal fit. The generator is NumPy's default_rng "
+        "correlation is drawn. The op-amp DC gain and gain-bandwidth and the "
+        "reference buffer's output impedance stay at the nominal fit. The generator is "
+        "NumPy's default_rng "
         f"with seed {record['seed']}. Each sample's cascade runs in ngspice AC from 300 Hz "
         f"to 3 kHz at 50 points a decade, band edges included, {BATCH_COPIES} copies of "
         "the cascade to a deck (`benches/model_yield.sp`), and its worst in-band "
@@ -574,7 +579,8 @@ def document(record):
         f"| best | {result['best']:.2f} dB |",
         "",
         "As a check of the drawing, each mismatch sample's own fit (its own op-amp figures, "
-        "poles and gains) was also run on the model. The nominal cascade ran in the same "
+        "reference impedance, poles and gains) was also run on the model. The nominal "
+        "cascade ran in the same "
         f"deck and agreed with the cascade alone within {BATCH_AGREEMENT_DB:g} dB.",
         "",
         "| Figure | Mismatch samples, own fit | Drawn samples |",

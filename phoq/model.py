@@ -1,4 +1,4 @@
-"""Model bench: section fits, the Verilog-A cascade and the transistor macro"""
+"""Model bench: section and reference fits, the Verilog-A cascade and the transistor macro"""
 
 import argparse
 import math
@@ -13,12 +13,13 @@ from phoq import bench, measure, ngspice, poles, suppression, trim
 BAND_HZ = suppression.BAND_HZ
 I_NAMES, Q_NAMES = poles.chain_names()
 SECTIONS = I_NAMES + Q_NAMES
-MODEL_FILES = ("section", "follower")
+MODEL_FILES = ("section", "follower", "reference")
 GAIN_PAIR_UNITS = 5
 GAIN_UNIT_UM = (4.0, 550.0)
 FIT_GAIN_RANGE = (0.5, 2.0)
 FIT_RESIDUAL_LIMIT = 1e-3
 OPAMP_LOW_SHARE = 0.1
+REFERENCE_RESIDUAL_LIMIT = 5e-3
 
 
 class FitError(measure.MeasureError):
@@ -123,6 +124,44 @@ def fit_section(frequency_hz, response, a0, gbw_hz, band=BAND_HZ):
     return pole, gain, rms
 
 
+def reference_impedance(frequency_hz, ohm, henry):
+    """Output impedance of the reference buffer as a resistance in series with an inductance."""
+    frequency = np.asarray(frequency_hz, dtype=float)
+    return ohm + 2j * np.pi * frequency * henry
+
+
+def fit_reference(frequency_hz, impedance, band=BAND_HZ):
+    """Series resistance and inductance of the reference buffer's output over the band.
+
+    Complex least squares of R + j w L on the measured impedance splits into the
+    mean of the real part and the slope of the imaginary part against w. Returns
+    (ohm, henry, rms residual over the rms impedance).
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.shape != impedance.shape:
+        raise FitError("reference AC has unequal columns")
+    suppression._check_grid(frequency, band)
+    inside = (frequency >= band[0] * (1 - 1e-6)) & (frequency <= band[1] * (1 + 1e-6))
+    frequency, impedance = frequency[inside], impedance[inside]
+    if not np.all(np.isfinite(impedance)):
+        raise FitError("reference AC holds a value that is not finite")
+
+    omega = 2 * np.pi * frequency
+    ohm = float(np.mean(impedance.real))
+    henry = float(np.sum(omega * impedance.imag) / np.sum(omega ** 2))
+    if not (ohm > 0 and henry > 0):
+        raise FitError(f"the reference fit reads {ohm:.4g} ohm and {henry:.4g} H, where a "
+                       "follower gives both positive: the AC current into VREFI is missing "
+                       "or of the wrong sign")
+    error = reference_impedance(frequency, ohm, henry) - impedance
+    rms = float(np.sqrt(np.mean(np.abs(error) ** 2) / np.mean(np.abs(impedance) ** 2)))
+    if rms > REFERENCE_RESIDUAL_LIMIT:
+        raise FitError(f"a resistance and an inductance leave an rms error of {rms:.3g} "
+                       "of the reference's output impedance")
+    return ohm, henry, rms
+
+
 def agreement_db(model_db, transistor_db):
     """Size of the difference between two worst suppressions."""
     values = (float(model_db), float(transistor_db))
@@ -150,10 +189,15 @@ def gain_pair_ohm():
     return poles.unit_ohm(*GAIN_UNIT_UM) / GAIN_PAIR_UNITS
 
 
-def model_cards(a0, gbw_hz, fits, designs):
-    """Model cards of the buffer and of every section."""
+def model_cards(a0, gbw_hz, fits, designs, reference):
+    """Model cards of the buffer, the reference buffer and every section.
+
+    reference is the fitted (ohm, henry) of the reference buffer's output.
+    """
     amplifier = f"a0={a0:.10g} gbw={gbw_hz:.10g}"
-    lines = [f".model ap_buffer phoq_follower {amplifier}"]
+    ohm, henry = reference
+    lines = [f".model ap_buffer phoq_follower {amplifier}",
+             f".model ap_reference phoq_reference rout={ohm:.10g} lout={henry:.10g}"]
     for name in SECTIONS:
         pole, gain = fits[name]
         capacitance = designs[name]["cells"] * poles.cell_farad()
@@ -163,13 +207,21 @@ def model_cards(a0, gbw_hz, fits, designs):
 
 
 def fit_blocks(corner, code):
-    """Op-amp gain and GBW, and every section's fitted pole and gain, at the code."""
+    """Op-amp gain and GBW, the reference buffer's output impedance, and every
+    section's fitted pole and gain, at the code."""
     found = ngspice.run_with_code("model_blocks", corner, code, active_op=True)
     bench.check_running(ngspice.need(found, "op_sense")[0], "model blocks", corner, code)
     folder = Path(corner["folder"])
     a0, gbw = opamp_gain(*read_response(folder / "model_opamp.txt"))
     print(f"a0_db = {20 * math.log10(a0):.3f}")
     print(f"gbw_mhz = {gbw / 1e6:.5f}")
+
+    ohm, henry, rms = fit_reference(*read_response(folder / "model_reference.txt"))
+    print(f"  reference: {ohm:.4f} ohm in series with {henry * 1e6:.3f} uH, "
+          f"rms error {rms:.2e}", flush=True)
+    print(f"reference_ohm = {ohm:.6f}")
+    print(f"reference_uh = {henry * 1e6:.5f}")
+
     fits = {}
     for name in SECTIONS:
         pole, gain, rms = fit_section(*read_response(folder / f"model_{name}.txt"), a0, gbw)
@@ -179,7 +231,7 @@ def fit_blocks(corner, code):
     for name in SECTIONS:
         print(f"pole_{name}_hz = {fits[name][0]:.6f}")
         print(f"gain_{name} = {fits[name][1]:.7f}")
-    return a0, gbw, fits
+    return a0, gbw, (ohm, henry), fits
 
 
 def run_model_deck(folder, name, vdd, result=None, params=(), control=None, tag=None,
@@ -210,8 +262,8 @@ def run_cascade(folder, cards, vdd):
 
 
 def model(corner, code):
-    a0, gbw, fits = fit_blocks(corner, code)
-    cards = model_cards(a0, gbw, fits, poles.stored_designs())
+    a0, gbw, reference, fits = fit_blocks(corner, code)
+    cards = model_cards(a0, gbw, fits, poles.stored_designs(), reference)
     model_db, model_hz = run_cascade(corner["folder"], cards, corner["vdd"])
 
     found = ngspice.run_with_code("sideband", corner, code, "model_macro", active_op=True)

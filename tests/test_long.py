@@ -12,6 +12,8 @@ from phoq import long, model, ngspice, suppression
 CASES = ngspice.ROOT / "tests" / "cases"
 COMMAND = CASES / "long_sections_command.txt"
 NOMINAL_POLE_Q1 = 38.488684
+REFERENCE_OHM = 17.119083
+REFERENCE_UH = 489.16914
 
 
 def band():
@@ -48,6 +50,7 @@ def test_nominal_figures(tmp_path):
     assert found["seed"] == 1
     assert found["a0"] == pytest.approx(10 ** (77.095 / 20), rel=1e-9)
     assert found["gbw"] == pytest.approx(2.11707e6, rel=1e-9)
+    assert found["reference"] == pytest.approx((REFERENCE_OHM, REFERENCE_UH * 1e-6), rel=1e-9)
     assert found["fits"]["q1"] == pytest.approx((NOMINAL_POLE_Q1, 1.0010644))
     assert set(found["fits"]) == set(model.SECTIONS)
 
@@ -164,12 +167,12 @@ def test_copies_are_renamed():
     lines = long.copy_cascade(7)
     names = {field for line in lines for field in line.split()
              if field.startswith(("ap_", "phoq_model"))}
-    assert "phoq_model_loaded_7" in names and "ap_q5_7" in names
+    assert {"phoq_model_loaded_7", "ap_q5_7", "ap_reference_7"} <= names
     assert all(name.endswith("_7") for name in names)
     cards = model.model_cards(7000.0, 2e6, {name: (100.0, 1.0) for name in model.SECTIONS},
-                              {name: {"cells": 10} for name in model.SECTIONS})
+                              {name: {"cells": 10} for name in model.SECTIONS}, (17.0, 5e-4))
     renamed = long.copy_cards(cards, 7)
-    assert len(renamed) == 11 and all(line.split()[1].endswith("_7") for line in renamed)
+    assert len(renamed) == 12 and all(line.split()[1].endswith("_7") for line in renamed)
     with pytest.raises(long.LongRunError):
         long.copy_cards("* not a card\n", 0)
 

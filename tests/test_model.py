@@ -106,3 +106,82 @@ def test_missing_section_file_fails(tmp_path):
 def test_garbled_section_file_fails():
     with pytest.raises(MeasureError):
         model.read_response(CASES / "model_section_garbled.txt")
+
+
+REFERENCE_OHM = 17.937566
+REFERENCE_UH = 711.53713
+
+
+def reference(frequency, ohm=REFERENCE_OHM, henry=REFERENCE_UH * 1e-6):
+    return model.reference_impedance(frequency, ohm, henry)
+
+
+@pytest.mark.parametrize("ohm, henry", [(17.937566, 711.537e-6), (17.119083, 489.16914e-6),
+                                        (0.5, 1e-7), (250.0, 2e-2)])
+def test_known_reference_comes_back(ohm, henry):
+    frequency = band()
+    found_ohm, found_henry, rms = model.fit_reference(frequency, reference(frequency, ohm, henry))
+    assert found_ohm == pytest.approx(ohm, rel=1e-9)
+    assert found_henry == pytest.approx(henry, rel=1e-9)
+    assert rms < 1e-12
+
+
+def test_reference_of_twice_the_impedance_is_seen():
+    frequency = band()
+    ohm, henry, _ = model.fit_reference(frequency, 2 * reference(frequency))
+    assert ohm == pytest.approx(2 * REFERENCE_OHM, rel=1e-9)
+    assert henry == pytest.approx(2 * REFERENCE_UH * 1e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("flip", [np.negative, np.conj, lambda z: -np.conj(z)])
+def test_reference_of_the_wrong_sign_fails(flip):
+    # A current into VREFI of the wrong sign reads a negative resistance
+    frequency = band()
+    with pytest.raises(model.FitError):
+        model.fit_reference(frequency, flip(reference(frequency)))
+
+
+def test_reference_of_no_current_fails():
+    frequency = band()
+    with pytest.raises(model.FitError):
+        model.fit_reference(frequency, np.zeros(frequency.size, dtype=complex))
+
+
+def test_reference_of_another_shape_fails():
+    # A rise that stops inside the band is no series inductance
+    frequency = band()
+    impedance = REFERENCE_OHM * (1 + 1j * frequency / 500.0) / (1 + 1j * frequency / 3000.0)
+    with pytest.raises(model.FitError, match="rms error"):
+        model.fit_reference(frequency, impedance)
+
+
+def test_reference_without_band_edge_fails():
+    frequency = band()[1:]
+    with pytest.raises(ValueError):
+        model.fit_reference(frequency, reference(frequency))
+
+
+def test_reference_of_a_run():
+    ohm, henry, rms = model.fit_reference(
+        *model.read_response(CASES / "model_reference_slow_cold.txt"))
+    assert ohm == pytest.approx(REFERENCE_OHM, rel=1e-6)
+    assert henry * 1e6 == pytest.approx(REFERENCE_UH, rel=1e-6)
+    assert rms < model.REFERENCE_RESIDUAL_LIMIT
+
+
+def test_missing_reference_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.read_response(tmp_path / "model_reference.txt")
+
+
+def test_garbled_reference_file_fails():
+    with pytest.raises(MeasureError):
+        model.read_response(CASES / "model_reference_garbled.txt")
+
+
+def test_reference_card_is_in_ohms_and_henries():
+    cards = model.model_cards(A0, GBW_HZ, {name: (100.0, 1.0) for name in model.SECTIONS},
+                              {name: {"cells": 10} for name in model.SECTIONS},
+                              (REFERENCE_OHM, REFERENCE_UH * 1e-6))
+    card = [line for line in cards.splitlines() if line.split()[1] == "ap_reference"]
+    assert card == [".model ap_reference phoq_reference rout=17.937566 lout=0.00071153713"]
