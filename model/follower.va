@@ -18,10 +18,9 @@ module phoq_follower(in, out, vref);
         tamp = a0 / (2.0 * `M_PI * gbw);
 
         // op-amp with its output on the inverting input
-        I(amp, vref) <+ V(amp, vref) + tamp * ddt(V(amp, vref)) - a0 * V(in, out);
-
-        // Drive the output from the supply, so that the pin, fed through the
-        // system's divider, carries none of its current.
-        V(out) <+ V(vref) + V(amp, vref);
+        // Both branches go to ground, as the buffer's currents go to the supply,
+        // so that the pin, fed through the system's divider, carries none.
+        I(amp) <+ V(amp, vref) + tamp * ddt(V(amp, vref)) - a0 * V(in, out);
+        V(out) <+ V(amp);
     end
 endmodule

@@ -37,13 +37,15 @@ module phoq_section(in, out, vref);
 
         // op-amp, one pole at gbw / a0
         // The internal node carries a unit conductance, so its current sum is
-        // the pole equation a0 (v+ - v-) = v + tamp dv/dt.
-        I(amp, vref) <+ V(amp, vref) + tamp * ddt(V(amp, vref)) - a0 * V(cap, inn);
+        // the pole equation a0 (v+ - v-) = v + tamp dv/dt, with v taken from vref.
+        // Its branch goes to ground: hung on VREFI, whose source is an inductance,
+        // it stopped the tone transient at its first steps.
+        I(amp) <+ V(amp, vref) + tamp * ddt(V(amp, vref)) - a0 * V(cap, inn);
 
         // Drive the next stage from the amplifier node. The fit is made with the
         // next stage in place, so the output resistance is already in pole and gain.
         // The current comes from the supply, as in the circuit, so that only the
         // capacitor's current returns through vref, the buffered VREFI.
-        V(out) <+ V(vref) + V(amp, vref);
+        V(out) <+ V(amp);
     end
 endmodule
