@@ -476,8 +476,8 @@ def document(record):
         "",
         f"The nominal run of the sections bench chose trim code {nominal['code']}. Its op-amp "
         f"reads {20 * math.log10(nominal['a0']):.2f} dB of DC gain and "
-        f"{nominal['gbw'] / 1e6:.4f} MHz of gain-bandwidth, and the reference buffer "
-        f"{nominal['reference'][0]:.3f} ohm in series with "
+        f"{nominal['gbw'] / 1e6:.4f} MHz of gain-bandwidth, and the reference buffer's "
+        f"output {nominal['reference'][0]:.3f} ohm in series with "
         f"{nominal['reference'][1] * 1e6:.1f} uH. Over 300 Hz to 3 kHz at 50 "
         f"points a decade the model cascade with these parameters reads "
         f"{record['band_db']:.2f} dB of worst suppression, at {fmt_hz(record['band_hz'])}.",
