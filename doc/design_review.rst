@@ -57,7 +57,8 @@ that the README's results name. The crossings are in ``doc/crossings.md``.
    * - DR6
      - high
      - The example trim reaches only 0.64 to 1.32 and leaves 7.7% error.
-     - Weak-inversion rhigh core, F = 16, target at code 6.
+     - Weak-inversion rhigh core, F = 16, target at code 6, later moved
+       to code 7 (DR22).
      - spec:trim at three corners and three supplies; tests/test_trim.py
    * - DR7
      - medium
@@ -180,7 +181,7 @@ that the README's results name. The crossings are in ``doc/crossings.md``.
      - Benches at code 6 judge a part that no trimmed corner part matches,
        which moves the settle window by 20%.
      - Every bench runs the trim search of its part at 27 C and 3.3 V and
-       uses that code; code 6 remains only for the before-trim figure.
+       uses that code; the target code remains only for the before-trim figure.
      - phoq/bench.py and phoq/trim.py (each bench repeats the search on the
        bias block alone, which is the first instance everywhere, so a
        mismatch sample draws the same bias devices; a bench at 27 C and 3.3 V
@@ -192,3 +193,105 @@ that the README's results name. The crossings are in ``doc/crossings.md``.
        magnitude of the difference of the two worst suppressions.
      - tests/test_trim.py (negative error); tests/test_model.py (both
        orders)
+
+Second stage
+------------
+
+The signed-off macro was reviewed as built, by reading its netlists and
+layout and by runs of its own benches with one condition changed at a time,
+and the plan was changed to make the macro one that can be drawn whole. The
+rows below take the faults of that review. DR24 to DR28 belong to the
+reduced pole network and the drawn macro, which are not built yet, and stand
+in ``signoff/pending`` until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 36 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR21
+     - high
+     - Every pole capacitor and both output loads returned to the VREF pin,
+       which every bench drove from an ideal source. A pin fed through 1 kOhm
+       left 40.3 dB at typical, and a 100 kOhm divider with 470 nF 39.0 dB.
+     - The capacitors and hold switches return to VREFI from a reference
+       buffer (``spice/refbuf.spice``), and the pin feeds only its input, its
+       tie switch and the mute switch. Every macro bench feeds VREF through
+       50 kOhm with 100 nF and returns the loads to the system's VDD/2.
+     - spec:suppression, spec:function and spec:wake at every corner with the
+       new fixture; spec:stability (loop bench, buffer active and in settle
+       mode); fault refbuf_enable_from_pd; the model's reference module
+       (spec:model_agreement)
+   * - DR22
+     - medium
+     - The target at code 6 left the fast side 7.3% of room, and the bias's
+       own mismatch was reported to put 2 of 500 fast samples 6.0 to 6.8%
+       over target.
+     - Core resistor of 183 um, target at code 7 (23 units), 12.4% of room
+       on each side.
+     - spec:trim at every corner and supply; ``make trim-spread``
+       (``doc/trim_spread.md``: 500 samples each at ff and ss, 3.05% worst,
+       none over 5%)
+   * - DR23
+     - high
+     - The wake run stopped at 1.05 ms while the outputs at slow_cold still
+       drifted, because the transient started from ngspice's fallback and
+       kept gmin on every node.
+     - No run may start from the fallback. A power-down transient whose plain
+       operating point fails starts the op-amp first stages at VSS, gmin is
+       1e-13 S, and the wake run lasts 35 ms, five time constants of q1 at
+       slow_cold.
+     - spec:wake and spec:wake_mismatch on the 35 ms run;
+       tests/test_ngspice.py (a log with the fallback fails);
+       tests/test_measure.py (largest excursion)
+   * - DR24
+     - high
+     - The macro holds 508,200 um2 of MIM against the 174,800 um2 of rule
+       MIM.gR.
+     - Capacitors 3.4 times smaller, pole resistors over an input-tied well.
+     - not built: ``signoff/pending`` mim_budget
+   * - DR25
+     - medium
+     - A gradient across side-by-side chains moves every I pole against
+       every Q pole.
+     - One centroid for both chains and a gradient case from the drawn cell.
+     - not built: ``signoff/pending`` layout_macro
+   * - DR26
+     - medium
+     - The layout script draws section i1 alone.
+     - One section script for all ten sections, in frames with straps.
+     - not built: ``signoff/pending`` layout_sections
+   * - DR27
+     - high
+     - At C / 3.4 the dynamic range falls to about 68.6 dB at typical and
+       67.4 dB at fast_hot.
+     - The largest pole capacitance that the budget leaves, a goal of 67 dB
+       at every corner, and larger mirror loads for flicker noise.
+     - the noise bench in CI at every corner (stretch row dynamic_range, goal
+       67 dB), on today's network; the reduced network: ``signoff/pending``
+       mim_budget
+   * - DR28
+     - medium
+     - A half split of the pole resistor over its well leaves the shape term
+       at e/24.
+     - Seven of twelve units over the well, where the term vanishes.
+     - not built: ``signoff/pending`` mim_budget
+   * - DR29
+     - medium
+     - A fault with the buffer's tie left closed cannot fail a row.
+     - The planted fault takes the buffer's enable from PD, so VREFI floats
+       while active.
+     - fault refbuf_enable_from_pd (spec:suppression)
+   * - DR30
+     - medium
+     - A twelfth op-amp at 60 uA leaves 27 uA to the current limit, and a
+       twelfth 5 pF Miller capacitor breaks the MIM budget.
+     - The buffer draws at most 30 uA (25 uA built) with a 4.38 pF Miller
+       capacitor, and the macro at most 710 uA until the op-amp gets an
+       output stage; twelve Miller capacitors of at most 4.4 pF.
+     - spec:active_current (supply bench); the op-amps' Miller capacitors:
+       ``signoff/pending`` mim_budget
