@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -28,6 +29,7 @@ RUNNING_SHARE = 0.5
 DRIVE_LIMIT_OHM = 1000.0
 LOOP_CASES = ("buffer", "buffer_settle", "output", "inner", "drawn", "settle_section",
               "refbuf", "refbuf_settle")
+LOOP_DECKS = ("buffer", "buffer_settle", "output", "inner", "drawn", "settle_section")
 FEEDBACK_CASES = ("output", "inner", "drawn")
 DRAWN_SECTION = "section_i1"
 GAIN_UNITS = 5
@@ -88,14 +90,22 @@ def check_active(found, tag, corner, code):
 
 def sideband(corner, code):
     """AC of the whole macro at the corner, with the chosen and with the target code."""
+    folder = Path(corner["folder"])
     results = {}
     for tag, each in (("before", trim.TARGET_CODE), ("after", code)):
+        if tag == "after" and code == trim.TARGET_CODE:
+            # the search chose the target code, so the AC before trim is this one
+            shutil.copyfile(folder / "ac_before.txt", folder / "ac_after.txt")
+            results[tag] = results["before"]
+            print("after: the chosen code is the target code, so its AC is the one before trim",
+                  flush=True)
+            continue
         found = ngspice.run_with_code("sideband", corner, each, f"sideband_{tag}",
                                       active_op=True)
         check_active(found, tag, corner, each)
-        path = Path(corner["folder"]) / "ac.txt"
+        path = folder / "ac.txt"
         results[tag] = suppression.worst_from_file(path)
-        path.rename(Path(corner["folder"]) / f"ac_{tag}.txt")
+        path.rename(folder / f"ac_{tag}.txt")
     print(f"before_db = {results['before'][0]:.3f}")
     print(f"worst_hz = {results['after'][1]:.1f}")
     print(f"suppression_db = {results['after'][0]:.3f}")
@@ -312,8 +322,12 @@ def loop(corner, code):
     """Least phase margin of the op-amp loops, and the feedback pole over each crossover."""
     folder = Path(corner["folder"])
     (folder / "probed_drawn_i1.spice").write_text(probed_drawn(corner["netlist"]))
-    found = ngspice.run_with_code("loop", corner, code, active_op=True)
-    check_running(ngspice.need(found, "op_sense")[0], "loop", corner, code)
+
+    # Each deck holds one circuit, because every AC sweep of ngspice solves its
+    # operating point again, over the whole deck.
+    for deck in LOOP_DECKS:
+        found = ngspice.run_with_code(f"loop_{deck}", corner, code, active_op=True)
+        check_running(ngspice.need(found, "op_sense")[0], f"loop_{deck}", corner, code)
     margins, ratios = {}, {}
     for case in LOOP_CASES:
         count = 3 if case in FEEDBACK_CASES else 2

@@ -32,8 +32,9 @@ FLATTENED_NET = re.compile(r"^(x\w*)_(" + "|".join(FLOATING_NETS) + r")$")
 # differently, 10 TOhm from each node to ground adds under 0.2 pA a node, and a
 # nodeset of the settle timer's ramp at the supply (its active level) guides
 # the first Newton steps, after which every node is free again. The nodeset
-# comes first, because KLU alone was seen to run for many minutes.
-OPERATING_POINT_AIDS = ((), ("{ramp}",), (".option klu", "{ramp}"), (".option klu",),
+# comes before KLU, because KLU alone was seen to run for many minutes, and
+# before the plain operating point, which the whole macro almost never reaches.
+OPERATING_POINT_AIDS = (("{ramp}",), (), (".option klu", "{ramp}"), (".option klu",),
                         (".option rshunt=1e13",), (".option klu rshunt=1e13",))
 
 
@@ -197,11 +198,11 @@ def run_with_code(name, corner, code, tag=None, control=None, active_op=False,
         raise ValueError(f"trim code {code} is not 0 to 15")
     title, circuit, own = bench_deck(name, corner["netlist"])
     ramp = ramp_nodeset(circuit)
-    aids = OPERATING_POINT_AIDS if active_op else OPERATING_POINT_AIDS[:1]
+    aids = OPERATING_POINT_AIDS if active_op else ((),)
     aids = [tuple(card.format(ramp=ramp) for card in aid) for aid in aids
             if (ramp or not any("{ramp}" in card for card in aid))
             and (klu or not any("klu" in card for card in aid))]
-    notes = [" ".join(aid) for aid in aids]
+    notes = [" ".join(aid) or "the plain operating point" for aid in aids]
     if power_down:
         aids.append(tuple(power_down_conditions(circuit, corner["netlist"])))
         notes.append("the first stage of every op-amp at VSS")

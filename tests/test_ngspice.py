@@ -81,8 +81,9 @@ def test_ramp_of_every_macro_bench(tmp_path):
     for name in ("sideband", "wake", "supply", "tone", "trim"):
         _, circuit, _ = ngspice.bench_deck(name, netlist)
         assert ngspice.ramp_nodeset(circuit) == ".nodeset v(xdut.xwake.ramp)={vdd}", name
-    _, circuit, _ = ngspice.bench_deck("loop", netlist)
-    assert ngspice.ramp_nodeset(circuit) == ".nodeset v(xwake.ramp)={vdd}"
+    for name in ("buffer", "buffer_settle", "output", "inner", "drawn", "settle_section"):
+        _, circuit, _ = ngspice.bench_deck(f"loop_{name}", netlist)
+        assert ngspice.ramp_nodeset(circuit) == ".nodeset v(xwake.ramp)={vdd}", name
 
 
 CASES = ngspice.ROOT / "tests" / "cases"

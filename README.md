@@ -4,16 +4,18 @@ PHOQ is an audio 90-degree phase shifter (Hilbert transformer) hard macro on IHP
 
 ```
              +--------------+   +----+   +----+       +----+
- IN ----o----| inbuf        |-+-| I1 |---| I2 |- ... -| I5 |---- I
- VREF --+    | mute, buffer | | +----+   +----+       +----+
-             +--------------+ | +----+   +----+       +----+
-                              +-| Q1 |---| Q2 |- ... -| Q5 |---- Q
-                                +----+   +----+       +----+
+ IN ---------| inbuf        |-+-| I1 |---| I2 |- ... -| I5 |---- I
+ VREF --+----| mute, buffer | | +----+   +----+       +----+
+        |    +--------------+ | +----+   +----+       +----+
+        |                     +-| Q1 |---| Q2 |- ... -| Q5 |---- Q
+        |    +--------------+   +----+   +----+       +----+
+        +----| refbuf       |---- VREFI: every pole capacitor and hold switch
+             +--------------+
  PD -------- wake: PD buffers, HOLD, SETTLE, MUTE, settle timer
  TRIM[3:0] - bias: rhigh beta multiplier, trim, gate line ------- ISENSE
 ```
 
-The ten poles are placed for a band four times wider than the one used (150 Hz to 6 kHz, 78.4 dB for the ideal pair), so a common shift of every RC over the corners only slides the band. The bias is a beta multiplier in weak inversion on rhigh, like the filter, so op-amp bandwidth follows the poles over temperature and the trim removes the process spread at 27 C. On wake-up each capacitor node is first held at VREF, then charged to its own stage's DC level through a settle switch across its pole resistor while the input is muted, and the input is then reconnected.
+The ten poles are placed for a band four times wider than the one used (150 Hz to 6 kHz, 78.4 dB for the ideal pair), so a common shift of every RC over the corners only slides the band. The bias is a beta multiplier in weak inversion on rhigh, like the filter, so op-amp bandwidth follows the poles over temperature and the trim removes the process spread at 27 C. Every pole capacitor returns to VREFI, a buffered copy of the VREF pin, so the pin may be fed from a high-impedance divider. On wake-up each capacitor node is first held at VREFI, then charged to its own stage's DC level through a settle switch across its pole resistor while the input is muted, and the input is then reconnected.
 
 ## Results
 
@@ -92,6 +94,8 @@ Other targets are listed below.
 | `make layout` | draws section i1 and redraws `doc/section_layout.png` |
 | `make model` | compiles the Verilog-A model in `model/` with OpenVAF into `build/model/` |
 | `make long` | long-tone spectra and a 10000-sample Monte Carlo yield on the model, with spreads from 60 mismatch samples of the sections; writes `doc/long_runs.md` (about 25 minutes, outside CI) |
+| `make distortion` | harmonics of I and Q at 300 Hz and 1 kHz and a 1 kHz level sweep to 500 mV peak, at typical and slow_cold; writes `doc/distortion.md` (about 30 minutes, outside CI) |
+| `make trim-spread` | the trim routine on the bias alone on 500 mismatch samples at ff and ss, 27 C, each supply; writes `doc/trim_spread.md` (about 26 minutes, outside CI) |
 | `make curves` | redraws the datasheet's curves in `doc/` from the last `signoff run` of the macro |
 
 CI runs `.ci/run`, which installs what it uses and calls `make check`.
@@ -101,13 +105,13 @@ CI runs `.ci/run`, which installs what it uses and calls `make check`.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| VREF | input | VDD/2 from the system, used by the hold and mute switches only |
+| VREF | input | VDD/2 from the system, into the reference buffer, its tie switch and the mute switch only; every figure holds with the pin fed through 50 kOhm (a 100 kOhm divider) with 100 nF to VSS |
 | IN | input | 200 mV peak audio around VREF, from a 10 kOhm source |
-| I, Q | output | I leads Q by 90 degrees, each into 5 pF to VSS and 100 kOhm to VREF |
+| I, Q | output | I leads Q by 90 degrees, each into 5 pF to VSS and 100 kOhm to the system's VDD/2 |
 | PD | input | power-down, active high |
-| TRIM[3:0] | input | bias trim code, static; 16 + code units against 22 at target |
+| TRIM[3:0] | input | bias trim code, static; 16 + code units against 23 at target |
 | ISENSE | output | copy of the trimmed bias current, 5.0 uA with the pin at 1.0 V |
 
 ## Files
 
-Subcircuits are in `spice/`, one block a file, and `spice/sections.spice` is written by `phoq/poles.py`. Benches are in `benches/`, and every macro bench includes the fixture `benches/fixture.spice`. The Python package in `phoq/` holds the suppression, trim, pole, DFT, spectrum and waveform measurements, the section fit, the command benches, the long runs and the curves. The Verilog-A model is in `model/`, and the layout scripts are in `layout/`. The sign-off configurations and the pending list are in `signoff/`. The crossings configuration and the configuration of the section mismatch run for the long runs, which CI does not run, are in `crossings/` and `long/`. Tests, their cases and the planted fault patches are in `tests/`, and the datasheet, the long runs, the design review table, the crossings and the design notes are in `doc/`.
+Subcircuits are in `spice/`, one block a file, and `spice/sections.spice` is written by `phoq/poles.py`. Benches are in `benches/`, and every macro bench includes the fixture `benches/fixture.spice`. The Python package in `phoq/` holds the suppression, trim, pole, DFT, spectrum, noise, distortion and waveform measurements, the section fit, the command benches, the long runs and the curves. The Verilog-A model is in `model/`, and the layout scripts are in `layout/`. The sign-off configurations and the pending list are in `signoff/`. The crossings configuration is in `crossings/`, and the configurations of the long runs, the distortion cases and the trim spread are in `long/`. CI runs none of them. Tests, their cases and the planted fault patches are in `tests/`, and the datasheet, the records of the long runs, the design review table, the crossings and the design notes are in `doc/`.
