@@ -67,7 +67,7 @@ long: gds model
 # Distortion at 300 Hz and 1 kHz and a 1 kHz level sweep to 500 mV peak, at
 # typical and slow_cold; writes doc/distortion.md (outside CI)
 distortion: gds model
-	$(SIGNOFF) sim long/distortion.toml distortion --corner typical,slow_cold -j 1 --out build/distortion
+	$(SIGNOFF) sim long/distortion.toml distortion --corner typical,slow_cold -j 2 --out build/distortion
 	$(PYTHON) -m phoq.distortion report build/distortion
 
 # Trim of the bias alone on 500 mismatch samples at ff and ss, 27 C, each supply;

@@ -28,7 +28,7 @@ WORKERS = 2
 OUTPUTS = ("in", "i", "q")
 
 MAKE_COMMANDS = (
-    f"signoff sim {CONFIG} {BENCH} --corner {','.join(CORNERS)} -j 1 --out {RUN_FOLDER}",
+    f"signoff sim {CONFIG} {BENCH} --corner {','.join(CORNERS)} -j 2 --out {RUN_FOLDER}",
     f"python3 -m phoq.distortion report {RUN_FOLDER}",
 )
 

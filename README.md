@@ -94,7 +94,7 @@ Other targets are listed below.
 | `make layout` | draws section i1 and redraws `doc/section_layout.png` |
 | `make model` | compiles the Verilog-A model in `model/` with OpenVAF into `build/model/` |
 | `make long` | long-tone spectra and a 10000-sample Monte Carlo yield on the model, with spreads from 60 mismatch samples of the sections; writes `doc/long_runs.md` (about 25 minutes, outside CI) |
-| `make distortion` | harmonics of I and Q at 300 Hz and 1 kHz and a 1 kHz level sweep to 500 mV peak, at typical and slow_cold; writes `doc/distortion.md` (about 30 minutes, outside CI) |
+| `make distortion` | harmonics of I and Q at 300 Hz and 1 kHz and a 1 kHz level sweep to 500 mV peak, at typical and slow_cold; writes `doc/distortion.md` (about 20 minutes, outside CI) |
 | `make trim-spread` | the trim routine on the bias alone on 500 mismatch samples at ff and ss, 27 C, each supply; writes `doc/trim_spread.md` (about 26 minutes, outside CI) |
 | `make curves` | redraws the datasheet's curves in `doc/` from the last `signoff run` of the macro |
 
