@@ -2,15 +2,17 @@
 
 PHOQ is an audio 90-degree phase shifter (Hilbert transformer) for the baseband of a duty-cycled phasing receiver on IHP SG13G2. It splits one audio input into I and Q outputs, with I leading Q by 90 degrees from 300 Hz to 3 kHz. After a four-bit trim of its bias current at 27 C, its amplitude and phase imbalance leave at least 45 dB of opposite-sideband suppression at every corner. Between frames you power it down, and every output is back within 5 mV of its settled value 500 us after you release PD.
 
-A unity-gain buffer drives two chains of five first-order RC op-amp all-pass sections. Every block runs on the thick-oxide sg13_hv devices from one 3.0 to 3.6 V supply.
+A unity-gain buffer drives two chains of five first-order RC op-amp all-pass sections, and a reference buffer copies the VREF pin onto VREFI, the return of every pole capacitor, so that you can feed VREF from a high-impedance divider. Every block runs on the thick-oxide sg13_hv devices from one 3.0 to 3.6 V supply.
 
 ```
              +--------------+   +----+   +----+       +----+
- IN ----o----| inbuf        |-+-| I1 |---| I2 |- ... -| I5 |---- I
- VREF --+    | mute, buffer | | +----+   +----+       +----+
-             +--------------+ | +----+   +----+       +----+
-                              +-| Q1 |---| Q2 |- ... -| Q5 |---- Q
-                                +----+   +----+       +----+
+ IN ---------| inbuf        |-+-| I1 |---| I2 |- ... -| I5 |---- I
+ VREF --+----| mute, buffer | | +----+   +----+       +----+
+        |    +--------------+ | +----+   +----+       +----+
+        |                     +-| Q1 |---| Q2 |- ... -| Q5 |---- Q
+        |    +--------------+   +----+   +----+       +----+
+        +----| refbuf       |---- VREFI: every pole capacitor and hold switch
+             +--------------+
  PD -------- wake: PD buffers, HOLD, SETTLE, MUTE, settle timer
  TRIM[3:0] - bias: rhigh beta multiplier, trim, gate line ------- ISENSE
 ```
@@ -30,9 +32,9 @@ The design poles below are those that `phoq/poles.py` placed and wrote into `spi
 |---|---|---|---|---|
 | VDD | supply | input | 3.0 to 3.6 V | supply |
 | VSS | supply | input | 0 V | ground and substrate |
-| VREF | analog | input | VDD/2 | reference of the hold and mute switches |
+| VREF | analog | input | VDD/2, from up to 50 kOhm with 100 nF to VSS | reference, into the reference buffer, its tie switch and the mute switch only |
 | IN | analog | input | VREF plus and minus 200 mV, from a 10 kOhm source | audio input |
-| I | analog | output | VREF plus and minus 200 mV, into 5 pF to VSS and 100 kOhm to VREF | in-phase output, leads Q by 90 degrees |
+| I | analog | output | VREF plus and minus 200 mV, into 5 pF to VSS and 100 kOhm to the system's VDD/2 | in-phase output, leads Q by 90 degrees |
 | Q | analog | output | as I | quadrature output |
 | PD | digital | input | 0 V or VDD | power-down, active high |
 | TRIM[3:0] | digital | input | 0 V or VDD, static | bias trim code |
@@ -45,87 +47,123 @@ The design poles below are those that `phoq/poles.py` placed and wrote into `spi
 | Supply VDD | 3.0 V | 3.3 V | 3.6 V |
 | Temperature | -40 C | 27 C | 85 C |
 | VREF | | VDD/2 | |
+| VREF source resistance, with 100 nF from the pin to VSS | | 50 kOhm (a 100 kOhm divider) | 50 kOhm |
 | Input amplitude | | | 200 mV peak |
 | Input source resistance | | 10 kOhm | |
-| Output load, each of I and Q | | 5 pF to VSS and 100 kOhm to VREF | |
+| Output load, each of I and Q | | 5 pF to VSS and 100 kOhm to the system's VDD/2 | |
+
+The pin carries no DC current while the macro is active. Every pole capacitor returns to VREFI, so the capacitors' signal current, which would need a stiff reference (a pin fed through 1 kOhm left 40 dB), never reaches the pin. Every figure of this datasheet was taken with the pin fed through 50 kOhm (the Thevenin source of a 100 kOhm divider from VDD) with 100 nF to VSS. A pin ripple passes to I and Q as an input would, so filter VREF as well as a quiet supply needs (see supply rejection below).
 
 The corners of the characteristics below are typical (tt devices, typical resistors and capacitors, 3.3 V, 27 C), slow_cold (ss devices, wcs resistors and capacitors, 3.0 V, -40 C) and fast_hot (ff devices, bcs resistors and capacitors, 3.6 V, 85 C).
 
 ## Trim
 
-The trim sets the bias current, and with it the op-amp bandwidth, to its target of 5.0 uA at 27 C. The sense current is 16 fixed units plus the code, against 22 units at the target code of 6.
+The trim sets the bias current, and with it the op-amp bandwidth, to its target of 5.0 uA at 27 C. The sense current is 16 fixed units plus the code, against 23 units at the target code of 7. The trim brings untrimmed currents of 0.705 to 1.509 times the target within 5%, and the process corners at 27 C lie at 0.792 (ss, wcs) and 1.343 (ff, bcs), with 12.4% of room on each side.
 
 1. Hold the part at 27 C and 3.3 V, with ISENSE held at 1.0 V, and release PD. Wait 100 us for the bias to start.
 2. Step TRIM[3:0] through the codes 0 to 15, 20 us a code, and read the ISENSE current of each code 10 to 20 us after its change.
 3. Choose the code whose current lies nearest 5.0 uA, the lower code on a tie, and keep it on TRIM[3:0].
 
-`phoq/trim.py` does exactly this on the bias block alone. The chosen code sets the current within 5% at every supply of the range at 27 C (trim row below). Note that fast_hot chooses code 0, the lowest code, at 2.0% under the target, so a part faster than that corner has no code left below it.
+`phoq/trim.py` does exactly this on the bias block alone. The chosen code sets the current within 5% at every supply of the range at 27 C (trim row below). On 500 fixed-seed mismatch samples of the bias at each process extreme (`make trim-spread`, record in `doc/trim_spread.md`, commit a239b5d) the worst trimmed error was 3.05% at ff and 1.87% at ss, and no sample missed 5%.
 
 ![Sense current against code](trim.png)
 
 ## Power-down and wake-up
 
-While PD is high every bias leg is off, each pole capacitor is held at VREF by its hold switch, and the buffer input is switched from IN to VREF (MUTE). When you release PD the bias starts within a few microseconds, HOLD opens, and a settle window of about 110 us at typical begins. During the window SETTLE closes a switch across every pole resistor, so that each capacitor charges to its own stage's DC level through tens of kilohms, op-amp offsets included, while the input stays muted. At the end of the window the settle switches open and IN is reconnected.
+While PD is high every bias leg is off, the reference buffer is off and a switch ties VREFI to the VREF pin, each pole capacitor is held at VREFI by its hold switch, and the buffer input is switched from IN to VREF (MUTE). When you release PD the bias starts within a few microseconds, HOLD opens, and a settle window of about 110 us at typical begins. During the window SETTLE closes a switch across every pole resistor, so that each capacitor charges to its own stage's DC level through tens of kilohms, op-amp offsets included, while the input stays muted. At the end of the window the settle switches open and IN is reconnected.
 
-The times below come from the wake bench of the clean-clone run at commit abed2b8, with section i1 extracted.
+The times below come from the wake bench of the clean-clone run at commit 6410e5c, with section i1 extracted. The run lasts 35 ms after release, five time constants of the slowest pole at slow_cold, so an output that drifts out of its band late would be seen.
 
 | Phase | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Bias within 5% of its current, from PD release | 2.05 us | 2.38 us | 1.84 us |
-| SETTLE falls, from PD release | 110.6 us | 165.0 us | 81.5 us |
-| Every output within 5 mV, from PD release | 110.6 us | 165.0 us | 81.5 us |
+| Bias within 5% of its current, from PD release | 2.04 us | 2.54 us | 1.88 us |
+| SETTLE falls, from PD release | 111.7 us | 166.6 us | 80.8 us |
+| Every output within 5 mV, from PD release | 111.7 us | 166.6 us | 80.9 us |
+| Largest excursion of any output from its operating point, 1 ms to 35 ms | 0.19 mV | 0.11 mV | 0.23 mV |
+
+### Start of a frame
+
+A receiver plans its frame by the time from PD release until the outputs can be used. The tone bench runs a 1 kHz tone of 200 mV peak through the release and reads the suppression of I against Q in one-period windows slid by 50 us. The table gives the end of the first window from which every later one reads at least 45 dB. The network's own response to the tone coming on sets most of it: the ideal pole pair at the corner's RC, with the tone switched on at the phase at which MUTE released it, needs nearly the same time after MUTE falls, and at the worst phase of the tone up to 1.5 ms more.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| MUTE falls and IN is connected, from PD release | 111.7 us | 166.5 us | 80.1 us |
+| Every later window at least 45 dB, from PD release | 2250 us | 2750 us | 2350 us |
+| Ideal network at the corner's RC, from the tone coming on, same phase | 2150 us | 2550 us | 2200 us |
+| Ideal network, worst of 12 phases of the tone | 3650 us | 3950 us | 3300 us |
+
+Plan a frame by the worst phase. The fall of MUTE plus the ideal network's worst phase gives about 4.1 ms after PD release at slow_cold, 3.8 ms at typical and 3.4 ms at fast_hot. This is an estimate from the ideal network, because the tone bench runs one phase only.
 
 ![Wake-up of every section output](wake.png)
 
 ## Electrical characteristics
 
-Every figure below comes from one run of `make check` (`.ci/run` on a clean clone) at commit abed2b8, unless its row says otherwise. Minimum and maximum are taken over the three corners, and typical is the typical corner. The source column says what was simulated: extracted means section i1 from its drawn layout with every other block as its schematic netlist (transistors, kit resistors and capacitors, estimated wire loads), schematic means schematic netlists alone, and model means the Verilog-A model.
+Every figure below comes from one run of `make check` (`.ci/run` on a clean clone) at commit 6410e5c, unless its row says otherwise. Minimum and maximum are taken over the three corners, and typical is the typical corner. The source column says what was simulated: extracted means section i1 from its drawn layout with every other block as its schematic netlist (transistors, kit resistors and capacitors, estimated wire loads), schematic means schematic netlists alone, and model means the Verilog-A model.
 
 | Parameter | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| Opposite-sideband suppression, 300 Hz to 3 kHz, after trim | 65.6 dB | 67.1 dB | 71.0 dB | at least 45 dB | extracted | sideband |
-| Same, before trim (code 6) | 65.1 dB | 67.1 dB | 71.0 dB | | extracted | sideband |
-| Same, 30 mismatch samples at typical after trim | 49.7 dB | | 63.9 dB | at least 40 dB | extracted | sideband |
-| Suppression of a 1 kHz tone of 200 mV peak, from PD release | 70.5 dB | 71.4 dB | 74.7 dB | at least 45 dB | extracted | tone |
-| Trimmed bias current error at 27 C, 3.0 to 3.6 V | 0.03% | 0.11% | 2.07% | at most 5% | schematic | trim |
-| Sense current at the chosen code, 27 C and 3.3 V | 4.900 uA | 4.994 uA | 5.048 uA | | schematic | trim |
-| Wake-up, every output within 5 mV of its settled value after PD release | 81.5 us | 110.6 us | 165.0 us | at most 500 us | extracted | wake |
-| Same, 3 mismatch samples at typical | 108.8 us | | 112.7 us | at most 500 us | extracted | wake |
-| Bias start-up after a supply ramp or PD release | 1.72 us | 2.08 us | 2.30 us | at most 100 us | schematic | startup |
-| Settle error of the slowest section at the end of its window | 0.03 mV | 0.09 mV | 0.11 mV | at most 2 mV | schematic | settle |
-| Active supply current, input at mid-rail | | 673.2 uA | 908.1 uA | at most 760 uA at typical | extracted | supply |
-| Power-down supply current | | 0.015 nA | 2.39 nA | at most 100 nA at fast_hot | extracted | supply |
-| Least phase margin of the op-amp loops | 72.8 deg | 73.2 deg | 73.6 deg | at least 60 deg | extracted | loop |
-| Feedback pole of the gain pair over the crossover | 5.03 | 5.92 | 7.52 | at least 5 | extracted | loop |
-| Op-amp output drive, least of source and sink at VREF plus and minus 200 mV | 33.5 uA | 50.0 uA | 67.0 uA | at least 30 uA | schematic | drive |
-| Model against transistors, worst in-band suppression | 1.11 dB | 1.24 dB | 1.50 dB | at most 2 dB | model and extracted | model |
-| Suppression on the model after trim | 67.1 dB | 68.4 dB | 69.9 dB | at least 45 dB, 52 dB at typical (stretch) | model | model |
+| Opposite-sideband suppression, 300 Hz to 3 kHz, after trim | 65.20 dB | 66.80 dB | 70.84 dB | at least 45 dB | extracted | sideband |
+| Same, before trim (code 7) | 64.68 dB | 66.80 dB | 70.86 dB | | extracted | sideband |
+| Same, 30 mismatch samples at typical after trim | 49.64 dB | | 63.02 dB | at least 40 dB | extracted | sideband |
+| Suppression of a 1 kHz tone of 200 mV peak, from PD release | 71.28 dB | 71.28 dB | 75.11 dB | at least 45 dB | extracted | tone |
+| Trimmed bias current error at 27 C, 3.0 to 3.6 V | 0.07% | 0.30% | 0.71% | at most 5% | schematic | trim |
+| Sense current at the chosen code, 27 C and 3.3 V | 4.968 uA | 4.985 uA | 4.993 uA | | schematic | trim |
+| Wake-up, every output within 5 mV of its settled value after PD release | 80.9 us | 111.7 us | 166.6 us | at most 500 us | extracted | wake |
+| Same, 3 mismatch samples at typical | 106.9 us | | 110.3 us | at most 500 us | extracted | wake |
+| Bias start-up after a supply ramp or PD release | 1.92 us | 2.10 us | 2.49 us | at most 100 us | schematic | startup |
+| Settle error of the slowest section at the end of its window | 0.02 mV | 0.09 mV | 0.11 mV | at most 2 mV | schematic | settle |
+| Active supply current, input at mid-rail | | 696.9 uA | 954.6 uA | at most 760 uA at typical | extracted | supply |
+| Power-down supply current | | 0.015 nA | 2.47 nA | at most 100 nA at fast_hot | extracted | supply |
+| Least phase margin of the op-amp loops | 70.8 deg | 71.9 deg | 72.7 deg | at least 60 deg | extracted | loop |
+| Phase margin of the reference buffer, settle mode (the lesser of its two loads) | 70.8 deg | 74.6 deg | 77.7 deg | at least 60 deg | extracted | loop |
+| Feedback pole of the gain pair over the crossover | 5.06 | 5.92 | 7.43 | at least 5 | extracted | loop |
+| Op-amp output drive, least of source and sink at VREF plus and minus 200 mV | 33.0 uA | 49.5 uA | 68.0 uA | at least 30 uA | schematic | drive |
+| Output noise density at 1 kHz, noisier of I and Q | 618 nV/rtHz | 718 nV/rtHz | 767 nV/rtHz | | extracted | noise |
+| Output noise, 300 Hz to 3 kHz, noisier of I and Q | 29.1 uV | 33.7 uV | 36.9 uV | | extracted | noise |
+| Dynamic range against 200 mV peak, 300 Hz to 3 kHz | 71.68 dB | 72.45 dB | 73.75 dB | 67 dB goal | extracted | noise |
+| Supply rejection at I and Q, least of 100 Hz and 1 kHz, VREF steady | 71.7 dB | 79.2 dB | 79.2 dB | | extracted | rejection |
+| Same, VREF following VDD through its 100 kOhm divider and 100 nF | 10.5 dB | 10.6 dB | 10.6 dB | | extracted | rejection |
+| Model against transistors, worst in-band suppression | 0.76 dB | 1.20 dB | 1.48 dB | at most 2 dB | model and extracted | model |
+| Suppression on the model after trim | 66.67 dB | 68.00 dB | 70.08 dB | at least 45 dB, 52 dB at typical (stretch) | model | model |
 | Gain pair R2/R1 error of the drawn section, 30 mismatch samples | | | 0.115% | at most 0.3% | extracted | match |
 
-The active current is limited at typical only, and its fast_hot figure is given for information. The power-down current is limited at fast_hot, and its typical figure is given for information. The settle, output drive, feedback pole and model_band rows are the design's own, and the gain pair row belongs to the drawn section's own configuration.
+The active current is limited at typical only, and its fast_hot figure is given for information. It includes 25 uA for the reference buffer. The power-down current is limited at fast_hot, and its typical figure is given for information. The settle, output drive, feedback pole and model_band rows are the design's own, and the gain pair row belongs to the drawn section's own configuration. The noise, supply rejection and start-of-frame figures gate nothing.
 
 ![Suppression against frequency](suppression.png)
 
+### Noise
+
+The noise bench runs `.noise` on the whole macro at the trimmed code, with the input at mid-rail through its 10 kOhm, and integrates the output noise density of I and of Q from 300 Hz to 3 kHz. Most of it is the thermal noise of the pole resistors, which at each section output is 4kT/C times its share in band whatever the resistance. Before the macro is run, the bench checks the kit's noise models at the corner against 4kTR: a pole resistor unit, a gain resistor unit, the input switch and a settle switch, each closed and driven from an AC current source at mid-rail, read 1.000, 1.000, 1.008 and 1.007 times 4kTR at typical, and within 1.000 to 1.009 at the other corners.
+
+### Supply rejection
+
+With VREF steady, a ripple on VDD reaches I and Q 72 dB down or more at 100 Hz and 1 kHz. With VREF taken from a divider of VDD, half of the ripple reaches the pin, filtered only by the 100 nF and the 50 kOhm of the divider (a 32 Hz pole). The network treats VREF against the input as a signal, so the ripple that reaches the pin appears at I and Q like an input: the rejection is only 10.5 dB at 100 Hz and 30 dB at 1 kHz. If your VREF comes from the supply, filter it harder, for example with 1 uF, or feed the input from the same reference.
+
+### Distortion
+
+`make distortion` runs the whole macro from its active operating point with a tone through the 10 kOhm source, and reads the harmonics of I and Q over whole periods. `doc/distortion.md` holds the figures at 300 Hz and 1 kHz and the 1 kHz level sweep to 500 mV peak, at typical and slow_cold, with the commit of its run.
+
 ## Model
 
-The Verilog-A model in `model/` is for system simulation and for records too long for transistors. Each section is its pole resistor and capacitor, its gain pair R2 = gain R1 and an op-amp of one pole at GBW / A0, written with `ddt`, and the buffer is the same op-amp as a follower. `model/cascade.spice` connects them as the macro (`phoq_model`) and adds the output loads (`phoq_model_loaded`). Compile it with `make model` and load `build/model/section.osdi` and `build/model/follower.osdi` with the `osdi` command of ngspice.
+The Verilog-A model in `model/` is for system simulation and for records too long for transistors. Each section is its pole resistor and capacitor, its gain pair R2 = gain R1 and an op-amp of one pole at GBW / A0, written with `ddt`, and the buffer is the same op-amp as a follower. The reference buffer is its closed-loop output impedance, a resistance in series with an inductance, between the VREF pin and VREFI, where the sections' capacitors return. `model/cascade.spice` connects them as the macro (`phoq_model`) and adds the output loads (`phoq_model_loaded`). Compile it with `make model` and load `build/model/section.osdi`, `build/model/follower.osdi` and `build/model/reference.osdi` with the `osdi` command of ngspice.
 
-The parameters come from transistor runs at the corner and trim code of interest, which `python3 -m phoq.model` makes under `signoff`. It reads A0 and GBW from the open-loop AC of one op-amp, then fits the pole and gain of every section by complex least squares to that section's own AC from 300 Hz to 3 kHz, with the op-amp's closed-loop factor inside the fitted form. The model is linear and has no power-down, hold or settle path, so it cannot stand in for the wake-up, supply or start-up figures.
+The parameters come from transistor runs at the corner and trim code of interest, which `python3 -m phoq.model` makes under `signoff`. It reads A0 and GBW from the open-loop AC of one op-amp, then fits the pole and gain of every section by complex least squares to that section's own AC from 300 Hz to 3 kHz, with the op-amp's closed-loop factor inside the fitted form. It fits the reference buffer's output impedance, from an AC current into VREFI of the buffer as drawn in the schematic, over the same band. The model is linear and has no power-down, hold or settle path, so it cannot stand in for the wake-up, supply or start-up figures.
 
-The figures below come from the model bench of the clean-clone run at commit abed2b8, with section i1 extracted in the transistor runs.
+The figures below come from the model bench of the clean-clone run at commit 6410e5c, with section i1 extracted in the transistor runs.
 
 | Figure | slow_cold | typical | fast_hot | Limit |
 |---|---|---|---|---|
-| Trim code | 12 | 6 | 0 | |
-| Op-amp A0, loaded by two gain pairs | 79.9 dB | 77.1 dB | 73.4 dB | |
-| Op-amp GBW | 1.747 MHz | 2.117 MHz | 2.487 MHz | |
-| Worst suppression, transistors (extracted) | 65.56 dB | 67.11 dB | 71.05 dB | at least 45 dB |
-| Worst suppression, model | 67.06 dB | 68.36 dB | 69.94 dB | at least 45 dB (model_band), 52 dB at typical (stretch) |
-| Model against transistors | 1.50 dB | 1.24 dB | 1.11 dB | at most 2 dB |
+| Trim code | 13 | 7 | 1 | |
+| Op-amp A0, loaded by two gain pairs | 79.8 dB | 77.1 dB | 73.5 dB | |
+| Op-amp GBW | 1.733 MHz | 2.114 MHz | 2.513 MHz | |
+| Reference buffer output impedance | 17.94 Ohm and 711.5 uH | 17.12 Ohm and 489.2 uH | 17.21 Ohm and 362.2 uH | |
+| Worst suppression, transistors (extracted) | 65.20 dB | 66.80 dB | 70.84 dB | at least 45 dB |
+| Worst suppression, model | 66.67 dB | 68.00 dB | 70.08 dB | at least 45 dB (model_band), 52 dB at typical (stretch) |
+| Model against transistors | 1.48 dB | 1.20 dB | 0.76 dB | at most 2 dB |
 
-The model reads 1.1 to 1.5 dB away from the transistors, because it leaves out the body capacitance spread along each pole resistor and gain pair, which gives each section a shape that no pole or gain can take. The fit leaves an rms error of 1e-4 to 3e-4 of each section's gain over the band.
+The model reads 0.8 to 1.5 dB away from the transistors, because it leaves out the body capacitance spread along each pole resistor and gain pair, which gives each section a shape that no pole or gain can take. The fit leaves an rms error of 1e-4 to 3e-4 of each section's gain over the band. Without the reference buffer's impedance the model would read 0.36 dB higher at typical and 0.38 dB higher at slow_cold, and 0.17 dB lower at fast_hot.
 
-On that model at typical, `make long` records the following (`doc/long_runs.md`, run at commit c3a82a6).
+On the model of the first build (before the reference buffer and the trim at code 7), `make long` recorded the following at typical (`doc/long_runs.md`, run at commit c3a82a6). It has not been repeated on the present model.
 
 | Figure | Value |
 |---|---|
@@ -146,18 +184,20 @@ Section i1 is drawn from the kit's PCells, 568.2 x 297.8 um, with its op-amp, it
 
 | Run | What it made |
 |---|---|
-| `.ci/run` on a clean clone at commit abed2b8: pytest (170 tests passed), then `signoff run` on `signoff/phoq.toml` and `signoff/section.toml`, 12.7 minutes on 8 cores | every figure of the electrical characteristics and of the model table, and the curves (`make curves` on its run folders). Both configurations ended SIGNOFF PASS, and the six planted faults were each caught. |
-| `signoff run --release` on both configurations at commit 0298bda | SIGNOFF PASS for both, with the same figures |
-| `make long` at commit c3a82a6, at typical | the spectra and the yield of the model (`doc/long_runs.md`) |
-| `signoff sim crossings/crossings.toml` at each crossing | the crossings of process, supply and temperature and the output loads returned to VSS, all met (`doc/crossings.md`) |
+| `.ci/run` on a clean clone at commit 6410e5c: pytest (262 tests passed), then `signoff run` on `signoff/phoq.toml` and `signoff/section.toml`, 12.2 minutes on 8 cores | every figure of the electrical characteristics, the wake-up, start-of-frame, noise and model tables, and the curves (`make curves` on its run folders). Both configurations ended SIGNOFF PASS, and the seven planted faults were each caught. |
+| `make trim-spread` at commit a239b5d | the trim spread of the bias (`doc/trim_spread.md`) |
+| `make distortion` | the distortion and level sweep (`doc/distortion.md`, with its commit) |
+| `make long` at commit c3a82a6, at typical, on the first build | the spectra and the yield of the model (`doc/long_runs.md`) |
+| `signoff sim crossings/crossings.toml` at each crossing | the crossings of process, supply and temperature and the output loads returned to VSS (`doc/crossings.md`, with its commits) |
 
 The planted faults of that run, and the figure that caught each, are listed below.
 
 | Fault | Caught by |
 |---|---|
 | start-up device left out | startup, 150 us against at most 100 us |
-| settle timer capacitor ten times too large | wake, 1050 us against at most 500 us |
-| one settle switch with its gates tied off | settle, 21.17 mV against at most 2 mV |
-| MUTE released at PD release instead of at the end of settle | function (tone), 39.98 dB against at least 45 dB |
-| one of the 37 unit capacitors of section q4 left out | model_band, 37.42 dB against at least 45 dB |
+| settle timer capacitor ten times too large | wake, 1709 us at slow_cold against at most 500 us |
+| one settle switch with its gates tied off | settle, 18.36 mV against at most 2 mV |
+| MUTE released at PD release instead of at the end of settle | function (tone), 40.32 dB at slow_cold against at least 45 dB |
+| one of the 37 unit capacitors of section q4 left out | model_band, 37.43 dB against at least 45 dB |
+| the reference buffer's enable taken from PD instead of its complement | suppression, 0.33 dB at fast_hot (0.33 to 0.42 dB) against at least 45 dB |
 | one R2 unit of the drawn section left unconnected | gain_match of the drawn section, 25.14% against at most 0.3% |

@@ -191,6 +191,8 @@ The bias is the first instance of the macro, of every bench and of the search de
 | At the loads_to_vss crossing the sideband and wake benches stopped without trying any aid. | The transient fallback itself failed, and the aids were tried only after a fallback that succeeded. | A failed fallback of an active operating point is retried with the aids as well. |
 | A crossing corner that returned the output loads to VSS ran with them on VREF. | The fixture's default `.param loads_to_vss=0` came after the corner's value in the header, and the last `.param` wins. | The command benches repeat the corner's own `.param` cards after the bench circuit. |
 | The first clean-clone run after the includes were put in line failed its sideband and wake runs at typical with a .nodeset syntax error. | The nodeset took the macro's own wake instance, inside the phoq subcircuit, as a top-level one and named a node the bench does not have. | Only top-level lines are searched for the wake instance, and a test covers every macro bench. |
+| With the reference buffer's two loops added, the loop bench took 16 to 18 minutes a corner, and the whole sign-off of the macro 34 minutes. | Every AC sweep of ngspice solves its operating point again by gmin stepping, and the one deck held all eight loops, 49 section copies, for 16 sweeps. | Each loop group has its own deck (`benches/loop_*.sp`), and the reference buffer's loops share the chains of the input buffer's. The loop bench takes 38 s at slow_cold, and the whole clean-clone CI run 12.2 minutes. |
+| The sideband bench simulated the same AC twice on most mismatch samples. | The before-trim AC at the target code was always run, also when the search chose that code. | The AC before trim is taken for the one after when the codes are equal. |
 
 ## Reference buffer
 
@@ -202,12 +204,12 @@ Near the crossover the buffer's load is not the pole resistors. Each section's o
 
 | Loop bench, phase margin | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| reference buffer, active | 87.25 deg | 90.74 deg | 81.84 deg |
-| reference buffer, settle mode | 74.82 deg | 78.15 deg | 70.54 deg |
+| reference buffer, active | 87.34 deg | 90.83 deg | 81.90 deg |
+| reference buffer, settle mode | 74.60 deg | 77.71 deg | 70.78 deg |
 
-These come from `signoff sim signoff/phoq.toml loop` at each corner at commit 723b243 (section i1 extracted, the rest schematic, code 6 as the target then). The buffer costs 0.31 dB of worst in-band suppression at typical (67.113 to 66.801 dB, sideband bench at the same commit). In runs by hand on the model bench's macro deck, an ideal follower in place of its amplifier read 67.113 dB on the real pin network, and the real buffer on an ideal pin read 66.801 dB, so the loss is the buffer's closed-loop output impedance and the pin network costs nothing.
+These come from the loop bench of the clean-clone run at commit 6410e5c (section i1 extracted, the rest schematic). The buffer costs 0.31 dB of worst in-band suppression at typical (67.113 to 66.801 dB, sideband bench at the same commit). In runs by hand on the model bench's macro deck, an ideal follower in place of its amplifier read 67.113 dB on the real pin network, and the real buffer on an ideal pin read 66.801 dB, so the loss is the buffer's closed-loop output impedance and the pin network costs nothing.
 
-The planted fault `refbuf_enable_from_pd` takes the buffer's enable from PDI in place of PDB, so the buffer is off while active and VREFI floats. The sideband bench then reads 0.40, 0.42 and 0.33 dB at typical, slow_cold and fast_hot (patched copy, same commit).
+The planted fault `refbuf_enable_from_pd` takes the buffer's enable from PDI in place of PDB, so the buffer is off while active and VREFI floats. The sideband bench then reads 0.33 to 0.42 dB over the three corners (fault run of the same clean-clone run).
 
 ### Failures met
 
@@ -331,15 +333,29 @@ These come from `signoff sim signoff/phoq.toml model` at each corner, at commit 
 
 With one of the 37 unit capacitors of section q4 left out, the model reads 37.42 dB and the transistors 37.45 dB at typical, so the model follows a real fault of the circuit.
 
+### Reference buffer in the model
+
+The reference buffer cost the transistors 0.31 dB at typical and about 0.35 dB at slow_cold, while the model still returned its capacitors to an ideal VREF, so the agreement at slow_cold fell from 1.50 to 1.86 dB. The model bench now drives an AC current into VREFI of the buffer as built, with its wire, and fits its closed-loop output impedance over the band. The impedance is flat at 17 to 18 Ohm up to a few hundred hertz and inductive above, with its imaginary part proportional to frequency within 0.1% up to about 20 kHz, so a resistance in series with an inductance fits it within 5e-4 over 300 Hz to 3 kHz. `model/reference.va` puts that impedance between the pin and VREFI, and the sections' capacitors return to VREFI in `model/cascade.spice`.
+
+| Corner (code) | Transistors | Model, ideal VREF | Model with the buffer | Agreement, before and after |
+|---|---|---|---|---|
+| typical (7) | 66.798 dB | 68.356 dB | 67.995 dB | 1.558 to 1.197 dB |
+| slow_cold (13) | 65.195 dB | 67.057 dB | 66.673 dB | 1.862 to 1.478 dB |
+| fast_hot (1) | 70.844 dB | 69.913 dB | 70.080 dB | 0.931 to 0.764 dB |
+
+These come from `signoff sim signoff/phoq.toml model` at each corner (commit 1bf78b5, section i1 extracted), and the model without the buffer from the same run folders with the impedance set to zero by hand.
+
 ### Failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
 | The first 300 Hz tone of the long runs failed with time points that were not rising. | ngspice cut its step below the printed resolution of the time column, so two rows read the same time. | The spectrum and the tone DFT drop exactly repeated time points, and still fail on a time that goes back. |
+| Once the capacitors returned to VREFI, the section and buffer modules would have passed their output currents through the reference terminal, and through the 50 kOhm of the pin. | Each module drove its output against its reference terminal. | Every output is driven against ground, with its value still taken relative to the reference. |
+| The model's tone transient stopped at about 10 ns with a time step too small at VREFI. | Each op-amp's internal node hung its branch on its reference, now VREFI behind an inductance. | That branch goes to ground. The AC figures are unchanged, and a 1.1 s tone at typical reads 69.616 dB from its spectrum and from AC alike. |
 
 ## Trim range
 
-At fast_hot the search chooses code 0, the lowest code, at 4.900 uA (2.0% under the target), and the trim row holds there at 1.9 to 2.1% (clean-clone run at commit abed2b8). A part whose bias runs faster than that corner has no lower code, so its error grows with its distance from the corner. The 30 mismatch samples at typical chose codes 5 to 8, far from the ends.
+In the first build fast_hot chose code 0, the lowest code, at 4.900 uA (2.0% under the target), and a part whose bias ran faster than that corner had no lower code. With the target at code 7, fast_hot chooses code 1 and slow_cold code 13, and the trim row holds at 0.56 to 0.71% and 0.07 to 0.22% (clean-clone run at commit 6410e5c). The 30 mismatch samples at typical chose codes 6 to 9.
 
 The first build put the target at code 6 with a core resistor of 175 um. The trim then covered untrimmed currents of 0.674 to 1.444 times the target, and fast_hot sat at 1.346, so the fast side had only 7.2% of room against 17.7% on the slow side. The core resistor is now 183 um, which lowers the untrimmed current by about 4.4% and moves the target to code 7 (23 units). The trim covers 0.705 to 1.509 times, and both sides have 12.4% of room. The untrimmed table of `benches/bias.sp` at 27 C, on the bias schematic:
 
