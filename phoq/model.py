@@ -90,21 +90,27 @@ def start_pole(frequency_hz, response):
     return float(np.median(np.asarray(frequency_hz)[usable] / lag[usable]))
 
 
+def in_band(frequency_hz, values, band, what):
+    """The points of an AC sweep inside the band, which the sweep must cover."""
+    frequency = np.asarray(frequency_hz, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if frequency.shape != values.shape:
+        raise FitError(f"{what} AC has unequal columns")
+    suppression._check_grid(frequency, band)
+    inside = (frequency >= band[0] * (1 - 1e-6)) & (frequency <= band[1] * (1 + 1e-6))
+    frequency, values = frequency[inside], values[inside]
+    if not np.all(np.isfinite(values)):
+        raise FitError(f"{what} AC holds a value that is not finite")
+    return frequency, values
+
+
 def fit_section(frequency_hz, response, a0, gbw_hz, band=BAND_HZ):
     """Pole and gain of a section by complex least squares over the band.
 
     The op-amp's closed-loop factor stays inside the fitted form, so that its
     lag is not taken for a pole shift. Returns (pole, gain, rms residual).
     """
-    frequency = np.asarray(frequency_hz, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.shape != response.shape:
-        raise FitError("section AC has unequal columns")
-    suppression._check_grid(frequency, band)
-    inside = (frequency >= band[0] * (1 - 1e-6)) & (frequency <= band[1] * (1 + 1e-6))
-    frequency, response = frequency[inside], response[inside]
-    if not np.all(np.isfinite(response)):
-        raise FitError("section AC holds a value that is not finite")
+    frequency, response = in_band(frequency_hz, response, band, "section")
     pole0 = start_pole(frequency, response)
 
     def residual(x):
@@ -137,15 +143,7 @@ def fit_reference(frequency_hz, impedance, band=BAND_HZ):
     mean of the real part and the slope of the imaginary part against w. Returns
     (ohm, henry, rms residual over the rms impedance).
     """
-    frequency = np.asarray(frequency_hz, dtype=float)
-    impedance = np.asarray(impedance, dtype=complex)
-    if frequency.shape != impedance.shape:
-        raise FitError("reference AC has unequal columns")
-    suppression._check_grid(frequency, band)
-    inside = (frequency >= band[0] * (1 - 1e-6)) & (frequency <= band[1] * (1 + 1e-6))
-    frequency, impedance = frequency[inside], impedance[inside]
-    if not np.all(np.isfinite(impedance)):
-        raise FitError("reference AC holds a value that is not finite")
+    frequency, impedance = in_band(frequency_hz, impedance, band, "reference")
 
     omega = 2 * np.pi * frequency
     ohm = float(np.mean(impedance.real))
