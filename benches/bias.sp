@@ -16,9 +16,9 @@ vpdb pdb 0 dc {vdd} pulse(0 {vdd} 2u 100n 100n 1 2)
 
 xdut vdd vss pd pdb trim0 trim1 trim2 trim3 vbp isense bias
 
-* gate line load: 137 op-amp bias units (twelve in each op-amp, five in the
+* gate line load: 138 op-amp bias units (twelve in each op-amp, six in the
 * reference buffer) and the wire
-xunits vdd vbp vdd vdd sg13_hv_pmos w=1370u l=2u ng=137 as=261.8p ad=261.8p ps=1432.36u pd=1432.36u
+xunits vdd vbp vdd vdd sg13_hv_pmos w=1380u l=2u ng=138 as=263.7p ad=263.7p ps=1442.8u pd=1442.8u
 xwire vbp vss cparasitic c=200f
 
 .control

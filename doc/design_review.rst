@@ -290,7 +290,7 @@ in ``signoff/pending`` until they are.
      - medium
      - A twelfth op-amp at 60 uA leaves 27 uA to the current limit, and a
        twelfth 5 pF Miller capacitor breaks the MIM budget.
-     - The buffer draws at most 30 uA (25 uA built) with a 4.38 pF Miller
+     - The buffer draws at most 30 uA (30.0 uA built) with a 4.38 pF Miller
        capacitor, and the macro at most 710 uA until the op-amp gets an
        output stage; twelve Miller capacitors of at most 4.4 pF.
      - spec:active_current (supply bench); the op-amps' Miller capacitors:

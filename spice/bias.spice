@@ -85,6 +85,6 @@ xoffvbnu vbnu pd vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xoffx x pdb vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoffy y pd vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* gate line clamp, 4/1 um to pull 137 op-amp bias gates up within a microsecond
+* gate line clamp, 4/1 um to pull 138 op-amp bias gates up within a microsecond
 xoffvbp vbp pdb vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends bias

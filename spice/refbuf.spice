@@ -27,18 +27,20 @@ xload2 stage1 diode vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24
 * second-stage gate clamp, 1/1 um
 xstageclamp stage1 disable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* second stage, three fingers of the load's 12/4 um at its current density,
+* second stage, four fingers of the load's 12/4 um at its current density,
 * for a null systematic offset
-xdriver out stage1 vss vss sg13_hv_nmos w=36u l=4u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u
+xdriver out stage1 vss vss sg13_hv_nmos w=48u l=4u ng=4 as=11.52p ad=11.52p ps=64.92u pd=64.92u
 
-* second-stage source, three bias units (15 uA)
+* second-stage source, four bias units (20 uA)
 * The load is the capacitor returns alone, a few uA of signal current. Near
-* the crossover it is about 4 pF rather than the pole resistors, because each
-* section's op-amp input rides on VREFI through its capacitor and carries the
-* far end of the next pole resistor with it.
+* the crossover it is about 4 pF when active, but in settle mode the ten settle
+* switches put about 3 kOhm on VREFI behind the pole capacitors. With three
+* units the settle-mode loop had 56.5 degrees at ff, 3.6 V and -40 C; four
+* give 62 degrees or more at every corner and crossing.
 xsource1 out gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xsource2 out gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xsource3 out gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xsource4 out gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Miller compensation with nulling resistor
 * 54 x 54 um (4.38 pF) stays under the 4.4 pF that each of the twelve Miller

@@ -46,7 +46,7 @@ Every figure below comes from one clean-clone run of `.ci/run` at commit `6410e5
 | Supply rejection at I and Q, 100 Hz and 1 kHz, least, VREF steady | | 79.2 dB | 78.4 dB | 71.7 dB | rejection |
 | Same, VREF following VDD through its divider | | 10.6 dB | 10.5 dB | 10.6 dB | rejection |
 
-The corners are tt at 3.3 V and 27 C (typical), ss with wcs resistors and capacitors at 3.0 V and -40 C (slow_cold), and ff with bcs resistors and capacitors at 3.6 V and 85 C (fast_hot). The settle, drive, feedback pole and model_band rows are the project's own, and the dynamic range, supply rejection and release time are printed rows that gate nothing. The active current at fast_hot is printed for information only, because the specification states it at typical. The active current at typical includes the 25 uA of the reference buffer, within the 710 uA that the design allows while the op-amp keeps its class-A output.
+The corners are tt at 3.3 V and 27 C (typical), ss with wcs resistors and capacitors at 3.0 V and -40 C (slow_cold), and ff with bcs resistors and capacitors at 3.6 V and 85 C (fast_hot). The settle, drive, feedback pole and model_band rows are the project's own, and the dynamic range, supply rejection and release time are printed rows that gate nothing. The active current at fast_hot is printed for information only, because the specification states it at typical. The active current at typical includes the 30 uA of the reference buffer, within the 710 uA that the design allows while the op-amp keeps its class-A output.
 
 The seven planted faults of the two configurations were each caught on a printed figure in the same run: the start-up device left out (startup, 150 us), the settle timer capacitor ten times too large (wake, 1709 us at slow_cold), one settle switch with its gates tied off (settle, 18.36 mV), MUTE released at PD release (function, 40.32 dB at slow_cold), one unit capacitor of section q4 left out (model_band, 37.43 dB), the reference buffer's enable taken from PD (suppression, 0.33 to 0.42 dB) and one R2 unit of the drawn section left unconnected (gain_match, 25.14%).
 

@@ -127,7 +127,7 @@ Every figure below comes from one run of `make check` (`.ci/run` on a clean clon
 | Suppression on the model after trim | 66.67 dB | 68.00 dB | 70.08 dB | at least 45 dB, 52 dB at typical (stretch) | model | model |
 | Gain pair R2/R1 error of the drawn section, 30 mismatch samples | | | 0.115% | at most 0.3% | extracted | match |
 
-The active current is limited at typical only, and its fast_hot figure is given for information. It includes 25 uA for the reference buffer. The power-down current is limited at fast_hot, and its typical figure is given for information. The settle, output drive, feedback pole and model_band rows are the design's own, and the gain pair row belongs to the drawn section's own configuration. The noise, supply rejection and start-of-frame figures gate nothing.
+The active current is limited at typical only, and its fast_hot figure is given for information. It includes 30 uA for the reference buffer. The power-down current is limited at fast_hot, and its typical figure is given for information. The settle, output drive, feedback pole and model_band rows are the design's own, and the gain pair row belongs to the drawn section's own configuration. The noise, supply rejection and start-of-frame figures gate nothing.
 
 ![Suppression against frequency](suppression.png)
 
