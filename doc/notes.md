@@ -198,7 +198,7 @@ The bias is the first instance of the macro, of every bench and of the search de
 
 Every pole capacitor returns to VREFI, an on-chip copy of the VREF pin made by `spice/refbuf.spice`, and the hold switches hold each capacitor at VREFI. The pin feeds only the buffer's input, its tie switch and the mute switch of the input buffer. Returned straight to the pin, the capacitors' signal current needs a stiff reference: at typical a pin fed through 100 Ohm left 59.8 dB, through 1 kOhm 40.3 dB, and from a 100 kOhm divider with 470 nF 39.0 dB. Every macro bench now feeds VREF through 50 kOhm (the Thevenin source of a 100 kOhm divider) with 100 nF to VSS, and returns the output loads to an ideal VDD/2 of the system.
 
-The buffer is a twelfth two-stage amplifier as a unity follower. Its tail, input pair and mirror are those of the op-amp, so its first-stage gm is the same. The second stage has four source units and a 48/4 um driver at the mirror's current density (20 uA), against ten units in the op-amp, because its load is only the capacitor returns. It draws 29.99 uA at typical (its supply current in the supply bench's deck at commit d928667 with the four-unit stage, run by hand), the whole of its 30 uA budget, and the macro 701.9 uA against the 710 uA of the plan. The Miller capacitor is 54 x 54 um (4.38 pF), and the nulling resistor is an rppd of 0.5 x 48 um (about 24 kOhm). An enable from PDB feeds the local bias gates from `vbp` through a switch and clamps them to VDD when disabled, and clamps the second-stage gate to VSS, so that in power-down the output floats with no current. A transmission gate (4/1 and 8/1 um) then ties VREFI to the pin, so that the hold switches keep every capacitor at the pin's voltage.
+The buffer is a twelfth two-stage amplifier as a unity follower. Its tail, input pair and mirror are those of the op-amp, so its first-stage gm is the same. The second stage has four source units and a 48/4 um driver at the mirror's current density (20 uA), against ten units in the op-amp, because its load is only the capacitor returns. It draws 29.99 uA at typical (its own supply current, split out by hand in the supply bench's typical deck at commit 349d831), the whole of its 30 uA budget, and the macro 701.9 uA against the 710 uA of the plan. The Miller capacitor is 54 x 54 um (4.38 pF), and the nulling resistor is an rppd of 0.5 x 48 um (about 24 kOhm). An enable from PDB feeds the local bias gates from `vbp` through a switch and clamps them to VDD when disabled, and clamps the second-stage gate to VSS, so that in power-down the output floats with no current. A transmission gate (4/1 and 8/1 um) then ties VREFI to the pin, so that the hold switches keep every capacitor at the pin's voltage.
 
 Near the crossover the buffer's load is not the pole resistors. Each section's op-amp input rides on VREFI through its capacitor and carries the far end of the next pole resistor with it, so VREFI looks like 3.7 to 4.6 pF from 1 to 4.5 MHz when active, and like 3 to 12 kOhm in parallel with 10 to 22 pF in settle mode. The loop bench opens the buffer's loop in both modes, with both chains on VREFI.
 
@@ -218,7 +218,7 @@ The planted fault `refbuf_enable_from_pd` takes the buffer's enable from PDI in 
 | With the op-amp's nulling resistor (rhigh 1 x 4 um) the buffer had 49.0 degrees at typical. | With 15 uA in the second stage, 1/gm2 is about 7.3 kOhm, larger than the resistor, so the zero lay in the right half-plane. | A larger nulling resistor. |
 | No length of rhigh gave 60 degrees at every corner in both modes (12 um: 52.3 degrees in settle mode at fast_hot; 16 um and 20 um: 46.4 and 29.2 degrees active at slow_cold). | rhigh spreads 0.65 to 1.45 times over the corners, which moves the zero away from the output pole. An ideal 20 kOhm gave at least 69.9 degrees everywhere. | An rppd resistor, which spreads about 0.9 to 1.1 times (17.7, 19.4 and 21.2 kOhm at 0.5 x 38 um at fast_hot, typical and slow_cold). |
 | The tone bench stopped at 211 us with a time step too small on the VREF pin. | At the Schmitt trigger's edge at the end of the settle window the step was cut and did not recover. | The fixture's 100 nF was given the series resistance of a real capacitor (0.1 Ohm) and the pin its pad capacitance (1 pF). This alone did not hold over other draws; see the gmin failure under the wake run below. |
-| At the crossing ff_cold_high (ff, bcs, 3.6 V, -40 C) the settle-mode loop of the buffer had 56.5 degrees, against at least 60, with three source units (crossings run on the sources of eed5d17). | In settle mode the ten settle switches put about 3 kOhm on VREFI behind the pole capacitors. With 15 uA, gm2 times that load is near one, so the Miller pole splitting is weak, and the cold fast devices put the crossover highest. | Three attempts, each run on the buffer's two loops at the eight corners and crossings: the rppd nulling length from 36 to 84 um (best 61 degrees at the worst case, not held over the sweep's neighbours); the tie switch closed through settle (93 degrees, but the operating point of the macro then failed at VREF and was dropped); a weaker tie and a tail of one unit (about 60 degrees). A fourth source unit and a 48/4 um driver (20 uA) gave at least 62.4 degrees at every corner and crossing (loop bench, crossings run of the four-unit build). It costs 5 uA, and the buffer draws its whole 30 uA budget. |
+| At the crossing ff_cold_high (ff, bcs, 3.6 V, -40 C) the settle-mode loop of the buffer had 56.5 degrees, against at least 60, with three source units (crossings run on the sources of eed5d17). | In settle mode the ten settle switches put about 3 kOhm on VREFI behind the pole capacitors. With 15 uA, gm2 times that load is near one, so the Miller pole splitting is weak, and the cold fast devices put the crossover highest. | Three attempts, each run on the buffer's two loops at the eight corners and crossings: the rppd nulling length from 36 to 84 um (best 61 degrees at the worst case, not held over the sweep's neighbours); the tie switch closed through settle (93 degrees, but the operating point of the macro then failed at VREF and was dropped); a weaker tie and a tail of one unit (about 60 degrees). A fourth source unit and a 48/4 um driver (20 uA) gave at least 62.4 degrees at every corner and crossing (loop bench at the three corners and crossings run of the loop bench, both at commit 349d831). It costs 5 uA, and the buffer draws its whole 30 uA budget. |
 | At PD release VREFI jumps to about 2.58 V for about 0.3 us while the buffer starts (tone bench at typical, run by hand). | The tie switch opens before the buffer's second stage has current. | None needed: HOLD is released and the settle window starts at the same edge, so every capacitor is charged to its stage's level again before the input is reconnected (wake bench, 111.1 us at typical). |
 
 ## Wake run and the operating point
