@@ -375,3 +375,13 @@ The first build put the target at code 6 with a core resistor of 175 um. The tri
 | With the bias's own mismatch (2.3% sigma at ff, bcs, 27 C), 2 of 500 fast samples were reported 6.0 to 6.8% over target at code 0 in the review of the first build. | The target at code 6 left the fast side 7.2% of room, about three sigma of the bias mismatch. | Core resistor of 183 um and the target at code 7. The spread run of the old design (175 um, code 6, seeds 1 to 500 at ff, bcs, run by hand on the spread bench) did not reproduce the misses: its worst sample read 4.56% with the highest untrimmed current at 1.434. The same seeds read 3.05% worst on the new design. |
 | `benches/bias.sp` read its untrimmed, supply and active figures from fixed table positions of code 6. | The positions were written for the first target. | The deck reads them at `target`, set to 7. |
 | The comment of the core resistor gave 120 kOhm. | It was worked from UT ln 8 over 0.45 uA, not from the kit model. | The comment gives the value that the model reads (about 130 kOhm at 183 um with 56 mV across it). |
+
+## Distortion
+
+`make distortion` runs the whole macro from its active operating point with the tone on from time zero, and takes single-bin DFTs of I and Q over ten whole periods (`doc/distortion.md`).
+
+### Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first run (commit bc709b5, window from 15 ms) read a THD of Q of -72.8 dB at 300 Hz and -83.4 dB at 1 kHz at typical, and -65.2 and -78.4 dB at slow_cold, nearly the same from 50 to 500 mV. THD of I was -101.8 dB at 1 kHz. | A figure that does not move with level is not distortion. The tone's start leaves a decaying offset on Q with the time constant of section q1 (38.5 Hz, 4.1 ms at typical; 24 Hz, 6.6 ms at slow_cold), and over a rectangular window its leakage falls into every harmonic bin. A least-squares fit of the harmonics plus an offset decaying with a free time constant, run by hand on the same waveforms, found 4.10 and 6.67 ms and left Q at -101.1 and -104.0 dB at 1 kHz and 200 mV. | The window starts at 75 ms, 11 time constants of q1 at slow_cold. |
