@@ -33,35 +33,45 @@ The corner's params are written into the header, which the command benches inclu
 
 ## Results
 
-Two runs made the figures below, one bench at one case each. The first ran at commit `6ef9448` with section i1 as its schematic, and gave the startup, trim and wake figures. The second ran at commit `b0cec9e`, where every bench simulates the extracted netlist of section i1, and gave the sideband, loop, drive, settle and tone figures. The trim search ran at 27 C and 3.3 V on each case's process. It chose code 0 at ff_hot_low, ff_cold_high, ss_bcs and loads_to_vss_fast_hot, code 12 at ss_hot_low, ff_wcs and loads_to_vss_slow_cold, and code 6 at loads_to_vss_typical. Every row is met.
+The figures below come from one run of every bench but the noise and rejection benches at every case, at commit `bc709b5`, with `signoff sim crossings/crossings.toml sideband trim wake supply loop startup tone drive settle --samples 0 -j 5`. Section i1 is its extracted layout and every other block its schematic netlist. The trim search ran at 27 C and 3.3 V on each case's process. It chose code 1 at ff_hot_low, ff_cold_high, ss_bcs and loads_to_vss_fast_hot, code 13 at ss_hot_low, ff_wcs and loads_to_vss_slow_cold, and code 7 at loads_to_vss_typical.
 
 | Case | startup | trim | wake | sideband | loop, least margin | feedback pole over crossover | drive | settle |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_low | 1.88 us | 34.4 % at 85 C, not judged | 69.24 us | 71.09 dB | 72.79 deg | 7.54 | 67.0 uA | 0.08 mV |
-| ss_hot_low | 2.22 us | 38.2 % at 85 C, not judged | 81.43 us | 67.76 dB | 74.41 deg | 5.54 | 69.0 uA | 0.01 mV |
-| ff_cold_high | 1.99 us | 34.6 % at -40 C, not judged | 163.89 us | 66.70 dB | 71.81 deg | 6.83 | 32.5 uA | 0.14 mV |
-| ss_bcs | 1.90 us | 1.79 % | 104.03 us | 69.24 dB | 72.86 deg | 7.48 | 49.0 uA | 0.07 mV |
-| ff_wcs | 2.19 us | 0.85 % | 119.34 us | 67.84 dB | 73.86 deg | 5.01 | 50.5 uA | 0.11 mV |
-| loads_to_vss_typical | | | 111.72 us | 67.34 dB | | | | |
-| loads_to_vss_slow_cold | | | 165.03 us | 65.76 dB | | | | |
-| loads_to_vss_fast_hot | | | 81.63 us | 71.23 dB | | | | |
+| ff_hot_low | 1.98 us | not judged at 85 C | 68.69 us | 70.94 dB | 72.46 deg | 7.45 | 68.0 uA | 0.08 mV |
+| ss_hot_low | 2.21 us | not judged at 85 C | 82.95 us | 67.54 dB | 62.36 deg | 5.57 | 68.0 uA | 0.01 mV |
+| ff_cold_high | 2.08 us | not judged at -40 C | 161.72 us | 66.45 dB | 63.43 deg | 6.75 | 33.0 uA | 0.14 mV |
+| ss_bcs | 1.98 us | 0.44 % | 102.44 us | 68.93 dB | 72.54 deg | 7.39 | 49.5 uA | 0.07 mV |
+| ff_wcs | 2.22 us | 0.25 % | 120.40 us | 67.65 dB | 65.86 deg | 5.05 | 50.0 uA | 0.11 mV |
+| loads_to_vss_typical | | | stopped, see below | 67.09 dB | | | | |
+| loads_to_vss_slow_cold | | | 35000 us, missed | 65.46 dB | | | | |
+| loads_to_vss_fast_hot | | | 27388 us, missed | 71.07 dB | | | | |
 | limit | at most 100 us | at most 5 % at 27 C | at most 500 us | at least 45 dB | at least 60 deg | at least 5 | at least 30 uA | at most 2 mV |
 
-The tone bench at loads_to_vss_typical gave 71.55 dB against at least 45 dB. The untrimmed suppression at code 6 (before_db) lay between 65.33 and 70.96 dB over the eight cases.
+The least loop margins at ss_hot_low, ff_cold_high and ff_wcs are the reference buffer's: active at ss_hot_low (62.36 deg) and ff_wcs (65.86 deg), in settle mode at ff_cold_high (63.43 deg). Every other loop has at least 69.3 deg at every case. The untrimmed suppression (before_db) lay between 64.99 and 70.98 dB over the eight cases.
+
+The supply bench gave a power-down current of at most 6.85 nA (loads_to_vss_fast_hot) against at most 100 nA, and an active current of 700.9 uA at ss_bcs and 702.5 uA at ff_wcs, the two cases at 3.3 V and 27 C. The active current is stated at typical, so the hot and cold cases (467.9 to 962.9 uA) are not judged.
+
+Every case with the output loads on the system's VDD/2 meets every row. With the loads on VSS three figures miss, and they stand in the pending list:
+
+- the tone bench at loads_to_vss_typical reads 43.12 dB against at least 45 dB, and needs 15.9 ms after release to reach 45 dB in its sliding window, against 2.15 ms for the ideal network;
+- the wake bench reads 35 ms (the whole run) at loads_to_vss_slow_cold and 27.4 ms at loads_to_vss_fast_hot;
+- the wake bench at loads_to_vss_typical stopped at 161 us with a time step too small at the VREF node. On the sources of `eed5d17` (three source units in the reference buffer) the same case read 32.3 ms.
+
+The cause is the same for all three. In power-down each load draws current from the VREF pin through the tie switch, the hold switches and the section resistors; at loads_to_vss_fast_hot the held nodes sit near 0.8 V against a pin of 1.8 V, about 20 uA through the 50 kOhm feed. After release the pin recovers with its 5 ms time constant (50 kOhm and 100 nF), and every output follows. The datasheet's pin table returns the loads to the system's VDD/2; a load to VSS needs a stiffer VREF feed or a coupling capacitor.
 
 The trimmed current at 85 C and -40 C is off target by design. The bias is a weak-inversion beta multiplier on rhigh, so its current rises with temperature and lets the op-amp bandwidth follow the filter poles. The trim row is stated at 27 C only.
 
+An earlier run of every bench at every case, on the sources of `eed5d17`, gave the same figures within 0.4 dB, 2 us and 0.5 uA, except the reference buffer's settle-mode loop at ff_cold_high, which read 56.48 deg with three source units in its second stage. The fix is in the design notes, section "Reference buffer".
+
 ## Margins
 
-Every bcs case sits on code 0, the lowest code. At ss_bcs code 0 reads 4.911 uA, so the untrimmed current there can rise by only about 7 % more before the trim row is missed. Keep this in mind if the bias resistor or the trim units change.
+The bcs cases sit on code 1, one above the lowest code, and the wcs cases on code 13, two below the highest. Keep this in mind if the bias resistor or the trim units change.
 
-The feedback pole reads 5.01 times the crossover at ff_wcs, the least of all cases, because wcs resistors slow the feedback pole while fast devices raise the crossover. The drive reads 32.5 uA at ff_cold_high, where the cold bias current is lowest. Both hold their limits with little to spare.
-
-With section i1 as its schematic, the first run gave 56.10 to 62.40 dB of suppression, because the last pole unit of i1 had been shortened for its extracted capacitor node. The second run, on the extraction, gave the figures above.
+The feedback pole reads 5.05 times the crossover at ff_wcs, the least of all cases, because wcs resistors slow the feedback pole while fast devices raise the crossover. The drive reads 33.0 uA at ff_cold_high, where the cold bias current is lowest. Both hold their limits with little to spare.
 
 ## Loop gain with the loads on VSS
 
-The loop bench holds its own chain-end loads on VREF and does not read `loads_to_vss`, so its rows are limited to the first five cases. A check copy of `benches/loop.sp` with every chain-end load on VSS gave the following least phase margins, all set by the output section.
+The loop bench holds its own chain-end loads on VREF and does not read `loads_to_vss`, so its rows are limited to the first five cases. On the first build (before the reference buffer), a check copy of the loop bench with every chain-end load on VSS gave the following least phase margins, all set by the output section. It has not been repeated.
 
 | Corner | Loads on VREF | Loads on VSS | Limit | Result |
 |---|---|---|---|---|
@@ -77,7 +87,7 @@ At commit `decad12` the sideband and wake benches stopped at loads_to_vss_typica
 
 ## Not run
 
-- The supply bench at any crossing, and the trim bench at 3.0 V and 3.6 V for ss_bcs and ff_wcs.
+- The noise and rejection benches at any crossing, and the trim bench at 3.0 V and 3.6 V for ss_bcs and ff_wcs.
 - The tone bench at the five crossings of process, temperature and supply, and at loads_to_vss_slow_cold and loads_to_vss_fast_hot.
-- Startup, trim and wake on the extracted netlist of section i1 (the first run used its schematic).
+- The loop bench with the output loads on VSS, on the present build.
 - Mismatch samples at any crossing.
