@@ -50,7 +50,7 @@ The corners are tt at 3.3 V and 27 C (typical), ss with wcs resistors and capaci
 
 The seven planted faults of the two configurations were each caught on a printed figure in the same run: the start-up device left out (startup, 150 us), the settle timer capacitor ten times too large (wake, 1709 us at slow_cold), one settle switch with its gates tied off (settle, 18.36 mV), MUTE released at PD release (function, 40.32 dB at slow_cold), one unit capacitor of section q4 left out (model_band, 37.43 dB), the reference buffer's enable taken from PD (suppression, 0.33 to 0.42 dB) and one R2 unit of the drawn section left unconnected (gain_match, 25.14%).
 
-The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum, its limit and its source, together with the trim procedure, the wake-up timing, the noise, the supply rejection, the distortion, the model and its curves. Records of runs outside CI are kept in `doc/`: the long runs on the model (`doc/long_runs.md`), the distortion and level sweep (`doc/distortion.md`), the trim spread of the bias on 500 mismatch samples at each process extreme (`doc/trim_spread.md`, no sample over 5%) and the crossings (`doc/crossings.md`). The long runs and the crossings were made on the first build, before the reference buffer and the trim at code 7, and are not yet repeated.
+The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum, its limit and its source, together with the trim procedure, the wake-up timing, the noise, the supply rejection, the distortion, the model and its curves. Records of runs outside CI are kept in `doc/`: the long runs on the model (`doc/long_runs.md`), the distortion and level sweep (`doc/distortion.md`), the trim spread of the bias on 500 mismatch samples at each process extreme (`doc/trim_spread.md`, no sample over 5%) and the crossings (`doc/crossings.md`). The long runs and the distortion record ran at commit 8f2d723, and the crossings at commit bc709b5, whose circuits are those of the sign-off run above.
 
 ### Drawn section
 
@@ -87,7 +87,7 @@ Other targets are listed below.
 | `make layout` | draws section i1 and redraws `doc/section_layout.png` |
 | `make model` | compiles the Verilog-A model in `model/` with OpenVAF into `build/model/` |
 | `make long` | long-tone spectra and a 10000-sample Monte Carlo yield on the model, with spreads from 60 mismatch samples of the sections; writes `doc/long_runs.md` (about 25 minutes, outside CI) |
-| `make distortion` | harmonics of I and Q at 300 Hz and 1 kHz and a 1 kHz level sweep to 500 mV peak, at typical and slow_cold; writes `doc/distortion.md` (about 20 minutes, outside CI) |
+| `make distortion` | harmonics of I and Q at 300 Hz and 1 kHz and a 1 kHz level sweep to 500 mV peak, at typical and slow_cold; writes `doc/distortion.md` (about 30 minutes beside `make long`, outside CI) |
 | `make trim-spread` | the trim routine on the bias alone on 500 mismatch samples at ff and ss, 27 C, each supply; writes `doc/trim_spread.md` (about 26 minutes, outside CI) |
 | `make curves` | redraws the datasheet's curves in `doc/` from the last `signoff run` of the macro |
 

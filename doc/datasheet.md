@@ -54,6 +54,8 @@ The design poles below are those that `phoq/poles.py` placed and wrote into `spi
 
 The pin carries no DC current while the macro is active. Every pole capacitor returns to VREFI, so the capacitors' signal current, which would need a stiff reference (a pin fed through 1 kOhm left 40 dB), never reaches the pin. Every figure of this datasheet was taken with the pin fed through 50 kOhm (the Thevenin source of a 100 kOhm divider from VDD) with 100 nF to VSS. A pin ripple passes to I and Q as an input would, so filter VREF as well as a quiet supply needs (see supply rejection below).
 
+Return the output loads to the system's VDD/2, not to VSS. With 100 kOhm loads on VSS each output draws its load current in power-down from the VREF pin, through the tie and hold switches and the section resistors (the held nodes fall to about 0.8 V at fast_hot), and after release the pin recovers with its 5 ms time constant: the wake then took 27.4 to 35 ms and a 1 kHz tone through the release read 43.1 dB (crossings run at commit bc709b5, `doc/crossings.md`). Couple such a load through a capacitor; a stiffer VREF feed would shorten the recovery but was not run.
+
 The corners of the characteristics below are typical (tt devices, typical resistors and capacitors, 3.3 V, 27 C), slow_cold (ss devices, wcs resistors and capacitors, 3.0 V, -40 C) and fast_hot (ff devices, bcs resistors and capacitors, 3.6 V, 85 C).
 
 ## Trim
@@ -141,7 +143,7 @@ With VREF steady, a ripple on VDD reaches I and Q 72 dB down or more at 100 Hz a
 
 ### Distortion
 
-`make distortion` runs the whole macro from its active operating point with a tone through the 10 kOhm source, and reads the harmonics of I and Q over whole periods. `doc/distortion.md` holds the figures at 300 Hz and 1 kHz and the 1 kHz level sweep to 500 mV peak, at typical and slow_cold, with the commit of its run.
+`make distortion` runs the whole macro from its active operating point with a tone through the 10 kOhm source, and reads the harmonics of I and Q over whole periods. `doc/distortion.md` holds the figures at 300 Hz and 1 kHz and the 1 kHz level sweep to 500 mV peak, at typical and slow_cold, with the commit of its run. At 200 mV peak the THD of I and Q is -101.2 dB or less at typical and -103.1 dB or less at slow_cold, at both tones, and at 500 mV peak -91.1 dB and -92.5 dB (run at commit 8f2d723). The harmonics grow with the level, about 10 dB from 200 to 500 mV, mostly the second.
 
 ## Model
 
@@ -163,16 +165,16 @@ The figures below come from the model bench of the clean-clone run at commit 641
 
 The model reads 0.8 to 1.5 dB away from the transistors, because it leaves out the body capacitance spread along each pole resistor and gain pair, which gives each section a shape that no pole or gain can take. The fit leaves an rms error of 1e-4 to 3e-4 of each section's gain over the band. Without the reference buffer's impedance the model would read 0.36 dB higher at typical and 0.38 dB higher at slow_cold, and 0.17 dB lower at fast_hot.
 
-On the model of the first build (before the reference buffer and the trim at code 7), `make long` recorded the following at typical (`doc/long_runs.md`, run at commit c3a82a6). It has not been repeated on the present model.
+On the present model, with the reference buffer's impedance and the trim at code 7, `make long` recorded the following at typical (`doc/long_runs.md`, run at commit 8f2d723).
 
 | Figure | Value |
 |---|---|
-| Suppression from the spectrum of I + jQ, 1 s tones, 4-term Blackman-Harris window, 1 Hz bins | 70.69 dB at 300 Hz, 69.65 dB at 1 kHz, 69.72 dB at 3 kHz |
-| Yield at 45 dB, 10000 samples with the section spreads of 60 transistor mismatch samples | 99.94% (9994 of 10000) |
-| 0.1% and 50% points of the worst in-band suppression | 45.98 dB and 55.62 dB |
-| Worst drawn sample | 43.34 dB |
+| Suppression from the spectrum of I + jQ, 1 s tones, 4-term Blackman-Harris window, 1 Hz bins | 70.73 dB at 300 Hz, 69.62 dB at 1 kHz, 69.33 dB at 3 kHz |
+| Yield at 45 dB, 10000 samples with the section spreads of 60 transistor mismatch samples | 99.98% (9998 of 10000; Wilson 95% interval 99.93% to 99.99%) |
+| 0.1% and 50% points of the worst in-band suppression | 46.17 dB and 55.69 dB |
+| Worst drawn sample | 43.33 dB |
 
-The 60 mismatch samples on transistors, each on its own fit, read 49.38 dB at worst, and the 30 samples of the sideband bench 49.7 dB.
+The 60 mismatch samples on transistors of the same run, each on its own fit, read 49.19 dB at worst.
 
 ## Layout
 

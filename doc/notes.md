@@ -386,4 +386,4 @@ The first build put the target at code 6 with a core resistor of 175 um. The tri
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The first run (commit bc709b5, window from 15 ms) read a THD of Q of -72.8 dB at 300 Hz and -83.4 dB at 1 kHz at typical, and -65.2 and -78.4 dB at slow_cold, nearly the same from 50 to 500 mV. THD of I was -101.8 dB at 1 kHz. | A figure that does not move with level is not distortion. The tone's start leaves a decaying offset on Q with the time constant of section q1 (38.5 Hz, 4.1 ms at typical; 24 Hz, 6.6 ms at slow_cold), and over a rectangular window its leakage falls into every harmonic bin. A least-squares fit of the harmonics plus an offset decaying with a free time constant, run by hand on the same waveforms, found 4.10 and 6.67 ms and left Q at -101.1 and -104.0 dB at 1 kHz and 200 mV. | The window starts at 75 ms, 11 time constants of q1 at slow_cold. |
+| The first run (commit bc709b5, window from 15 ms) read a THD of Q of -72.8 dB at 300 Hz and -83.4 dB at 1 kHz at typical, and -65.2 and -78.4 dB at slow_cold, nearly the same from 50 to 500 mV. THD of I was -101.8 dB at 1 kHz. | A figure that does not move with level is not distortion. The tone's start leaves a decaying offset on Q with the time constant of section q1 (38.5 Hz, 4.1 ms at typical; 24 Hz, 6.6 ms at slow_cold), and over a rectangular window its leakage falls into every harmonic bin. A least-squares fit of the harmonics plus an offset decaying with a free time constant, run by hand on the same waveforms, found 4.10 and 6.67 ms and left Q at -101.1 and -104.0 dB at 1 kHz and 200 mV. | The window starts at 75 ms, 11 time constants of q1 at slow_cold. The run at commit 8f2d723 then read Q at -101.2 dB (typical) and -103.9 dB (slow_cold) at 1 kHz and 200 mV, within 0.1 dB of the fit, and Q's THD grows with level like I's. |
