@@ -16,7 +16,6 @@ vreference divider 0 dc {vdd/2}
 rreference divider vref 50k
 rdecoupling vref decoupling 0.1
 creference decoupling 0 100n
-cpad vref 0 1p
 
 * bias and its power-down buffers, active
 vpd pdsrc 0 dc 0

@@ -249,6 +249,7 @@ Note that the floating first stages are a property of the op-amp, not of the sim
 | The first breakpoint train took 18,053 points in 1.1 ms and 155 s. | Breakpoints 1 ps apart cut the step to a tenth of that gap. | Triangle marks every 2 us. |
 | Starting the first stages at VSS in every run raised the power-down current at fast_hot from 2.39 to 4.35 nA. | The tails charge from VSS through the 100 to 200 us of power-down before the supply bench reads it. | The plain operating point is tried first, and the nodes are started at VSS only when it fails. |
 | A failing plain attempt ran the whole 35 ms transient before it was judged. | The fallback ran first. | The fallback is switched off in every composed deck, so the run stops at the operating point. |
+| The clean-clone run at commit 1fc186a failed the planted fault timer_capacitor_ten_times: its wake run at typical stopped at 1.18 ms, at the end of the long settle window, with a time step too small at VREF. The crossings' wake run at loads_to_vss_typical stopped the same way at 161 us. | The fixture's 1 pF pad sat behind the decoupling capacitor's 0.1 Ohm, a pole near 1.6 THz, and at the reconnect edge the step control tried to resolve it. Without the pad both runs passed the edge, as they did with trtol at 1 or 3 (runs by hand on the failing decks); gmin 1e-12 passed too but brings back the drift above. | The pad is left out of the fixture and of the loop fixture; the 100 nF holds the pin at every frequency of interest. |
 | The startup bench failed at slow_cold once the fallback was refused. | Its PD release case started from the fallback. | The same retry path as the other power-down benches. |
 
 ## Output drive and settle
