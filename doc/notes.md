@@ -209,7 +209,7 @@ Near the crossover the buffer's load is not the pole resistors. Each section's o
 
 These come from the loop bench of the clean-clone run at commit 6410e5c (section i1 extracted, the rest schematic). The buffer costs 0.31 dB of worst in-band suppression at typical (67.113 to 66.801 dB, sideband bench at the same commit). In runs by hand on the model bench's macro deck, an ideal follower in place of its amplifier read 67.113 dB on the real pin network, and the real buffer on an ideal pin read 66.801 dB, so the loss is the buffer's closed-loop output impedance and the pin network costs nothing.
 
-The nulling resistor is large against the first stage: gm1 times (Rz - 1/gm2) is above one, so above the zero (about 1.5 MHz) the active loop gain stays on a plateau above 0 dB and crosses only where the output pole and the higher poles pull it down. At the crossing ss_hot_low (ss, wcs, 3.0 V, 85 C) the plateau is at +6 to +8 dB from 1.5 to 4 MHz and the crossover at 9.4 MHz, where the phase falls about 30 degrees an octave, so the 62.4 degrees there depend on the higher poles (crossings run at commit bc709b5). A smaller resistor removes the plateau but loses the settle-mode loop: over rppd lengths of 12 to 56 um with four source units, every length left one case under 60 degrees except 48 um (sweep of the buffer's two loop decks at the eight cases, run by hand). A tail of one unit with a 96/4 um driver, at 48 um, keeps the loop gain under +2 dB above the zero and gave at least 65.7 degrees over the eight cases in the loop bench, 25 uA, and the same suppression within 0.03 dB (runs by hand in a copy of commit bc709b5). Its tone run at typical stopped at the reconnect edge with a time step too small at VREF, as the wake run of loads_to_vss_typical does with the present buffer, and passed with gmin at 1e-12 or trtol at 1. It is not taken until that run is sound; the choice stays open for the drawn buffer, whose locked stability row it meets.
+The nulling resistor is large against the first stage: gm1 times (Rz - 1/gm2) is above one, so above the zero (about 1.5 MHz) the active loop gain stays on a plateau above 0 dB and crosses only where the output pole and the higher poles pull it down. At the crossing ss_hot_low (ss, wcs, 3.0 V, 85 C) the plateau is at +6 to +8 dB from 1.5 to 4 MHz and the crossover at 9.4 MHz, where the phase falls about 30 degrees an octave, so the 62.4 degrees there depend on the higher poles (crossings run at commit bc709b5). A smaller resistor removes the plateau but loses the settle-mode loop: over rppd lengths of 12 to 56 um with four source units, every length left one case under 60 degrees except 48 um (sweep of the buffer's two loop decks at the eight cases, run by hand). A tail of one unit with a 96/4 um driver, at 48 um, keeps the loop gain under +2 dB above the zero and gave at least 65.7 degrees over the eight cases in the loop bench, 25 uA, and the same suppression within 0.03 dB (runs by hand in a copy of commit bc709b5). Its tone run at typical stopped at the reconnect edge with a time step too small at VREF, and passed with gmin at 1e-12, trtol at 1 or 3, or without the pad capacitor that the fixture has since lost (see the wake run failures below). It was not rerun as a whole; the choice stays open for the drawn buffer, whose locked stability row it meets.
 
 The planted fault `refbuf_enable_from_pd` takes the buffer's enable from PDI in place of PDB, so the buffer is off while active and VREFI floats. The sideband bench then reads 0.33 to 0.42 dB over the three corners (fault run of the same clean-clone run).
 
@@ -249,7 +249,7 @@ Note that the floating first stages are a property of the op-amp, not of the sim
 | The first breakpoint train took 18,053 points in 1.1 ms and 155 s. | Breakpoints 1 ps apart cut the step to a tenth of that gap. | Triangle marks every 2 us. |
 | Starting the first stages at VSS in every run raised the power-down current at fast_hot from 2.39 to 4.35 nA. | The tails charge from VSS through the 100 to 200 us of power-down before the supply bench reads it. | The plain operating point is tried first, and the nodes are started at VSS only when it fails. |
 | A failing plain attempt ran the whole 35 ms transient before it was judged. | The fallback ran first. | The fallback is switched off in every composed deck, so the run stops at the operating point. |
-| The clean-clone run at commit 1fc186a failed the planted fault timer_capacitor_ten_times: its wake run at typical stopped at 1.18 ms, at the end of the long settle window, with a time step too small at VREF. The crossings' wake run at loads_to_vss_typical stopped the same way at 161 us. | The fixture's 1 pF pad sat behind the decoupling capacitor's 0.1 Ohm, a pole near 1.6 THz, and at the reconnect edge the step control tried to resolve it. Without the pad both runs passed the edge, as they did with trtol at 1 or 3 (runs by hand on the failing decks); gmin 1e-12 passed too but brings back the drift above. | The pad is left out of the fixture and of the loop fixture; the 100 nF holds the pin at every frequency of interest. |
+| The clean-clone run at commit 1fc186a failed the planted fault timer_capacitor_ten_times: its wake run at typical stopped at 1.18 ms, at the end of the long settle window, with a time step too small at VREF. The crossings' wake run at loads_to_vss_typical stopped the same way at 161 us. | The fixture's 1 pF pad sat behind the decoupling capacitor's 0.1 Ohm, a pole near 1.6 THz, and at the reconnect edge the step control tried to resolve it. Without the pad both runs passed the edge, as they did with trtol at 1 or 3 (runs by hand on the two failing decks, to 1.5 and 0.6 ms). | The pad is left out of the fixture and of the loop fixture; the 100 nF holds the pin at every frequency of interest. |
 | The startup bench failed at slow_cold once the fallback was refused. | Its PD release case started from the fallback. | The same retry path as the other power-down benches. |
 
 ## Output drive and settle
