@@ -19,38 +19,38 @@ The ten poles are placed for a band four times wider than the one used (150 Hz t
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` at commit `6410e5c`, which ran pytest (262 tests passed) and then `signoff run` on `signoff/phoq.toml` and on `signoff/section.toml`, in 12.2 minutes of wall time on 8 cores. Both configurations ended SIGNOFF PASS. In the macro benches section i1 is its extracted layout and every other block is its schematic netlist (transistors, kit resistors and capacitors, estimated wire loads). The VREF pin is fed through 50 kOhm with 100 nF to VSS, and the output loads return to an ideal VDD/2 of the system. Each bench first searches the trim code of its own part at 27 C and 3.3 V on the bias block alone, and runs at that code.
+Every figure below comes from one clean-clone run of `.ci/run` at commit `db1ef5a`, which ran pytest (262 tests passed) and then `signoff run` on `signoff/phoq.toml` and on `signoff/section.toml`, in 12.2 minutes of wall time on 8 cores. Both configurations ended SIGNOFF PASS. In the macro benches section i1 is its extracted layout and every other block is its schematic netlist (transistors, kit resistors and capacitors, estimated wire loads). The VREF pin is fed through 50 kOhm with 100 nF to VSS, and the output loads return to an ideal VDD/2 of the system. Each bench first searches the trim code of its own part at 27 C and 3.3 V on the bias block alone, and runs at that code.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Suppression after trim, AC | at least 45 dB | 66.80 dB | 65.20 dB | 70.84 dB | sideband |
-| Suppression before trim (code 7), AC | | 66.80 dB | 64.68 dB | 70.86 dB | sideband |
+| Suppression after trim, AC | at least 45 dB | 66.87 dB | 65.28 dB | 70.90 dB | sideband |
+| Suppression before trim (code 7), AC | | 66.87 dB | 64.79 dB | 70.89 dB | sideband |
 | Trim code chosen | | 7 | 13 | 1 | sideband |
-| Suppression, 1 kHz tone from PD release | at least 45 dB | 71.28 dB | 72.90 dB | 75.11 dB | tone |
-| Time from PD release until every later one-period window of the tone reads 45 dB | | 2250 us | 2750 us | 2350 us | tone |
+| Suppression, 1 kHz tone from PD release | at least 45 dB | 71.33 dB | 72.89 dB | 74.99 dB | tone |
+| Time from PD release until every later one-period window of the tone reads 45 dB | | 2250 us | 2700 us | 2350 us | tone |
 | Trimmed bias error, worst of 3.0, 3.3 and 3.6 V | at most 5% | 0.38% | 0.22% | 0.71% | trim |
-| Wake-up after PD release, 35 ms run | at most 500 us | 111.7 us | 166.6 us | 80.9 us | wake |
-| Least phase margin | at least 60 deg | 71.9 deg | 72.7 deg | 70.8 deg | loop |
-| Phase margin of the reference buffer, active and in settle mode | at least 60 deg | 87.3 and 74.6 deg | 90.8 and 77.7 deg | 81.9 and 70.8 deg | loop |
+| Wake-up after PD release, 35 ms run | at most 500 us | 111.7 us | 166.4 us | 80.9 us | wake |
+| Least phase margin | at least 60 deg | 73.0 deg | 73.4 deg | 72.4 deg | loop |
+| Phase margin of the reference buffer, active and in settle mode | at least 60 deg | 81.6 and 83.1 deg | 86.9 and 86.7 deg | 80.0 and 78.9 deg | loop |
 | Feedback pole over crossover, least | at least 5 | 5.92 | 5.06 | 7.43 | loop |
-| Bias start-up, worst case | at most 100 us | 2.10 us | 2.49 us | 1.92 us | startup |
+| Bias start-up, worst case | at most 100 us | 2.20 us | 2.53 us | 1.88 us | startup |
 | Settle error of the slowest section | at most 2 mV | 0.09 mV | 0.02 mV | 0.11 mV | settle |
 | Op-amp output drive, least of source and sink | at least 30 uA | 49.5 uA | 33.0 uA | 68.0 uA | drive |
-| Active supply current | at most 760 uA (typical) | 696.9 uA | | 954.6 uA | supply |
-| Power-down supply current | at most 100 nA (fast_hot) | 0.015 nA | | 2.47 nA | supply |
-| Suppression, 30 mismatch samples at typical | at least 40 dB | 49.64 dB worst (sample 7), 63.02 dB best | | | sideband |
-| Wake-up, 3 mismatch samples at typical | at most 500 us | 110.3 us worst, 106.9 us best | | | wake |
-| Model against transistors, worst in-band suppression | at most 2 dB | 1.20 dB | 1.48 dB | 0.76 dB | model |
-| Suppression on the model after trim | at least 45 dB (own row), 52 dB at typical (stretch) | 68.00 dB | 66.67 dB | 70.08 dB | model |
+| Active supply current | at most 760 uA (typical) | 701.9 uA | | 961.5 uA | supply |
+| Power-down supply current | at most 100 nA (fast_hot) | 0.015 nA | | 2.48 nA | supply |
+| Suppression, 30 mismatch samples at typical | at least 40 dB | 49.59 dB worst (sample 23), 70.50 dB best | | | sideband |
+| Wake-up, 3 mismatch samples at typical | at most 500 us | 110.3 us worst, 107.8 us best | | | wake |
+| Model against transistors, worst in-band suppression | at most 2 dB | 1.21 dB | 1.49 dB | 0.86 dB | model |
+| Suppression on the model after trim | at least 45 dB (own row), 52 dB at typical (stretch) | 68.08 dB | 66.76 dB | 70.04 dB | model |
 | Dynamic range against 200 mV peak, 300 Hz to 3 kHz | 67 dB goal (stretch) | 72.45 dB | 73.75 dB | 71.68 dB | noise |
 | Supply rejection at I and Q, 100 Hz and 1 kHz, least, VREF steady | | 79.2 dB | 78.4 dB | 71.7 dB | rejection |
 | Same, VREF following VDD through its divider | | 10.6 dB | 10.5 dB | 10.6 dB | rejection |
 
 The corners are tt at 3.3 V and 27 C (typical), ss with wcs resistors and capacitors at 3.0 V and -40 C (slow_cold), and ff with bcs resistors and capacitors at 3.6 V and 85 C (fast_hot). The settle, drive, feedback pole and model_band rows are the project's own, and the dynamic range, supply rejection and release time are printed rows that gate nothing. The active current at fast_hot is printed for information only, because the specification states it at typical. The active current at typical includes the 30 uA of the reference buffer, within the 710 uA that the design allows while the op-amp keeps its class-A output.
 
-The seven planted faults of the two configurations were each caught on a printed figure in the same run: the start-up device left out (startup, 150 us), the settle timer capacitor ten times too large (wake, 1709 us at slow_cold), one settle switch with its gates tied off (settle, 18.36 mV), MUTE released at PD release (function, 40.32 dB at slow_cold), one unit capacitor of section q4 left out (model_band, 37.43 dB), the reference buffer's enable taken from PD (suppression, 0.33 to 0.42 dB) and one R2 unit of the drawn section left unconnected (gain_match, 25.14%).
+The seven planted faults of the two configurations were each caught on a printed figure in the same run: the start-up device left out (startup, 150 us), the settle timer capacitor ten times too large (wake, 1711 us at slow_cold), one settle switch with its gates tied off (settle, 18.36 mV), MUTE released at PD release (function, 40.32 dB at slow_cold), one unit capacitor of section q4 left out (model_band, 37.43 dB), the reference buffer's enable taken from PD (suppression, 0.32 to 0.42 dB) and one R2 unit of the drawn section left unconnected (gain_match, 25.14%).
 
-The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum, its limit and its source, together with the trim procedure, the wake-up timing, the noise, the supply rejection, the distortion, the model and its curves. Records of runs outside CI are kept in `doc/`: the long runs on the model (`doc/long_runs.md`), the distortion and level sweep (`doc/distortion.md`), the trim spread of the bias on 500 mismatch samples at each process extreme (`doc/trim_spread.md`, no sample over 5%) and the crossings (`doc/crossings.md`). The long runs and the distortion record ran at commit 8f2d723, and the crossings at commit bc709b5, whose circuits are those of the sign-off run above.
+The datasheet, `doc/datasheet.md`, gives every figure with its minimum, typical and maximum, its limit and its source, together with the trim procedure, the wake-up timing, the noise, the supply rejection, the distortion, the model and its curves. Records of runs outside CI are kept in `doc/`: the long runs on the model (`doc/long_runs.md`), the distortion and level sweep (`doc/distortion.md`), the trim spread of the bias on 500 mismatch samples at each process extreme (`doc/trim_spread.md`, no sample over 5%) and the crossings (`doc/crossings.md`). The long runs and the distortion record ran at commit 8f2d723, and the crossings at commit bc709b5. Their decks differ from those of the sign-off run above only by a 1 pF pad capacitor on the VREF pin, which the fixture has since lost.
 
 ### Drawn section
 

@@ -42,7 +42,7 @@ The figures below come from one run of every bench but the noise and rejection b
 | ff_cold_high | 2.08 us | not judged at -40 C | 161.72 us | 66.45 dB | 63.43 deg | 6.75 | 33.0 uA | 0.14 mV |
 | ss_bcs | 1.98 us | 0.44 % | 102.44 us | 68.93 dB | 72.54 deg | 7.39 | 49.5 uA | 0.07 mV |
 | ff_wcs | 2.22 us | 0.25 % | 120.40 us | 67.65 dB | 65.86 deg | 5.05 | 50.0 uA | 0.11 mV |
-| loads_to_vss_typical | | | stopped, see below | 67.09 dB | | | | |
+| loads_to_vss_typical | | | 32336 us, missed, see below | 67.09 dB | | | | |
 | loads_to_vss_slow_cold | | | 35000 us, missed | 65.46 dB | | | | |
 | loads_to_vss_fast_hot | | | 27388 us, missed | 71.07 dB | | | | |
 | limit | at most 100 us | at most 5 % at 27 C | at most 500 us | at least 45 dB | at least 60 deg | at least 5 | at least 30 uA | at most 2 mV |
@@ -55,7 +55,7 @@ Every case with the output loads on the system's VDD/2 meets every row. With the
 
 - the tone bench at loads_to_vss_typical reads 43.12 dB against at least 45 dB, and needs 15.9 ms after release to reach 45 dB in its sliding window, against 2.15 ms for the ideal network;
 - the wake bench reads 35 ms (the whole run) at loads_to_vss_slow_cold and 27.4 ms at loads_to_vss_fast_hot;
-- the wake bench at loads_to_vss_typical stopped at 161 us with a time step too small at the VREF node. On the sources of `eed5d17` (three source units in the reference buffer) the same case read 32.3 ms.
+- the wake bench at loads_to_vss_typical stopped at 161 us in this run, with a time step too small at the VREF node. The fixture has since lost the pin's pad capacitor (design notes, section "Wake run and the operating point"), and the wake and tone benches at that case, run again at commit `db1ef5a`, read 32336 us and 43.12 dB.
 
 The cause is the same for all three. In power-down each load draws current from the VREF pin through the tie switch, the hold switches and the section resistors; at loads_to_vss_fast_hot the held nodes sit near 0.8 V against a pin of 1.8 V, about 20 uA through the 50 kOhm feed. After release the pin recovers with its 5 ms time constant (50 kOhm and 100 nF), and every output follows. The datasheet's pin table returns the loads to the system's VDD/2; a load to VSS needs a stiffer VREF feed or a coupling capacitor.
 

@@ -74,14 +74,14 @@ The trim sets the bias current, and with it the op-amp bandwidth, to its target 
 
 While PD is high every bias leg is off, the reference buffer is off and a switch ties VREFI to the VREF pin, each pole capacitor is held at VREFI by its hold switch, and the buffer input is switched from IN to VREF (MUTE). When you release PD the bias starts within a few microseconds, HOLD opens, and a settle window of about 110 us at typical begins. During the window SETTLE closes a switch across every pole resistor, so that each capacitor charges to its own stage's DC level through tens of kilohms, op-amp offsets included, while the input stays muted. At the end of the window the settle switches open and IN is reconnected.
 
-The times below come from the wake bench of the clean-clone run at commit 6410e5c, with section i1 extracted. The run lasts 35 ms after release, five time constants of the slowest pole at slow_cold, so an output that drifts out of its band late would be seen.
+The times below come from the wake bench of the clean-clone run at commit db1ef5a, with section i1 extracted. The run lasts 35 ms after release, five time constants of the slowest pole at slow_cold, so an output that drifts out of its band late would be seen.
 
 | Phase | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Bias within 5% of its current, from PD release | 2.04 us | 2.54 us | 1.88 us |
-| SETTLE falls, from PD release | 111.7 us | 166.6 us | 80.8 us |
-| Every output within 5 mV, from PD release | 111.7 us | 166.6 us | 80.9 us |
-| Largest excursion of any output from its operating point, 1 ms to 35 ms | 0.19 mV | 0.11 mV | 0.23 mV |
+| Bias within 5% of its current, from PD release | 2.03 us | 2.55 us | 1.88 us |
+| SETTLE falls, from PD release | 111.7 us | 166.4 us | 80.8 us |
+| Every output within 5 mV, from PD release | 111.7 us | 166.4 us | 80.9 us |
+| Largest excursion of any output from its operating point, 1 ms to 35 ms | 0.29 mV | 0.11 mV | 0.23 mV |
 
 ### Start of a frame
 
@@ -89,8 +89,8 @@ A receiver plans its frame by the time from PD release until the outputs can be 
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| MUTE falls and IN is connected, from PD release | 111.7 us | 166.5 us | 80.1 us |
-| Every later window at least 45 dB, from PD release | 2250 us | 2750 us | 2350 us |
+| MUTE falls and IN is connected, from PD release | 111.5 us | 166.3 us | 80.2 us |
+| Every later window at least 45 dB, from PD release | 2250 us | 2700 us | 2350 us |
 | Ideal network at the corner's RC, from the tone coming on, same phase | 2150 us | 2550 us | 2200 us |
 | Ideal network, worst of 12 phases of the tone | 3650 us | 3950 us | 3300 us |
 
@@ -100,24 +100,24 @@ Plan a frame by the worst phase. The fall of MUTE plus the ideal network's worst
 
 ## Electrical characteristics
 
-Every figure below comes from one run of `make check` (`.ci/run` on a clean clone) at commit 6410e5c, unless its row says otherwise. Minimum and maximum are taken over the three corners, and typical is the typical corner. The source column says what was simulated: extracted means section i1 from its drawn layout with every other block as its schematic netlist (transistors, kit resistors and capacitors, estimated wire loads), schematic means schematic netlists alone, and model means the Verilog-A model.
+Every figure below comes from one run of `make check` (`.ci/run` on a clean clone) at commit db1ef5a, unless its row says otherwise. Minimum and maximum are taken over the three corners, and typical is the typical corner. The source column says what was simulated: extracted means section i1 from its drawn layout with every other block as its schematic netlist (transistors, kit resistors and capacitors, estimated wire loads), schematic means schematic netlists alone, and model means the Verilog-A model.
 
 | Parameter | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| Opposite-sideband suppression, 300 Hz to 3 kHz, after trim | 65.20 dB | 66.80 dB | 70.84 dB | at least 45 dB | extracted | sideband |
-| Same, before trim (code 7) | 64.68 dB | 66.80 dB | 70.86 dB | | extracted | sideband |
-| Same, 30 mismatch samples at typical after trim | 49.64 dB | | 63.02 dB | at least 40 dB | extracted | sideband |
-| Suppression of a 1 kHz tone of 200 mV peak, from PD release | 71.28 dB | 71.28 dB | 75.11 dB | at least 45 dB | extracted | tone |
+| Opposite-sideband suppression, 300 Hz to 3 kHz, after trim | 65.28 dB | 66.87 dB | 70.90 dB | at least 45 dB | extracted | sideband |
+| Same, before trim (code 7) | 64.79 dB | 66.87 dB | 70.89 dB | | extracted | sideband |
+| Same, 30 mismatch samples at typical after trim | 49.59 dB | | 70.50 dB | at least 40 dB | extracted | sideband |
+| Suppression of a 1 kHz tone of 200 mV peak, from PD release | 71.33 dB | 71.33 dB | 74.99 dB | at least 45 dB | extracted | tone |
 | Trimmed bias current error at 27 C, 3.0 to 3.6 V | 0.07% | 0.30% | 0.71% | at most 5% | schematic | trim |
 | Sense current at the chosen code, 27 C and 3.3 V | 4.968 uA | 4.985 uA | 4.993 uA | | schematic | trim |
-| Wake-up, every output within 5 mV of its settled value after PD release | 80.9 us | 111.7 us | 166.6 us | at most 500 us | extracted | wake |
-| Same, 3 mismatch samples at typical | 106.9 us | | 110.3 us | at most 500 us | extracted | wake |
-| Bias start-up after a supply ramp or PD release | 1.92 us | 2.10 us | 2.49 us | at most 100 us | schematic | startup |
+| Wake-up, every output within 5 mV of its settled value after PD release | 80.9 us | 111.7 us | 166.4 us | at most 500 us | extracted | wake |
+| Same, 3 mismatch samples at typical | 107.8 us | | 110.3 us | at most 500 us | extracted | wake |
+| Bias start-up after a supply ramp or PD release | 1.88 us | 2.20 us | 2.53 us | at most 100 us | schematic | startup |
 | Settle error of the slowest section at the end of its window | 0.02 mV | 0.09 mV | 0.11 mV | at most 2 mV | schematic | settle |
-| Active supply current, input at mid-rail | | 696.9 uA | 954.6 uA | at most 760 uA at typical | extracted | supply |
-| Power-down supply current | | 0.015 nA | 2.47 nA | at most 100 nA at fast_hot | extracted | supply |
-| Least phase margin of the op-amp loops | 70.8 deg | 71.9 deg | 72.7 deg | at least 60 deg | extracted | loop |
-| Phase margin of the reference buffer, settle mode (the lesser of its two loads) | 70.8 deg | 74.6 deg | 77.7 deg | at least 60 deg | extracted | loop |
+| Active supply current, input at mid-rail | | 701.9 uA | 961.5 uA | at most 760 uA at typical | extracted | supply |
+| Power-down supply current | | 0.015 nA | 2.48 nA | at most 100 nA at fast_hot | extracted | supply |
+| Least phase margin of the op-amp loops | 72.4 deg | 73.0 deg | 73.4 deg | at least 60 deg | extracted | loop |
+| Phase margin of the reference buffer, the lesser of active and settle mode | 78.9 deg | 81.6 deg | 86.7 deg | at least 60 deg | extracted | loop |
 | Feedback pole of the gain pair over the crossover | 5.06 | 5.92 | 7.43 | at least 5 | extracted | loop |
 | Op-amp output drive, least of source and sink at VREF plus and minus 200 mV | 33.0 uA | 49.5 uA | 68.0 uA | at least 30 uA | schematic | drive |
 | Output noise density at 1 kHz, noisier of I and Q | 618 nV/rtHz | 718 nV/rtHz | 767 nV/rtHz | | extracted | noise |
@@ -125,8 +125,8 @@ Every figure below comes from one run of `make check` (`.ci/run` on a clean clon
 | Dynamic range against 200 mV peak, 300 Hz to 3 kHz | 71.68 dB | 72.45 dB | 73.75 dB | 67 dB goal | extracted | noise |
 | Supply rejection at I and Q, least of 100 Hz and 1 kHz, VREF steady | 71.7 dB | 79.2 dB | 79.2 dB | | extracted | rejection |
 | Same, VREF following VDD through its 100 kOhm divider and 100 nF | 10.5 dB | 10.6 dB | 10.6 dB | | extracted | rejection |
-| Model against transistors, worst in-band suppression | 0.76 dB | 1.20 dB | 1.48 dB | at most 2 dB | model and extracted | model |
-| Suppression on the model after trim | 66.67 dB | 68.00 dB | 70.08 dB | at least 45 dB, 52 dB at typical (stretch) | model | model |
+| Model against transistors, worst in-band suppression | 0.86 dB | 1.21 dB | 1.49 dB | at most 2 dB | model and extracted | model |
+| Suppression on the model after trim | 66.76 dB | 68.08 dB | 70.04 dB | at least 45 dB, 52 dB at typical (stretch) | model | model |
 | Gain pair R2/R1 error of the drawn section, 30 mismatch samples | | | 0.115% | at most 0.3% | extracted | match |
 
 The active current is limited at typical only, and its fast_hot figure is given for information. It includes 30 uA for the reference buffer. The power-down current is limited at fast_hot, and its typical figure is given for information. The settle, output drive, feedback pole and model_band rows are the design's own, and the gain pair row belongs to the drawn section's own configuration. The noise, supply rejection and start-of-frame figures gate nothing.
@@ -151,19 +151,19 @@ The Verilog-A model in `model/` is for system simulation and for records too lon
 
 The parameters come from transistor runs at the corner and trim code of interest, which `python3 -m phoq.model` makes under `signoff`. It reads A0 and GBW from the open-loop AC of one op-amp, then fits the pole and gain of every section by complex least squares to that section's own AC from 300 Hz to 3 kHz, with the op-amp's closed-loop factor inside the fitted form. It fits the reference buffer's output impedance, from an AC current into VREFI of the buffer as drawn in the schematic, over the same band. The model is linear and has no power-down, hold or settle path, so it cannot stand in for the wake-up, supply or start-up figures.
 
-The figures below come from the model bench of the clean-clone run at commit 6410e5c, with section i1 extracted in the transistor runs.
+The figures below come from the model bench of the clean-clone run at commit db1ef5a, with section i1 extracted in the transistor runs.
 
 | Figure | slow_cold | typical | fast_hot | Limit |
 |---|---|---|---|---|
 | Trim code | 13 | 7 | 1 | |
 | Op-amp A0, loaded by two gain pairs | 79.8 dB | 77.1 dB | 73.5 dB | |
 | Op-amp GBW | 1.733 MHz | 2.114 MHz | 2.513 MHz | |
-| Reference buffer output impedance | 17.94 Ohm and 711.5 uH | 17.12 Ohm and 489.2 uH | 17.21 Ohm and 362.2 uH | |
-| Worst suppression, transistors (extracted) | 65.20 dB | 66.80 dB | 70.84 dB | at least 45 dB |
-| Worst suppression, model | 66.67 dB | 68.00 dB | 70.08 dB | at least 45 dB (model_band), 52 dB at typical (stretch) |
-| Model against transistors | 1.48 dB | 1.20 dB | 0.76 dB | at most 2 dB |
+| Reference buffer output impedance | 13.45 Ohm and 547.3 uH | 12.84 Ohm and 377.4 uH | 12.91 Ohm and 280.5 uH | |
+| Worst suppression, transistors (extracted) | 65.28 dB | 66.87 dB | 70.90 dB | at least 45 dB |
+| Worst suppression, model | 66.76 dB | 68.08 dB | 70.04 dB | at least 45 dB (model_band), 52 dB at typical (stretch) |
+| Model against transistors | 1.49 dB | 1.21 dB | 0.86 dB | at most 2 dB |
 
-The model reads 0.8 to 1.5 dB away from the transistors, because it leaves out the body capacitance spread along each pole resistor and gain pair, which gives each section a shape that no pole or gain can take. The fit leaves an rms error of 1e-4 to 3e-4 of each section's gain over the band. Without the reference buffer's impedance the model would read 0.36 dB higher at typical and 0.38 dB higher at slow_cold, and 0.17 dB lower at fast_hot.
+The model reads 0.9 to 1.5 dB away from the transistors, because it leaves out the body capacitance spread along each pole resistor and gain pair, which gives each section a shape that no pole or gain can take. The fit leaves an rms error of 1e-4 to 3e-4 of each section's gain over the band. Without the reference buffer's impedance the model read 0.36 dB higher at typical and 0.38 dB higher at slow_cold, and 0.17 dB lower at fast_hot, with the buffer's three-unit second stage of commit 6410e5c; this was not run again.
 
 On the present model, with the reference buffer's impedance and the trim at code 7, `make long` recorded the following at typical (`doc/long_runs.md`, run at commit 8f2d723).
 
@@ -186,20 +186,20 @@ Section i1 is drawn from the kit's PCells, 568.2 x 297.8 um, with its op-amp, it
 
 | Run | What it made |
 |---|---|
-| `.ci/run` on a clean clone at commit 6410e5c: pytest (262 tests passed), then `signoff run` on `signoff/phoq.toml` and `signoff/section.toml`, 12.2 minutes on 8 cores | every figure of the electrical characteristics, the wake-up, start-of-frame, noise and model tables, and the curves (`make curves` on its run folders). Both configurations ended SIGNOFF PASS, and the seven planted faults were each caught. |
+| `.ci/run` on a clean clone at commit db1ef5a: pytest (262 tests passed), then `signoff run` on `signoff/phoq.toml` and `signoff/section.toml`, 12.2 minutes on 8 cores | every figure of the electrical characteristics, the wake-up, start-of-frame, noise and model tables, and the curves (`make curves` on its run folders). Both configurations ended SIGNOFF PASS, and the seven planted faults were each caught. |
 | `make trim-spread` at commit a239b5d | the trim spread of the bias (`doc/trim_spread.md`) |
-| `make distortion` | the distortion and level sweep (`doc/distortion.md`, with its commit) |
-| `make long` at commit c3a82a6, at typical, on the first build | the spectra and the yield of the model (`doc/long_runs.md`) |
-| `signoff sim crossings/crossings.toml` at each crossing | the crossings of process, supply and temperature and the output loads returned to VSS (`doc/crossings.md`, with its commits) |
+| `make distortion` at commit 8f2d723 | the distortion and level sweep (`doc/distortion.md`) |
+| `make long` at commit 8f2d723, at typical | the spectra and the yield of the model (`doc/long_runs.md`) |
+| `signoff sim crossings/crossings.toml` at each crossing, at commit bc709b5, and at loads_to_vss_typical again at db1ef5a | the crossings of process, supply and temperature and the output loads returned to VSS (`doc/crossings.md`) |
 
 The planted faults of that run, and the figure that caught each, are listed below.
 
 | Fault | Caught by |
 |---|---|
 | start-up device left out | startup, 150 us against at most 100 us |
-| settle timer capacitor ten times too large | wake, 1709 us at slow_cold against at most 500 us |
+| settle timer capacitor ten times too large | wake, 1711 us at slow_cold against at most 500 us |
 | one settle switch with its gates tied off | settle, 18.36 mV against at most 2 mV |
 | MUTE released at PD release instead of at the end of settle | function (tone), 40.32 dB at slow_cold against at least 45 dB |
 | one of the 37 unit capacitors of section q4 left out | model_band, 37.43 dB against at least 45 dB |
-| the reference buffer's enable taken from PD instead of its complement | suppression, 0.33 dB at fast_hot (0.33 to 0.42 dB) against at least 45 dB |
+| the reference buffer's enable taken from PD instead of its complement | suppression, 0.32 dB at fast_hot (0.32 to 0.42 dB) against at least 45 dB |
 | one R2 unit of the drawn section left unconnected | gain_match of the drawn section, 25.14% against at most 0.3% |

@@ -204,14 +204,14 @@ Near the crossover the buffer's load is not the pole resistors. Each section's o
 
 | Loop bench, phase margin | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| reference buffer, active | 87.34 deg | 90.83 deg | 81.90 deg |
-| reference buffer, settle mode | 74.60 deg | 77.71 deg | 70.78 deg |
+| reference buffer, active | 81.56 deg | 86.89 deg | 80.04 deg |
+| reference buffer, settle mode | 83.10 deg | 86.70 deg | 78.87 deg |
 
-These come from the loop bench of the clean-clone run at commit 6410e5c (section i1 extracted, the rest schematic). The buffer costs 0.31 dB of worst in-band suppression at typical (67.113 to 66.801 dB, sideband bench at the same commit). In runs by hand on the model bench's macro deck, an ideal follower in place of its amplifier read 67.113 dB on the real pin network, and the real buffer on an ideal pin read 66.801 dB, so the loss is the buffer's closed-loop output impedance and the pin network costs nothing.
+These come from the loop bench of the clean-clone run at commit db1ef5a (section i1 extracted, the rest schematic). With the three-unit second stage of commit 6410e5c the buffer cost 0.31 dB of worst in-band suppression at typical (67.113 to 66.801 dB, sideband bench at the same commit). In runs by hand on the model bench's macro deck, an ideal follower in place of its amplifier read 67.113 dB on the real pin network, and the real buffer on an ideal pin read 66.801 dB, so the loss is the buffer's closed-loop output impedance and the pin network costs nothing.
 
 The nulling resistor is large against the first stage: gm1 times (Rz - 1/gm2) is above one, so above the zero (about 1.5 MHz) the active loop gain stays on a plateau above 0 dB and crosses only where the output pole and the higher poles pull it down. At the crossing ss_hot_low (ss, wcs, 3.0 V, 85 C) the plateau is at +6 to +8 dB from 1.5 to 4 MHz and the crossover at 9.4 MHz, where the phase falls about 30 degrees an octave, so the 62.4 degrees there depend on the higher poles (crossings run at commit bc709b5). A smaller resistor removes the plateau but loses the settle-mode loop: over rppd lengths of 12 to 56 um with four source units, every length left one case under 60 degrees except 48 um (sweep of the buffer's two loop decks at the eight cases, run by hand). A tail of one unit with a 96/4 um driver, at 48 um, keeps the loop gain under +2 dB above the zero and gave at least 65.7 degrees over the eight cases in the loop bench, 25 uA, and the same suppression within 0.03 dB (runs by hand in a copy of commit bc709b5). Its tone run at typical stopped at the reconnect edge with a time step too small at VREF, and passed with gmin at 1e-12, trtol at 1 or 3, or without the pad capacitor that the fixture has since lost (see the wake run failures below). It was not rerun as a whole; the choice stays open for the drawn buffer, whose locked stability row it meets.
 
-The planted fault `refbuf_enable_from_pd` takes the buffer's enable from PDI in place of PDB, so the buffer is off while active and VREFI floats. The sideband bench then reads 0.33 to 0.42 dB over the three corners (fault run of the same clean-clone run).
+The planted fault `refbuf_enable_from_pd` takes the buffer's enable from PDI in place of PDB, so the buffer is off while active and VREFI floats. The sideband bench then reads 0.32 to 0.42 dB over the three corners (fault run of the clean-clone run at commit db1ef5a).
 
 ### Failures met
 
@@ -219,7 +219,7 @@ The planted fault `refbuf_enable_from_pd` takes the buffer's enable from PDI in 
 |---|---|---|
 | With the op-amp's nulling resistor (rhigh 1 x 4 um) the buffer had 49.0 degrees at typical. | With 15 uA in the second stage, 1/gm2 is about 7.3 kOhm, larger than the resistor, so the zero lay in the right half-plane. | A larger nulling resistor. |
 | No length of rhigh gave 60 degrees at every corner in both modes (12 um: 52.3 degrees in settle mode at fast_hot; 16 um and 20 um: 46.4 and 29.2 degrees active at slow_cold). | rhigh spreads 0.65 to 1.45 times over the corners, which moves the zero away from the output pole. An ideal 20 kOhm gave at least 69.9 degrees everywhere. | An rppd resistor, which spreads about 0.9 to 1.1 times (17.7, 19.4 and 21.2 kOhm at 0.5 x 38 um at fast_hot, typical and slow_cold). |
-| The tone bench stopped at 211 us with a time step too small on the VREF pin. | At the Schmitt trigger's edge at the end of the settle window the step was cut and did not recover. | The fixture's 100 nF was given the series resistance of a real capacitor (0.1 Ohm) and the pin its pad capacitance (1 pF). This alone did not hold over other draws; see the gmin failure under the wake run below. |
+| The tone bench stopped at 211 us with a time step too small on the VREF pin. | At the Schmitt trigger's edge at the end of the settle window the step was cut and did not recover. | The fixture's 100 nF was given the series resistance of a real capacitor (0.1 Ohm) and the pin its pad capacitance (1 pF). This alone did not hold over other draws; see the gmin failure under the wake run below, where the pad was later removed again. |
 | At the crossing ff_cold_high (ff, bcs, 3.6 V, -40 C) the settle-mode loop of the buffer had 56.5 degrees, against at least 60, with three source units (crossings run on the sources of eed5d17). | In settle mode the ten settle switches put about 3 kOhm on VREFI behind the pole capacitors. With 15 uA, gm2 times that load is near one, so the Miller pole splitting is weak, and the cold fast devices put the crossover highest. | Three attempts, each run on the buffer's two loops at the eight corners and crossings: the rppd nulling length from 36 to 84 um (best 61 degrees at the worst case, not held over the sweep's neighbours); the tie switch closed through settle (93 degrees, but the operating point of the macro then failed at VREF and was dropped); a weaker tie and a tail of one unit (about 60 degrees). A fourth source unit and a 48/4 um driver (20 uA) gave at least 62.4 degrees at every corner and crossing (loop bench at the three corners and crossings run of the loop bench, both at commit 349d831). It costs 5 uA, and the buffer draws its whole 30 uA budget. |
 | At PD release VREFI jumps to about 2.58 V for about 0.3 us while the buffer starts (tone bench at typical, run by hand). | The tie switch opens before the buffer's second stage has current. | None needed: HOLD is released and the settle window starts at the same edge, so every capacitor is charged to its stage's level again before the input is reconnected (wake bench, 111.1 us at typical). |
 
@@ -359,7 +359,7 @@ These come from `signoff sim signoff/phoq.toml model` at each corner (commit 1bf
 
 ## Trim range
 
-In the first build fast_hot chose code 0, the lowest code, at 4.900 uA (2.0% under the target), and a part whose bias ran faster than that corner had no lower code. With the target at code 7, fast_hot chooses code 1 and slow_cold code 13, and the trim row holds at 0.56 to 0.71% and 0.07 to 0.22% (clean-clone run at commit 6410e5c). The 30 mismatch samples at typical chose codes 6 to 9.
+In the first build fast_hot chose code 0, the lowest code, at 4.900 uA (2.0% under the target), and a part whose bias ran faster than that corner had no lower code. With the target at code 7, fast_hot chooses code 1 and slow_cold code 13, and the trim row holds at 0.56 to 0.71% and 0.07 to 0.22% (clean-clone run at commit db1ef5a). The 30 mismatch samples at typical chose codes 6 to 9.
 
 The first build put the target at code 6 with a core resistor of 175 um. The trim then covered untrimmed currents of 0.674 to 1.444 times the target, and fast_hot sat at 1.346, so the fast side had only 7.2% of room against 17.7% on the slow side. The core resistor is now 183 um, which lowers the untrimmed current by about 4.4% and moves the target to code 7 (23 units). The trim covers 0.705 to 1.509 times, and both sides have 12.4% of room. The untrimmed table of `benches/bias.sp` at 27 C, on the bias schematic:
 
