@@ -22,7 +22,7 @@ CASES = ((300.0, 0.2), (1000.0, 0.05), (1000.0, 0.1), (1000.0, 0.2), (1000.0, 0.
          (1000.0, 0.4), (1000.0, 0.5))
 HARMONICS = 5
 # The tone comes on at time zero, and the slowest section (q1, 24 Hz and 6.6 ms at
-# slow_cold) rings out the start for many periods. From 75 ms, 11 of its time
+# slow_cold) takes many periods to settle from the start. From 75 ms, 11 of its time
 # constants, that transient lies below the harmonics; from 15 ms it read as Q's THD.
 WINDOW_START_S = 75e-3
 WINDOW_PERIODS = 10
@@ -165,8 +165,8 @@ def document(results, commit, cases=CASES):
         f"from time zero. The harmonics up to the {HARMONICS}th are single-bin DFTs over "
         f"{WINDOW_PERIODS} whole periods from {WINDOW_START_S * 1e3:g} ms, at a maximum step "
         f"of {MAX_STEP_S * 1e6:g} us. The window starts late because the tone comes on at "
-        "time zero and section q1, whose pole is 24 Hz (6.6 ms) at slow_cold, rings out "
-        "the start: from 15 ms that transient read as Q's distortion. The input column is "
+        "time zero and section q1, whose pole is 24 Hz (6.6 ms) at slow_cold, settles "
+        "from it slowly: from 15 ms that transient read as Q's distortion. The input column is "
         "the same measure on the IN pin, which carries the ideal source's sine, so it "
         "gives the floor of the method.",
         "",

@@ -61,7 +61,7 @@ The cause is the same for all three. In power-down each load draws current from 
 
 The trimmed current at 85 C and -40 C is off target by design. The bias is a weak-inversion beta multiplier on rhigh, so its current rises with temperature and lets the op-amp bandwidth follow the filter poles. The trim row is stated at 27 C only.
 
-An earlier run of every bench at every case, on the sources of `eed5d17`, gave the same figures within 0.4 dB, 2 us and 0.5 uA, except the reference buffer's settle-mode loop at ff_cold_high, which read 56.48 deg with three source units in its second stage. The fix is in the design notes, section "Reference buffer".
+An earlier run of every bench but supply at every case, on the sources of `eed5d17` with three source units in the reference buffer's second stage, gave the same suppression within 0.11 dB, start-up within 0.1 us, wake within 0.6 us (8 us at loads_to_vss_fast_hot) and the same drive, settle and trim figures. The reference buffer's loops differed: its settle-mode loop read 56.48 deg at ff_cold_high, a miss, and its active loop 81.87 deg at ss_hot_low and 84.09 deg at ff_wcs, where four units give 62.36 and 65.86 deg. The fourth unit and the cause of the lower active margins are in the design notes, section "Reference buffer".
 
 ## Margins
 

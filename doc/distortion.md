@@ -1,7 +1,7 @@
 <!-- Written by phoq/distortion.py. Do not edit: rerun `make distortion` to renew it. -->
 # Distortion and input level
 
-The whole macro runs on transistors with section i1 as its extraction, from the active operating point at the trimmed code, with the tone through its 10 kOhm from time zero. The harmonics up to the 5th are single-bin DFTs over 10 whole periods from 75 ms, at a maximum step of 1 us. The window starts late because the tone comes on at time zero and section q1, whose pole is 24 Hz (6.6 ms) at slow_cold, rings out the start: from 15 ms that transient read as Q's distortion. The input column is the same measure on the IN pin, which carries the ideal source's sine, so it gives the floor of the method.
+The whole macro runs on transistors with section i1 as its extraction, from the active operating point at the trimmed code, with the tone through its 10 kOhm from time zero. The harmonics up to the 5th are single-bin DFTs over 10 whole periods from 75 ms, at a maximum step of 1 us. The window starts late because the tone comes on at time zero and section q1, whose pole is 24 Hz (6.6 ms) at slow_cold, settles from it slowly: from 15 ms that transient read as Q's distortion. The input column is the same measure on the IN pin, which carries the ideal source's sine, so it gives the floor of the method.
 
 These figures come from `make distortion` at commit `8f2d723`:
 
