@@ -12,25 +12,10 @@ sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
+from netlist import POLE_PITCH, miller, opamp_sizes, pole  # noqa: E402
+
 OUTPUT = ROOT / "build" / "layout" / "devices.gds"
 SECTION = "i1"
-
-
-def pole_units(name):
-    """Unit lengths in um of pole_NAME, in series order, as spice/sections.spice has them."""
-    text = (ROOT / "spice" / "sections.spice").read_text()
-    body = re.search(rf"^\.subckt pole_{name} .*?^\.ends", text, re.M | re.S)
-    if not body:
-        sys.exit(f"devices: pole_{name} is missing from spice/sections.spice")
-    return [(float(w), float(l)) for w, l in
-            re.findall(r"^x\S+ .* rhigh w=([\d.]+)u l=([\d.]+)u", body[0], re.M)]
-
-
-def opamp_sizes():
-    """{instance: (w, l, ng)} in um from spice/opamp.spice."""
-    text = (ROOT / "spice" / "opamp.spice").read_text()
-    found = re.findall(r"^(x\w+) .* sg13_hv_[np]mos w=([\d.]+)u l=([\d.]+)u ng=(\d+)", text, re.M)
-    return {name: (float(w), float(l), int(ng)) for name, w, l, ng in found}
 
 
 def bank(sizes, prefix):
@@ -49,11 +34,9 @@ def device(sizes, name):
 
 def main():
     sizes = opamp_sizes()
-    units = pole_units(SECTION)
-    width, unit = units[0]
-    last = units[-1][1]
-    if any(size != (width, unit) for size in units[:-1]):
-        sys.exit("devices: the pole units before the last must all be alike")
+    resistor = pole(SECTION)
+    width, unit, last = resistor["width"], resistor["length"], resistor["last"]
+    miller_width, miller_length = miller()
 
     # Sizes in metres, as the PCells take them
     cells = {
@@ -69,13 +52,18 @@ def main():
         "pole_last": ("rhigh", {"w": width * 1e-6, "l": last * 1e-6, "b": 0}),
         "null": ("rhigh", {"w": 1e-6, "l": 2e-6, "b": 0}),
         "cap_unit": ("cmim", {"w": 30e-6, "l": 30e-6}),
-        "miller": ("cmim", {"w": 58e-6, "l": 58e-6}),
+        "miller": ("cmim", {"w": miller_width * 1e-6, "l": miller_length * 1e-6}),
         "ptap_gain": ("ptap1", {"w": 1e-6, "l": 566e-6}),
         "ptap_switch": ("ptap1", {"w": 1e-6, "l": 22e-6}),
         "ntap_row": ("ntap1", {"w": 1e-6, "l": 10e-6}),
         "ntap_pair": ("ntap1", {"w": 1e-6, "l": 18e-6}),
         "ntap_switch": ("ntap1", {"w": 1e-6, "l": 6e-6}),
     }
+
+    # Tie the pole well along its right end, from below the first row to the last well row
+    if resistor["well"]:
+        tie = round((resistor["well"] - 1) * POLE_PITCH + 1.0, 3)
+        cells["ntap_pole"] = ("ntap1", {"w": 1e-6, "l": tie * 1e-6})
 
     # Run the PCells one at a time
     layout = db.Layout()

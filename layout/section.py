@@ -1,11 +1,12 @@
 """Drawn all-pass section i1"""
 
 import math
-import re
 import sys
 from pathlib import Path
 
 import gdstk
+
+from netlist import CELL_SIZE, POLE_PITCH, capacitor_cells, miller, pole
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build" / "layout" / "devices.gds"
@@ -21,9 +22,7 @@ STACK = list(METALS)
 # order leaves their centroids 0.2 pitch apart with equal second moments
 GAIN_ORDER = "ABBABABAAB"
 GAIN_PITCH = 5.2
-POLE_PITCH = 2.0
-CELL_PITCH = 32.0
-CELL_COLUMNS, CELL_ROWS = 12, 6
+CELL_PITCH = CELL_SIZE + 2.0
 
 library = gdstk.Library("section_i1")
 top = library.new_cell("section_i1")
@@ -118,6 +117,113 @@ def gate_line(device, x0=None, x1=None):
          max(pads[-1], x1 if x1 is not None else pads[-1]), device["gate_y"])
 
 
+def opamp(ox, oy):
+    """Draw the two-stage op-amp with its lower left at (ox, oy); return where its ports land.
+
+    Rows from the bottom: NMOS over the substrate rail, the input pair in the tail
+    well, the PMOS bias row. The Miller capacitor sits at the right.
+    """
+    load1 = mos("load", ox, oy + 3.0, "bottom")
+    load2 = mos("load", ox + 6.5, oy + 3.0, "bottom")
+    driver = mos("driver", ox + 13.0, oy + 3.0, "bottom")
+    pair1 = mos("pair", ox, oy + 20.0, "top")
+    place("ntap_pair", pair1["right"] + 1.2, oy + 20.0)
+    pair2 = mos("pair", pair1["right"] + 3.4, oy + 20.0, "top")
+    place("ntap_row", ox, oy + 44.0)
+    tail = mos("tail", ox + 3.2, oy + 44.0, "top")
+    sources = mos("source", tail["right"] + 1.24, oy + 44.0, "top")
+    bias_tap = sources["right"] + 1.2
+    place("ntap_row", bias_tap, oy + 44.0)
+    pair_tap = pair1["right"] + 1.7
+
+    place("ptap_opamp", ox - 1.0, oy, turned=True)
+    box(TGO, ox - 1.5, oy - 1.0, driver["right"] + 3.0, oy + 55.5)
+    box(NWELL, ox - 0.62, oy + 19.38, pair2["right"] + 0.62, oy + 38.62)
+    box(NWELL, ox - 0.62, oy + 43.38, bias_tap + 1.62, oy + 54.9)
+
+    # Drains of both neighbouring rows meet in channel 2 on Metal1, so a load drain must never
+    # share its x with a pair drain of the other net
+    bus = {"out2": oy + 16.4, "stage1": oy + 17.4, "diode": oy + 18.4,
+           "tail": oy + 40.0, "out1": oy + 41.0, "vdd": oy + 42.0}
+    first = math.ceil(max(driver["right"], bias_tap) + 4.0)
+    jumper = {"diode": ox - 2.5, "inn": ox - 0.9, "out": first, "stage1": first + 1.5,
+              "inp": first + 3.0}
+    null_x, miller_x = first + 5.0, first + 10.0
+    right = miller_x + miller()[0]
+    rail = oy + 0.5
+
+    # Tie sources to the rail, drains up to channel 2
+    for device in (load1, load2, driver):
+        for strip in device["strips"][0::2]:
+            box(METALS["M1"], strip - 0.08, rail, strip + 0.08, device["bottom"])
+    drop(load1["strips"][1], load1["top"], bus["diode"])
+    drop(load2["strips"][1], load2["top"], bus["stage1"])
+    for strip in driver["strips"][1::2]:
+        drop(strip, driver["top"], bus["out2"])
+
+    # Take pair sources up to the tail bus, drains down to channel 2
+    for device, net in ((pair1, "diode"), (pair2, "stage1")):
+        for strip in device["strips"][0::2]:
+            drop(strip, device["top"], bus["tail"])
+        for strip in device["strips"][1::2]:
+            drop(strip, device["bottom"], bus[net])
+    box(METALS["M1"], pair_tap - 0.42, oy + 37.8, pair_tap + 0.42, bus["tail"] + 0.2)
+    via(pair_tap, bus["tail"], "M1", "M2")
+
+    # Drop the bias row to channel 1
+    for device, drain in ((tail, "tail"), (sources, "out1")):
+        for strip in device["strips"][0::2]:
+            drop(strip, device["bottom"], bus["vdd"])
+        for strip in device["strips"][1::2]:
+            drop(strip, device["bottom"], bus[drain])
+    for x in (ox + 0.5, bias_tap + 0.5):
+        box(METALS["M1"], x - 0.42, bus["vdd"], x + 0.42, oy + 44.2)
+        via(x, bus["vdd"], "M1", "M2")
+
+    # Channel buses and gate lines
+    line("M2", jumper["diode"] - 0.2, bus["diode"], pair1["strips"][-2], bus["diode"])
+    line("M2", load2["strips"][1], bus["stage1"], null_x + 0.5, bus["stage1"])
+    line("M2", driver["strips"][1], bus["out2"], null_x + 2.5, bus["out2"])
+    line("M2", pair1["strips"][0], bus["tail"], pair2["strips"][-1], bus["tail"])
+    line("M2", sources["strips"][1], bus["out1"], jumper["out"], bus["out1"])
+    line("M2", ox - 6.0, bus["vdd"], right, bus["vdd"])
+    line("M2", jumper["diode"], load1["gate_y"], load2["pads"][-1], load1["gate_y"])
+    gate_line(driver, x1=jumper["stage1"])
+    gate_line(pair1, x0=jumper["inn"])
+    gate_line(pair2, x1=jumper["inp"])
+    line("M2", ox - 6.0, tail["gate_y"], sources["pads"][-1], tail["gate_y"])
+
+    # Jump the inner nets on Metal3
+    for net, low, high in (("diode", load1["gate_y"], bus["diode"]),
+                           ("stage1", driver["gate_y"], bus["stage1"]),
+                           ("out", bus["out2"], bus["out1"])):
+        line("M3", jumper[net], low, jumper[net], high)
+    via(jumper["diode"], load1["gate_y"], "M2", "M3")
+    via(jumper["diode"], bus["diode"], "M2", "M3")
+    via(jumper["stage1"], driver["gate_y"], "M2", "M3")
+    via(jumper["stage1"], bus["stage1"], "M2", "M3")
+    via(jumper["out"], bus["out2"], "M2", "M3")
+    via(jumper["out"], bus["out1"], "M2", "M3")
+    via(jumper["inn"], pair1["gate_y"], "M2", "M3")
+    via(jumper["inp"], pair2["gate_y"], "M2", "M3")
+
+    # Miller capacitor, bottom plate on the output, nulling resistor to its top plate
+    place("miller", miller_x, oy - 1.0)
+    place("null", null_x - 0.5, oy + 22.0)
+    via(null_x, bus["stage1"], "M1", "M2")
+    box(METALS["M1"], null_x - 0.15, bus["stage1"], null_x + 0.15, oy + 21.7)
+    box(METALS["M1"], null_x - 0.15, oy + 24.3, null_x + 0.15, oy + 27.0)
+    via(null_x, oy + 27.0, "M1", "TM1")
+    box(METALS["TM1"], null_x, oy + 26.1, miller_x + 1.0, oy + 27.9)
+    via(null_x + 2.0, bus["out2"], "M2", "M5")
+    box(METALS["M5"], null_x + 2.0, bus["out2"] - 0.4, miller_x - 0.4, bus["out2"] + 0.4)
+
+    # Ports on Metal3 jumpers and Metal2 lines at the left edge
+    return {"inp": (jumper["inp"], pair2["gate_y"]), "inn": (jumper["inn"], pair1["gate_y"]),
+            "out": (jumper["out"], bus["out2"]), "vdd": bus["vdd"], "vbp": tail["gate_y"],
+            "left": ox - 6.0, "right": right}
+
+
 # Gain pair
 x0 = 10.0
 gain_length = length("gain_unit")
@@ -145,24 +251,37 @@ for x in (x0 - 3.0, x0 + gain_length + 11.5):
     via(x, -1.5, "M1", "M2")
     via(x, rail_top + 0.5, "M1", "M2")
 
+
 # Pole resistor, a serpentine of equal units and the short last one
-pole = re.search(r"^\.subckt pole_i1 .*?^\.ends", (ROOT / "spice" / "sections.spice").read_text(),
-                 re.M | re.S)
-units = len(re.findall(r"^x\w+ .* rhigh ", pole[0], re.M))
-if units % 2:
-    # The last unit must start at the left end, where an odd count of equal units stops
-    sys.exit("section: pole_i1 needs an odd count of equal units")
+resistor = pole("i1")
+units = resistor["count"]
 unit_length, last_length = length("pole_unit"), length("pole_last")
 pole_x, pole_y = x0 + gain_length - unit_length, 66.0
+rows = [pole_y + row * POLE_PITCH for row in range(units + 1)]
+for y in rows[:-1]:
+    place("pole_unit", pole_x, y, turned=True)
 for row in range(units):
-    place("pole_last" if row == units - 1 else "pole_unit", pole_x, pole_y + row * POLE_PITCH,
-          turned=True)
-for row in range(units - 1):
     head = pole_x - 0.41 if row % 2 == 0 else pole_x + unit_length + 0.15
-    box(METALS["M1"], head, pole_y + row * POLE_PITCH + 0.02, head + 0.26,
-        pole_y + (row + 1) * POLE_PITCH + 0.48)
+    box(METALS["M1"], head, rows[row] + 0.02, head + 0.26, rows[row + 1] + 0.48)
 box(METALS["M1"], pole_x + unit_length + 0.15, pole_y + 0.02, in_x + 0.2, pole_y + 0.48)
 via(in_x, pole_y + 0.25, "M1", "M2")
+
+# Start the last unit where the serpentine turns into its row, so its free end faces inwards
+# after an even count of equal units
+if units % 2:
+    last_x, free_end, outwards = pole_x, pole_x + last_length + 0.15, 1
+else:
+    last_x = pole_x + unit_length - last_length
+    free_end, outwards = last_x - 0.15, -1
+place("pole_last", last_x, rows[-1], turned=True)
+
+# Well under the first units, tied to the input by an ntap at their right end
+well_rows = resistor["well"]
+if well_rows:
+    tap_x = pole_x + unit_length + 1.0
+    place("ntap_pole", tap_x, pole_y - 0.5)
+    well_top = rows[well_rows - 1] + POLE_PITCH / 2 + 0.25
+    box(NWELL, pole_x - 1.0, pole_y - 1.0, tap_x + 1.24, well_top)
 
 # Input and output bars at the right end of the gain pair
 line("M2", in_x, -4.0, in_x, pole_y + 0.25)
@@ -172,116 +291,26 @@ label("M2", "out", out_x, 20.0)
 label("M1", "inn", inn_bar[0] + 0.75, 30.0)
 label("M1", "vss", 300.0, -1.5)
 
-# Op-amp rows: NMOS over the substrate rail, input pair in the tail well, PMOS bias row
+# Op-amp at the left, its substrate rail strapped to the gain pair's upper rail
 ox, oy = x0, 70.0
-load1 = mos("load", ox, oy + 3.0, "bottom")
-load2 = mos("load", ox + 6.5, oy + 3.0, "bottom")
-driver = mos("driver", ox + 13.0, oy + 3.0, "bottom")
-pair1 = mos("pair", ox, oy + 20.0, "top")
-place("ntap_pair", pair1["right"] + 1.2, oy + 20.0)
-pair2 = mos("pair", pair1["right"] + 3.4, oy + 20.0, "top")
-place("ntap_row", ox, oy + 44.0)
-tail = mos("tail", ox + 3.2, oy + 44.0, "top")
-sources = mos("source", tail["right"] + 1.24, oy + 44.0, "top")
-bias_tap = sources["right"] + 1.2
-place("ntap_row", bias_tap, oy + 44.0)
-pair_tap = pair1["right"] + 1.7
-
-place("ptap_opamp", ox - 1.0, oy, turned=True)
+amplifier = opamp(ox, oy)
 for x in (ox + 25.0, ox + 45.0):
     box(METALS["M1"], x - 0.4, rail_top + 0.5, x + 0.4, oy + 0.5)
-box(TGO, ox - 1.5, oy - 1.0, driver["right"] + 3.0, oy + 55.5)
-box(NWELL, ox - 0.62, oy + 19.38, pair2["right"] + 0.62, oy + 38.62)
-box(NWELL, ox - 0.62, oy + 43.38, bias_tap + 1.62, oy + 54.9)
+label("M2", "vdd", amplifier["left"] + 0.5, amplifier["vdd"])
+label("M2", "vbp", amplifier["left"] + 0.5, amplifier["vbp"])
 
-# Drains of both neighbouring rows meet in channel 2 on Metal1, so a load drain must never
-# share its x with a pair drain of the other net
-bus = {"out2": oy + 16.4, "stage1": oy + 17.4, "diode": oy + 18.4,
-       "tail": oy + 40.0, "out1": oy + 41.0, "vdd": oy + 42.0}
-first = math.ceil(max(driver["right"], bias_tap) + 4.0)
-jumper = {"diode": ox - 2.5, "inn": ox - 0.9, "out": first, "stage1": first + 1.5,
-          "cap": first + 3.0}
-null_x, miller_x = first + 5.0, first + 10.0
-sx, sy = miller_x + 65.0, 70.0
-rail = oy + 0.5
-
-# sources to the rail, drains up to channel 2
-for device in (load1, load2, driver):
-    for strip in device["strips"][0::2]:
-        box(METALS["M1"], strip - 0.08, rail, strip + 0.08, device["bottom"])
-drop(load1["strips"][1], load1["top"], bus["diode"])
-drop(load2["strips"][1], load2["top"], bus["stage1"])
-for strip in driver["strips"][1::2]:
-    drop(strip, driver["top"], bus["out2"])
-
-# pair sources up to the tail bus, drains down to channel 2
-for device, net in ((pair1, "diode"), (pair2, "stage1")):
-    for strip in device["strips"][0::2]:
-        drop(strip, device["top"], bus["tail"])
-    for strip in device["strips"][1::2]:
-        drop(strip, device["bottom"], bus[net])
-box(METALS["M1"], pair_tap - 0.42, oy + 37.8, pair_tap + 0.42, bus["tail"] + 0.2)
-via(pair_tap, bus["tail"], "M1", "M2")
-
-# bias row down to channel 1
-for device, drain in ((tail, "tail"), (sources, "out1")):
-    for strip in device["strips"][0::2]:
-        drop(strip, device["bottom"], bus["vdd"])
-    for strip in device["strips"][1::2]:
-        drop(strip, device["bottom"], bus[drain])
-for x in (ox + 0.5, bias_tap + 0.5):
-    box(METALS["M1"], x - 0.42, bus["vdd"], x + 0.42, oy + 44.2)
-    via(x, bus["vdd"], "M1", "M2")
-
-# channel buses and gate lines
-line("M2", jumper["diode"] - 0.2, bus["diode"], pair1["strips"][-2], bus["diode"])
-line("M2", load2["strips"][1], bus["stage1"], null_x + 0.5, bus["stage1"])
-line("M2", driver["strips"][1], bus["out2"], null_x + 2.5, bus["out2"])
-line("M2", pair1["strips"][0], bus["tail"], pair2["strips"][-1], bus["tail"])
-line("M2", sources["strips"][1], bus["out1"], jumper["out"], bus["out1"])
-line("M2", ox - 6.0, bus["vdd"], sx + 18.4, bus["vdd"])
-line("M2", jumper["diode"], load1["gate_y"], load2["pads"][-1], load1["gate_y"])
-gate_line(driver, x1=jumper["stage1"])
-gate_line(pair1, x0=jumper["inn"])
-gate_line(pair2, x1=jumper["cap"])
-line("M2", ox - 6.0, tail["gate_y"], sources["pads"][-1], tail["gate_y"])
-label("M2", "vdd", ox - 5.5, bus["vdd"])
-label("M2", "vbp", ox - 5.5, tail["gate_y"])
-
-# jumpers on Metal3
-cap_y = oy + 76.0
-for net, low, high in (("diode", load1["gate_y"], bus["diode"]),
-                       ("stage1", driver["gate_y"], bus["stage1"]),
-                       ("out", -7.0, bus["out1"]),
-                       ("inn", 50.0, pair1["gate_y"]),
-                       ("cap", pair2["gate_y"], cap_y)):
-    line("M3", jumper[net], low, jumper[net], high)
-via(jumper["diode"], load1["gate_y"], "M2", "M3")
-via(jumper["diode"], bus["diode"], "M2", "M3")
-via(jumper["stage1"], driver["gate_y"], "M2", "M3")
-via(jumper["stage1"], bus["stage1"], "M2", "M3")
-via(jumper["out"], bus["out2"], "M2", "M3")
-via(jumper["out"], bus["out1"], "M2", "M3")
-via(jumper["inn"], pair1["gate_y"], "M2", "M3")
-via(jumper["inn"], 50.0, "M1", "M3")
-via(jumper["cap"], pair2["gate_y"], "M2", "M3")
-
-# output along the bottom to R2 and the output bar
-line("M3", jumper["out"], -7.0, out_x, -7.0)
+# Inverting input from the inn bar, output along the bottom to R2 and the output bar
+inn_x, inn_y = amplifier["inn"]
+line("M3", inn_x, 50.0, inn_x, inn_y)
+via(inn_x, 50.0, "M1", "M3")
+out_jumper, out_y = amplifier["out"]
+line("M3", out_jumper, -7.0, out_jumper, out_y)
+line("M3", out_jumper, -7.0, out_x, -7.0)
 via(out_x, -7.0, "M2", "M3")
 
-# Miller capacitor, bottom plate on the output, nulling resistor to its top plate
-place("miller", miller_x, oy - 1.0)
-place("null", null_x - 0.5, oy + 22.0)
-via(null_x, bus["stage1"], "M1", "M2")
-box(METALS["M1"], null_x - 0.15, bus["stage1"], null_x + 0.15, oy + 21.7)
-box(METALS["M1"], null_x - 0.15, oy + 24.3, null_x + 0.15, oy + 27.0)
-via(null_x, oy + 27.0, "M1", "TM1")
-box(METALS["TM1"], null_x, oy + 26.1, miller_x + 1.0, oy + 27.9)
-via(null_x + 2.0, bus["out2"], "M2", "M5")
-box(METALS["M5"], null_x + 2.0, bus["out2"] - 0.4, miller_x - 0.4, bus["out2"] + 0.4)
-
 # Hold and settle switches: NMOS over a substrate rail, PMOS in a well at VDD
+sx, sy = amplifier["right"] + 7.0, 70.0
+line("M2", amplifier["right"], amplifier["vdd"], sx + 18.4, amplifier["vdd"])
 place("ptap_switch", sx - 1.0, sy, turned=True)
 box(METALS["M1"], sx + 9.6, rail_top + 0.5, sx + 10.4, sy + 0.5)
 box(TGO, sx - 1.5, sy - 1.0, sx + 20.0, sy + 16.0)
@@ -292,7 +321,7 @@ hold_p = mos("switch_p", sx, sy + 8.5, "top")
 settle_p = mos("switch_p", sx + 9.5, sy + 8.5, "top")
 place("ntap_switch", sx + 17.9, sy + 8.5)
 
-# each NMOS strip continues into the PMOS strip above it
+# Continue each NMOS strip into the PMOS strip above it
 for lower, upper in ((hold_n, hold_p), (settle_n, settle_p)):
     for strip in lower["strips"]:
         box(METALS["M1"], strip - 0.08, lower["top"], strip + 0.08, upper["bottom"])
@@ -308,13 +337,13 @@ line("M2", cap_left, switch_bus["cap"], cap_stack, switch_bus["cap"])
 line("M2", vref_strip, switch_bus["vref"], vref_stack, switch_bus["vref"])
 line("M2", in_strip, switch_bus["in"], sx + 21.0, switch_bus["in"])
 
-# input from the right end along the bottom
+# Bring the input from the right end along the bottom
 line("M3", sx + 21.0, -4.0, in_x, -4.0)
 line("M3", sx + 21.0, -4.0, sx + 21.0, switch_bus["in"])
 via(sx + 21.0, switch_bus["in"], "M2", "M3")
 via(in_x, -4.0, "M2", "M3")
 
-# switch gates and the well tie
+# Switch gates and the well tie
 gate_line(hold_n, x0=sx - 3.0)
 gate_line(hold_p, x0=sx - 3.0)
 gate_line(settle_n, x1=sx + 23.0)
@@ -323,41 +352,68 @@ label("M2", "hold", sx - 2.5, hold_n["gate_y"])
 label("M2", "holdb", sx - 2.5, hold_p["gate_y"])
 label("M2", "settle", sx + 22.5, settle_n["gate_y"])
 label("M2", "settleb", settle_p["pads"][0], settle_p["gate_y"])
-line("M2", sx + 18.4, sy + 14.0, sx + 18.4, bus["vdd"])
+line("M2", sx + 18.4, sy + 14.0, sx + 18.4, amplifier["vdd"])
 via(sx + 18.4, sy + 14.0, "M1", "M2")
 
-# Capacitor array, plates joined by Metal5 and TopMetal1 bridges
-cells_x, cells_y = sx + 38.0, 100.0
-for column in range(CELL_COLUMNS):
-    for row in range(CELL_ROWS):
-        x, y = cells_x + column * CELL_PITCH, cells_y + row * CELL_PITCH
-        place("cap_unit", x, y)
-        if column + 1 < CELL_COLUMNS:
-            box(METALS["M5"], x + 29, y + 3, x + 35, y + 6)
-            box(METALS["TM1"], x + 28, y + 14, x + 36, y + 16)
-        if row + 1 < CELL_ROWS and column == CELL_COLUMNS - 1:
-            box(METALS["M5"], x + 24, y + 29, x + 27, y + 35)
-        if row + 1 < CELL_ROWS and column == 0:
-            box(METALS["TM1"], x + 14, y + 28, x + 16, y + 36)
+# Capacitor array above the pole resistor, as wide as the gain pair allows, the short row on top
+cells = capacitor_cells("i1")
+cells_x, cells_y = sx + 38.0, rows[-1] + 8.0
+frame = x0 + gain_length + 12.0
+fit = int((frame - cells_x + CELL_PITCH - CELL_SIZE - 0.6) // CELL_PITCH)
+if fit < 1:
+    sys.exit("section: no capacitor cell fits beside the switches")
+cell_rows = math.ceil(cells / fit)
+columns = math.ceil(cells / cell_rows)
+top_columns = cells - (cell_rows - 1) * columns
+print(f"section: {units} pole units and a last one of {last_length:g} um, {well_rows} in the well, "
+      f"{cells} capacitor cells in {cell_rows} rows of {columns}", flush=True)
 
-# capacitor node: pole end, switches and the pair's gate into the top plates
-b_y = pole_y + (units - 1) * POLE_PITCH + 0.25
-under = math.ceil((pole_x + last_length + 2.0 - cells_x - 15.0) / CELL_PITCH)
-b_x = cells_x + under * CELL_PITCH + 15.0
-box(METALS["M1"], pole_x + last_length + 0.15, b_y - 0.23, b_x + 0.2, b_y + 0.23)
-via(b_x, b_y, "M1", "TM1")
+# Join the plates in two trees: Metal5 bridges (VREF) along each row and up the last column
+# that every row reaches, TopMetal1 bridges (capacitor node) along each row and up column 0
+spine = top_columns - 1
+for index in range(cells):
+    row, column = divmod(index, columns)
+    row_columns = top_columns if row == cell_rows - 1 else columns
+    x, y = cells_x + column * CELL_PITCH, cells_y + row * CELL_PITCH
+    place("cap_unit", x, y)
+    if column + 1 < row_columns:
+        box(METALS["M5"], x + 29, y + 3, x + 35, y + 6)
+        box(METALS["TM1"], x + 28, y + 14, x + 36, y + 16)
+    if row + 1 < cell_rows and column == spine:
+        box(METALS["M5"], x + 24, y + 29, x + 27, y + 35)
+    if row + 1 < cell_rows and column == 0:
+        box(METALS["TM1"], x + 14, y + 28, x + 16, y + 36)
+
+# Capacitor node: the pole end rises into the nearest column outside the last unit
+b_y = rows[-1] + 0.25
+if outwards > 0:
+    column = math.ceil((free_end + 2.0 - cells_x - 15.0) / CELL_PITCH)
+else:
+    column = math.floor((free_end - 2.0 - cells_x - 15.0) / CELL_PITCH)
+b_x = cells_x + min(max(column, 0), columns - 1) * CELL_PITCH + 15.0
+stack_x = b_x if (b_x - free_end) * outwards >= 2.0 else free_end + 2.0 * outwards
+box(METALS["M1"], free_end, b_y - 0.23, stack_x + 0.2 * outwards, b_y + 0.23)
+via(stack_x, b_y, "M1", "TM1")
+box(METALS["TM1"], stack_x, b_y - 0.9, b_x, b_y + 0.9)
 box(METALS["TM1"], b_x - 0.9, b_y, b_x + 0.9, cells_y + 1.5)
+
+# Capacitor node: the switches and the op-amp's non-inverting input into column 0
 via(cap_stack, switch_bus["cap"], "M2", "TM1")
 box(METALS["TM1"], cap_stack - 0.9, switch_bus["cap"], cap_stack + 0.9, cells_y + 16.9)
 box(METALS["TM1"], cap_stack, cells_y + 15.1, cells_x + 1.5, cells_y + 16.9)
-line("M3", jumper["cap"], cap_y, cap_stack - 2.0, cap_y)
+if cell_rows < 2:
+    sys.exit("section: the capacitor array needs two rows for the op-amp's input to land")
+inp_x, inp_y = amplifier["inp"]
+cap_y = cells_y + CELL_PITCH + 14.0
+line("M3", inp_x, inp_y, inp_x, cap_y)
+line("M3", inp_x, cap_y, cap_stack - 2.0, cap_y)
 via(cap_stack - 2.0, cap_y, "M3", "TM1")
 box(METALS["TM1"], cap_stack - 2.0, cap_y - 0.9, cells_x + 1.5, cap_y + 0.9)
 
 # VREF onto the bottom plates
 via(vref_stack, switch_bus["vref"], "M2", "M5")
 box(METALS["M5"], vref_stack - 1.0, switch_bus["vref"], vref_stack + 1.0, cells_y)
-label("M5", "vref", vref_stack, 90.0)
+label("M5", "vref", vref_stack, cells_y - 10.0)
 
 OUTPUT.parent.mkdir(parents=True, exist_ok=True)
 library.write_gds(str(OUTPUT))
