@@ -268,11 +268,28 @@ Each op-amp output drives its own R2 and the next section's R1, and must source 
 
 ## Drawn section
 
-Section i1 is drawn from the kit's own PCells. `layout/devices.py` runs the PCells under `$PYTHON_EXE` and writes each device to `build/layout/devices.gds`. It reads the op-amp sizes from `spice/opamp.spice` and the pole unit lengths from `spice/sections.spice`, so the drawing follows the netlists. `layout/section.py` (gdstk) places the devices, draws the wiring and writes `build/gds/section_i1.gds`. `layout/picture.py` draws `doc/section_layout.png`. Run `make layout` for all three.
+Section i1 is drawn from the kit's own PCells. `layout/devices.py` runs the PCells under `$PYTHON_EXE` and writes each device to `build/layout/devices.gds`. Both scripts take their sizes from the netlists through `layout/netlist.py`: the op-amp devices and the Miller capacitor (the `xmiller` line) from `spice/opamp.spice`, and from `spice/sections.spice` the pole units of `pole_i1` with their width, lengths and bodies, and the cell count of `capacitor_i1`. When the netlists change, you only need to run the scripts again. `layout/section.py` (gdstk) places the devices, draws the wiring and writes `build/gds/section_i1.gds`. `layout/picture.py` draws `doc/section_layout.png`. Run `make layout` for all three.
 
 ![Section i1](section_layout.png)
 
-The gain pair runs along the bottom as twelve horizontal units of 4 x 550 um, with a dummy at each end shorted to the substrate rail beside it. The inverting input joins the left ends, and R1 and R2 end at the input and output bars on the right. Five units a side cannot share one centroid in ten slots, so the order R1 R2 R2 R1 R2 R1 R2 R1 R1 R2 is used. It leaves the centroids 0.2 pitch apart with equal second moments. The pole resistor lies above the pair as a serpentine of 0.5 um units, from the input bar at the right to the capacitor array above it. The 72 cells of the array are joined by Metal5 bridges (VREF) and TopMetal1 bridges (capacitor node), each in a tree. The op-amp, its Miller capacitor and the switches sit at the left. The bounding box is 568.2 x 297.8 um (0.169 mm2).
+The gain pair runs along the bottom as twelve horizontal units of 4 x 550 um, with a dummy at each end shorted to the substrate rail beside it. The inverting input joins the left ends, and R1 and R2 end at the input and output bars on the right. Five units a side cannot share one centroid in ten slots, so the order R1 R2 R2 R1 R2 R1 R2 R1 R1 R2 is used. It leaves the centroids 0.2 pitch apart with equal second moments. The pole resistor lies above the pair as a serpentine of 0.5 um units, from the input bar at the right to the capacitor array above it. Any count of equal units can be drawn. After an odd count the last unit starts at the left end of its row, and after an even count it is drawn against the right end, so its free end always faces the middle. The 72 cells of the array are joined by Metal5 bridges (VREF) and TopMetal1 bridges (capacitor node), each in a tree. The op-amp, its Miller capacitor and the switches sit at the left. The op-amp is drawn by the function `opamp()` in `layout/section.py`, which returns where its ports land, so that another op-amp can replace it. The bounding box is 568.2 x 297.8 um (0.169 mm2).
+
+### Split well and capacitor array
+
+The units of `pole_i1` whose body is the port `a` are drawn over an n-well, and those whose body is `bn` are drawn over the substrate. Magic extracts each unit with the region under it as its body terminal. The well units must be the first ones in series order, and the last unit must lie over the substrate, or `layout/netlist.py` stops. The well is one rectangle under the first rows, with its upper edge midway between the last well row and the first substrate row. It is tied to the input by an ntap along its right end, whose Metal1 meets the strap from the first unit to the input bar. The tie is required because a terminal reached only through a well reads as open in LVS. Note that Magic does not extract the junction capacitance of the well to the substrate, so a bench that needs it must add it from the well's area and perimeter.
+
+The capacitor array sits above the serpentine, 8 um over its last row. It is given as many 32 um columns as fit between the switches and the right end of the gain pair (12 today), and then the fewest rows. The columns are then evened out, and a short row goes on top, aligned to the left. The TopMetal1 tree runs along every row and up column 0, where the switches and the op-amp's input join it. The Metal5 tree runs along every row and up the last column that every row reaches. The pole end rises on TopMetal1 into the nearest column outside the last unit.
+
+The script was checked on a provisional netlist that is not committed: 34 units of 0.5 x 300 um, of which the first 20 lie over the well, a last unit of 150 um, 28 cells and a Miller capacitor of 54 x 54 um.
+
+| Result | Netlists of the branch | Provisional split |
+|---|---|---|
+| Array | 6 rows of 12 cells | 3 rows of 10, 8 in the top row |
+| Bounding box | 568.2 x 297.8 um | 568.2 x 243.8 um |
+| DRC, LVS, gain_match (worst of 30 samples) | pass, 0.115% | pass, 0.107% |
+| Capacitor node to VREF and to VSS | 181.1 fF and 105.8 fF | 71.0 fF and 70.7 fF |
+| Input net | 28.8 fF to VSS | 33.2 fF to VSS, and 684 fF to the well units' nodes |
+| Well on the input net | none | 303.2 x 40.3 um, 12,205 um2, 687 um perimeter |
 
 | Port | Layer of its label | Place |
 |---|---|---|
@@ -316,6 +333,9 @@ The pole is measured as in `phoq/poles.py`, as the frequency where the capacitor
 | DRC V1.a at the tail bus. | The tail drain and a pair source landed 0.18 um apart, and their vias merged. | The bias row moved 1 um to the right. |
 | LVS: a device reached the rest of its net only through the substrate. | The two guard rails of the gain pair met only through the substrate, and the vss label was on the lower one. | Metal2 straps join the rails at both ends. |
 | The extracted pole was 0.33% low. | The capacitor node carried about 330 fF of plate fringe and wiring against the 37.7 fF estimate. | The plate bridges were cut to one tree (40 fF less), and the last pole unit was shortened by 10.01 um. |
+| The section script stopped on an even count of equal units. | The last unit could only start at the left end of its row. | After an even count the last unit is drawn against the right end and its free end faces the middle. |
+| The array came out as 7 rows of 11 on the netlists of the branch. | The column fit was measured to the end of the gain units, not to the outer rail strap. | The fit runs to the strap, which gives the 12 columns of the earlier cell. |
+| The VDD bus had a gap over the Miller capacitor once the op-amp moved into its own function. | The op-amp drew its bus to the Miller capacitor's left edge, and the section continued it from the right edge. | The op-amp draws the bus to its right edge. A comparison of every layer against the earlier GDS then showed no difference. |
 
 ## Model
 
