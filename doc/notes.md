@@ -408,3 +408,47 @@ The first build put the target at code 6 with a core resistor of 175 um. The tri
 | Failure | Cause | Fix |
 |---|---|---|
 | The first run (commit bc709b5, window from 15 ms) read a THD of Q of -72.8 dB at 300 Hz and -83.4 dB at 1 kHz at typical, and -65.2 and -78.4 dB at slow_cold, nearly the same from 50 to 500 mV. THD of I was -101.8 dB at 1 kHz. | A figure that does not move with level is not distortion. The tone's start leaves a decaying offset on Q with the time constant of section q1 (38.5 Hz, 4.1 ms at typical; 24 Hz, 6.6 ms at slow_cold), and over a rectangular window its leakage falls into every harmonic bin. A least-squares fit of the harmonics plus an offset decaying with a free time constant, run by hand on the same waveforms, found 4.10 and 6.67 ms and left Q at -101.1 and -104.0 dB at 1 kHz and 200 mV. | The window starts at 75 ms, 11 time constants of q1 at slow_cold. The run at commit 8f2d723 then read Q at -101.2 dB (typical) and -103.9 dB (slow_cold) at 1 kHz and 200 mV, within 0.1 dB of the fit, and Q's THD grows with level like I's. |
+
+## MIM budget and class AB op-amp
+
+The macro still holds about 511,000 um2 of MIM against the 174,800 um2 of the kit's rule MIM.gR. A macro that fits was designed and drawn, and is kept on the branch `mim-budget` (commit 69bf53d) because its active operating point is not reached in most mismatch samples. It is not part of the signed-off macro, and the figures below come from the runs named beside them, not from CI.
+
+### Design
+
+| Part | Change |
+|---|---|
+| Pole network | 150 cells of 30 x 30 um in place of 519. Each pole resistor is about 3.4 times longer, its width is raised until its body capacitance is 4.0% of C in every section, and the first 57 to 59% of its length lies over an n-well tied to the section input, where the shape of the body capacitance cancels. |
+| MIM | 174,452 um2 for the whole macro, printed by `make poles`: 135,000 um2 of pole cells and 39,452 um2 of twelve 54 x 54 um Miller capacitors, the wake timer and the bias and wake capacitors. |
+| Op-amp | Same tail and input pair, a 3 to 4 mirror load of 16/12 and 12/12 um, a class AB output (an NMOS and a PMOS between the output gates, biased from two local diode stacks) of about 12 uA quiescent, a 4.38 pF Miller capacitor, and nine 1/1 um power-down clamps on new pd and pdb ports (HOLD and HOLDB in the sections). It draws 31.6 uA against 60 uA. |
+| Well load | Magic does not extract n-well junction capacitance, so each section's well (0.30 to 2.32 pF, from the kit's junction figures at zero bias) is a `well_NAME` subcircuit placed beside the section in the top netlist and the loop benches. |
+| Section i1 | Redrawn by `layout/section.py` with 46 pole units (26 over the well), 23 capacitor cells and the class AB op-amp, and retuned on its extraction. |
+
+The 3 to 4 mirror is needed because the feedback_pole row read 5.062 at slow_cold on the class A op-amp. The 4.38 pF Miller capacitor alone raised the crossover 15% and dropped it to 4.43, and halving the input pair's length dropped it to 3.98. With three quarters of the diode side's current mirrored, the first stage delivers 0.875 times the pair's gm, the crossover stays where it was, and the pair's gm and input noise are unchanged.
+
+### Figures
+
+| Figure | typical | slow_cold | fast_hot | Run |
+|---|---|---|---|---|
+| Ladder suppression, ideal op-amps, the new network | 72.40 dB | 71.20 dB | 70.47 dB | `phoq/ladder.py` (64.73 dB with the MIM 10% low at the slow_cold RC) |
+| Chain check, kit devices | 67.39 dB | 68.81 dB | 64.90 dB | `make poles` |
+| Suppression after trim, i1 extracted | 66.84 dB | not reached | 65.27 dB | `signoff sim signoff/phoq.toml sideband` |
+| Dynamic range, i1 extracted | 69.13 dB | not run | 68.32 dB | `signoff sim signoff/phoq.toml noise` |
+| Least phase margin | 72.80 deg | 71.44 deg | 73.58 deg | `signoff sim signoff/phoq.toml loop` |
+| Feedback pole over crossover | 6.005 | 5.108 | 7.546 | same |
+| Active current | 388.7 uA | | 534.2 uA | `signoff sim signoff/phoq.toml supply` (fast_hot with i1 as its schematic) |
+| Wake-up | 110.89 us | | | `signoff sim signoff/phoq.toml wake` |
+| Output drive, source and sink | 80 uA or more | 80 uA or more | 80 uA or more | `signoff sim ... drive` with every section as its schematic |
+
+On the same branch `signoff run signoff/section.toml` passed (DRC, LVS, gain_match and the layout fault), and with the class A op-amp and every section as its schematic the sideband bench read 69.11, 69.69 and 67.78 dB and the noise bench 68.90, 70.19 and 68.10 dB.
+
+Moving one of the six well units of section i4 onto the substrate, a slip a designer could make, took the suppression at typical from 66.8 to 56.98 dB. It does not pass the 45 dB row, so it is not planted. The extraction's LVS does not compare resistor bodies, so it would not see it either.
+
+### Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The sideband and noise benches found no active operating point with the class AB op-amp on the new network. | With pole resistors of up to 80 units, the first Newton steps put volts across single units, where the kit's rhigh model loses its conductance, and gmin stepping ends on a singular matrix. | A nodeset of every inner pole node, capacitor node and inverting input at VREF, tried first. The nominal typical and fast_hot points then converged. |
+| The wake bench read 1156 us at typical. | Its reference point needed 10 TOhm shunts on every node, whose 0.2 pA a node through the megohm pole resistors moved the Q outputs by up to 5 mV. | The shunted point is solved again without shunts from its own node voltages. The wake bench then read 110.89 us, every output within 0.41 mV after 1 ms. |
+| The supply and tone benches stopped with a time step too small at VREF at the end of the settle window. | The fixture's 0.1 Ohm in series with the 100 nF left the gates and junctions on the pin behind a pole near a terahertz. | The 100 nF joins the pin directly on the branch. |
+| The extracted i1 pole was 0.41% low. | Magic extracts the poly-to-well overlap capacitance of the units over the input-tied well, which the kit's rhigh model already holds, so that share's body capacitance is counted twice. Over the substrate it extracts none. | The last unit was shortened from 183.36 to 132.58 um. The double count also weakens the well's cancellation in the extracted i1, so its suppression figures are pessimistic. |
+| Eight of the first sixteen typical mismatch samples that finished, and the nominal slow_cold point, stopped on the sideband bench's operating point with every aid, the shunts included. | Not found. Each attempt on the whole macro takes minutes. | Open. A further aid that starts every op-amp's inner nodes where one op-amp alone sits was added on the branch and not yet run through. |
