@@ -451,4 +451,4 @@ Moving one of the six well units of section i4 onto the substrate, a slip a desi
 | The wake bench read 1156 us at typical. | Its reference point needed 10 TOhm shunts on every node, whose 0.2 pA a node through the megohm pole resistors moved the Q outputs by up to 5 mV. | The shunted point is solved again without shunts from its own node voltages. The wake bench then read 110.89 us, every output within 0.41 mV after 1 ms. |
 | The supply and tone benches stopped with a time step too small at VREF at the end of the settle window. | The fixture's 0.1 Ohm in series with the 100 nF left the gates and junctions on the pin behind a pole near a terahertz. | The 100 nF joins the pin directly on the branch. |
 | The extracted i1 pole was 0.41% low. | Magic extracts the poly-to-well overlap capacitance of the units over the input-tied well, which the kit's rhigh model already holds, so that share's body capacitance is counted twice. Over the substrate it extracts none. | The last unit was shortened from 183.36 to 132.58 um. The double count also weakens the well's cancellation in the extracted i1, so its suppression figures are pessimistic. |
-| Eight of the first sixteen typical mismatch samples that finished, and the nominal slow_cold point, stopped on the sideband bench's operating point with every aid, the shunts included. | Not found. Each attempt on the whole macro takes minutes. | Open. A further aid that starts every op-amp's inner nodes where one op-amp alone sits was added on the branch and not yet run through. |
+| Eight of the first sixteen typical mismatch samples that finished, and the nominal slow_cold point, stopped on the sideband bench's operating point with every aid, the shunts included. | Not found. Each attempt on the whole macro takes minutes. | Open. A further aid that starts every op-amp's inner nodes where one op-amp alone sits was added on the branch. Run on typical samples 1 to 3 and at slow_cold, it did not bring sample 3 to its operating point, and sample 1 converged by the first aid (52.79 dB) after about 10 minutes. |
