@@ -411,7 +411,7 @@ The first build put the target at code 6 with a core resistor of 175 um. The tri
 
 ## MIM budget and class AB op-amp
 
-The macro still holds 511,480 um2 of MIM (519 pole cells, eleven 58 x 58 um and one 54 x 54 um Miller capacitors, the timer and 364 um2 in bias and wake, counted from the netlists) against the 174,800 um2 of the kit's rule MIM.gR. A macro that fits was designed and drawn, and is kept on the branch `mim-budget` (commit 69bf53d) because its active operating point is not reached in half of the mismatch samples that finished and at slow_cold. It is not part of the signed-off macro. The figures below come from the commands named beside them, run on that branch from commit 6ffb382 on (section i1 extracted unless the row says otherwise), not from CI. The sideband, noise, loop and active current runs came before the fixture change of commit e6ece6b.
+The macro still holds 511,480 um2 of MIM (519 pole cells, eleven 58 x 58 um and one 54 x 54 um Miller capacitors, the timer and 364 um2 in bias and wake, counted from the netlists) against the 174,800 um2 of the kit's rule MIM.gR. A macro that fits was designed and drawn, and is kept on the branch `mim-budget` (commit 69bf53d) because its active operating point is not reached in half of the mismatch samples that finished and at slow_cold. It is not part of the signed-off macro. The figures below come from the commands named beside them, run on that branch from commit 6ffb382 on (section i1 extracted unless the row says otherwise), not from CI. The sideband, noise, loop, active current and wake runs came before the fixture change of commit e6ece6b.
 
 ### Design
 
