@@ -22,6 +22,19 @@ NO_OPERATING_POINT = re.compile(r"(?i)transient op failed|"
 # no direct iteration, then dynamic gmin stepping and source stepping.
 NO_FALLBACK = "optran 0 1 1 0 10u 0"
 
+# Start of the active operating point of a deck that holds the macro: its
+# settle-mode point, with SETTLE forced high and HOLD left to the wake block.
+# The settle switch lies across the pole resistor, which carries no DC current
+# once the capacitor is charged, so both points agree within 0.1 mV, and the
+# settle-mode one, with every capacitor node tied to its section input,
+# converges far more easily. Its node voltages are read back as nodesets under
+# direct iteration, because under noopiter gmin stepping does not follow a
+# nodeset (a cross-coupled latch lands on its metastable point either way).
+SETTLE_FORCE = ("vforcesettle xdut.settle 0 {vdd}", "vforcesettleb xdut.settleb 0 0")
+SETTLE_OPTRAN = "optran 1 1 1 0 10u 0"
+NODE_VOLTAGE = re.compile(r"(?i)^\.ic\s+v\(([^()\s]+)\)\s*=\s*"
+                          r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)$")
+
 # Op-amp nets that no device holds in power-down
 FLOATING_NETS = ("tail", "diode", "stage1")
 FLATTENED_NET = re.compile(r"^(x\w*)_(" + "|".join(FLOATING_NETS) + r")$")
@@ -30,10 +43,11 @@ FLATTENED_NET = re.compile(r"^(x\w*)_(" + "|".join(FLOATING_NETS) + r")$")
 # Solver aids tried in turn on an operating point that ngspice could not reach
 # by gmin or source stepping. They change only the numerical path: KLU pivots
 # differently, 10 TOhm from each node to ground adds under 0.2 pA a node, and a
-# nodeset of the settle timer's ramp at the supply (its active level) guides
-# the first Newton steps, after which every node is free again. The nodeset
-# comes before KLU, because KLU alone was seen to run for many minutes, and
-# before the plain operating point, which the whole macro almost never reaches.
+# nodeset of the settle timer's ramp at the supply (its active level) changes
+# the path of gmin stepping. Under noopiter the ramp does not set the timer's
+# state, and on the sideband deck at typical it made the point fail where the
+# plain one converged, but it does change the path, so it is kept. The KLU aids
+# come late, because KLU alone was seen to run for many minutes.
 OPERATING_POINT_AIDS = (("{ramp}",), (), (".option klu", "{ramp}"), (".option klu",),
                         (".option rshunt=1e13",), (".option klu rshunt=1e13",))
 
@@ -113,7 +127,7 @@ def corner_params(header):
     return [line for line in lines[marks[0] + 1:] if line.lower().startswith(".param ")]
 
 
-def compose(title, corner, circuit, control, params=()):
+def compose(title, corner, circuit, control, params=(), optran=NO_FALLBACK):
     """A deck of the corner's header, a bench circuit, later cards and a control block.
 
     The corner's own parameters are repeated after the circuit, because the last
@@ -122,7 +136,7 @@ def compose(title, corner, circuit, control, params=()):
     return (preamble(title, corner["header"], corner["netlist"]) + "\n".join(circuit) + "\n"
             + "".join(f"{card}\n" for card in corner_params(corner["header"]))
             + "".join(f"{card}\n" for card in params)
-            + ".control\n" + "\n".join([NO_FALLBACK] + list(control)) + "\n.endc\n.end\n")
+            + ".control\n" + "\n".join([optran] + list(control)) + "\n.endc\n.end\n")
 
 
 def bench_deck(name, netlist=None):
@@ -192,46 +206,109 @@ def run_with_code(name, corner, code, tag=None, control=None, active_op=False,
     operating point needs the transient fallback is run again with the first
     stage of every op-amp started at VSS (see power_down_conditions). Without
     klu, the aids that switch to KLU are left out, because KLU breaks a noise
-    analysis.
+    analysis. An active point of a deck that holds the macro is first started
+    from its settle-mode point (see settle_nodesets).
     """
     if not 0 <= int(code) <= 15 or int(code) != code:
         raise ValueError(f"trim code {code} is not 0 to 15")
     title, circuit, own = bench_deck(name, corner["netlist"])
+    label = tag or name
+    fixed = (f".param code={int(code)}",) + tuple(params)
+
+    # Collect the aids, None standing for the settle-mode nodeset
     ramp = ramp_nodeset(circuit)
     aids = OPERATING_POINT_AIDS if active_op else ((),)
     aids = [tuple(card.format(ramp=ramp) for card in aid) for aid in aids
             if (ramp or not any("{ramp}" in card for card in aid))
             and (klu or not any("klu" in card for card in aid))]
     notes = [" ".join(aid) or "the plain operating point" for aid in aids]
+    if active_op and holds_macro(circuit):
+        aids.insert(0, None)
+        notes.insert(0, "the settle-mode nodeset")
     if power_down:
         aids.append(tuple(power_down_conditions(circuit, corner["netlist"])))
         notes.append("the first stage of every op-amp at VSS")
+
+    # Try each in turn
     for number, aid in enumerate(aids, 1):
-        deck = compose(f"{title} (code {code})", corner, circuit,
-                       own if control is None else control,
-                       (f".param code={int(code)}",) + tuple(params) + aid)
         try:
-            return figures(run(deck, corner["folder"], tag or name))
+            if aid is None:
+                cards = settle_nodesets(title, corner, circuit, fixed, label)
+                optran = SETTLE_OPTRAN
+            else:
+                cards, optran = aid, NO_FALLBACK
+            deck = compose(f"{title} (code {code})", corner, circuit,
+                           own if control is None else control, fixed + tuple(cards), optran)
+            found = figures(run(deck, corner["folder"], label))
         except TransientOperatingPoint:
             if number == len(aids):
                 raise
-            print(f"{tag or name}: operating point not reached, trying {notes[number]}",
+            print(f"{label}: operating point not reached, trying {notes[number]}",
                   flush=True)
+            continue
+        print(f"{label}: operating point reached by {notes[number - 1]} "
+              f"(aid {number} of {len(aids)})", flush=True)
+        return found
 
 
-def ramp_nodeset(circuit):
-    """Nodeset card of the timer ramp at the supply, or None with no wake block."""
-    inside = False
+def settle_nodesets(title, corner, circuit, params, name):
+    """Nodeset cards of the operating point with SETTLE forced high.
+
+    The point is solved in a run of its own, which fails as any run does, and
+    its node voltages come back from wrnodev. A file left by an earlier run is
+    removed first, so that a run that writes none cannot pass on old voltages.
+    """
+    path = Path(corner["folder"]) / f"{name}_settle.ic"
+    if path.exists():
+        path.unlink()
+    deck = compose(f"{title} in settle mode", corner, circuit, ["op", f"wrnodev {path.name}"],
+                   tuple(params) + SETTLE_FORCE)
+    run(deck, corner["folder"], f"{name}_settle")
+    return nodeset_cards(path)
+
+
+def nodeset_cards(path):
+    """The .ic lines of a wrnodev file as .nodeset cards."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"node voltage file {path} is missing")
+    cards = []
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = NODE_VOLTAGE.match(line)
+        if not match:
+            raise SimulationError(f"{path}: unreadable node voltage: {line}")
+        cards.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not cards:
+        raise SimulationError(f"{path} holds no node voltage")
+    return cards
+
+
+def top_instances(circuit):
+    """Name and subcircuit of every instance outside the subcircuit definitions."""
+    inside, found = False, []
     for line in circuit:
         fields = line.split()
         card = fields[0].lower() if fields else ""
         if card in (".subckt", ".ends"):
             inside = card == ".subckt"
-        if inside:
-            continue
-        if card == "xdut" and fields[-1].lower() == "phoq":
+        elif not inside and card.startswith("x"):
+            found.append((card, fields[-1].lower()))
+    return found
+
+
+def holds_macro(circuit):
+    return ("xdut", "phoq") in top_instances(circuit)
+
+
+def ramp_nodeset(circuit):
+    """Nodeset card of the timer ramp at the supply, or None with no wake block."""
+    for instance in top_instances(circuit):
+        if instance == ("xdut", "phoq"):
             return ".nodeset v(xdut.xwake.ramp)={vdd}"
-        if card == "xwake" and fields[-1].lower() == "wake":
+        if instance == ("xwake", "wake"):
             return ".nodeset v(xwake.ramp)={vdd}"
     return None
 

@@ -1,6 +1,9 @@
 """Deck handling of the command benches"""
 
+import re
+import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -189,3 +192,105 @@ def test_every_composed_deck_stops_without_the_fallback(tmp_path):
     deck = ngspice.compose("bench", corner_in(tmp_path), ["r1 a 0 1k"], ["op"])
     control = deck.split(".control\n", 1)[1].splitlines()
     assert control[:2] == [ngspice.NO_FALLBACK, "op"]
+
+
+def test_nodesets_from_a_node_voltage_file():
+    cards = ngspice.nodeset_cards(CASES / "settle_nodes.txt")
+    print(f"{len(cards)} cards, first {cards[0]}")
+    assert len(cards) == 12
+    assert cards[0] == ".nodeset v(xdut.xbias.vpc)=2.29412"
+    assert ".nodeset v(xdut.xbias.startsw)=3.34841e-11" in cards
+
+
+@pytest.mark.parametrize("case", ["settle_nodes_garbled.txt", "settle_nodes_absent.txt"])
+def test_garbled_or_missing_node_voltage_file_fails(case):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.nodeset_cards(CASES / case)
+
+
+def settling_ngspice(monkeypatch, runs, nodes="settle_nodes.txt", settled=True):
+    def finished(command, cwd, **options):
+        deck = (Path(cwd) / command[-1]).read_text()
+        runs.append(deck)
+        log = "ngspice_converged_log.txt"
+        if "vforcesettle" in deck and not settled:
+            log = "ngspice_no_operating_point_log.txt"
+        written = re.search(r"^wrnodev (\S+)$", deck, re.M)
+        if written and settled and nodes:
+            shutil.copyfile(CASES / nodes, Path(cwd) / written.group(1))
+        print(f"fake ngspice on {command[-1]}, {log}")
+        return subprocess.CompletedProcess(command, 0, stdout=(CASES / log).read_text(),
+                                           stderr="")
+    monkeypatch.setattr(ngspice.subprocess, "run", finished)
+
+
+def test_macro_starts_from_its_settle_mode_point(tmp_path, monkeypatch, capsys):
+    runs = []
+    settling_ngspice(monkeypatch, runs)
+    found = ngspice.run_with_code("sideband", corner_in(tmp_path), 7, "sideband_before",
+                                  active_op=True)
+    assert found == {"settle_us": 164.99}
+    assert len(runs) == 2
+    settle, active = runs
+    assert all(card in settle for card in ngspice.SETTLE_FORCE)
+    assert "\nwrnodev sideband_before_settle.ic\n" in settle
+    assert "vforcesettle" not in active and active.count(".nodeset v(") == 12
+    assert ngspice.SETTLE_OPTRAN in active and ngspice.NO_FALLBACK not in active
+    assert "reached by the settle-mode nodeset (aid 1 of 7)" in capsys.readouterr().out
+
+
+def test_deck_without_the_macro_gets_no_settle_mode_aid(tmp_path, monkeypatch):
+    runs = []
+    settling_ngspice(monkeypatch, runs)
+    ngspice.run_with_code("loop_buffer", corner_in(tmp_path), 7, active_op=True)
+    assert len(runs) == 1
+    assert "vforcesettle" not in runs[0] and ngspice.NO_FALLBACK in runs[0]
+
+
+def test_settle_mode_point_not_reached_goes_on_to_the_ramp(tmp_path, monkeypatch, capsys):
+    runs = []
+    settling_ngspice(monkeypatch, runs, settled=False)
+    ngspice.run_with_code("sideband", corner_in(tmp_path), 7, active_op=True)
+    assert len(runs) == 2 and ".nodeset v(xdut.xwake.ramp)=" in runs[1]
+    assert "(aid 2 of 7)" in capsys.readouterr().out
+
+
+def test_settle_mode_run_without_its_node_file_fails(tmp_path, monkeypatch):
+    # A file from an earlier run must not stand in for the missing one
+    shutil.copyfile(CASES / "settle_nodes.txt", tmp_path / "sideband_settle.ic")
+    settling_ngspice(monkeypatch, [], nodes=None)
+    with pytest.raises(ngspice.SimulationError, match="missing"):
+        ngspice.run_with_code("sideband", corner_in(tmp_path), 7, active_op=True)
+
+
+LATCH = ["vsupply vdd 0 dc 3.3", "xa b a vdd 0 inverter", "xb a b vdd 0 inverter"]
+
+
+def latch(folder, optran, high, low):
+    """Both latch nodes after an operating point from a nodeset of high up and low down."""
+    config = tomllib.loads((ngspice.ROOT / "signoff" / "phoq.toml").read_text())
+    models = Path(ngspice.pdk_root()) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    header = folder / "header.spice"
+    header.write_text(f"* typical\n.lib {models / 'cornerMOShv.lib'} mos_tt\n"
+                      f".option {config['spice']['options']}\n.temp 27\n.param vdd=3.3\n")
+    corner = {"header": header, "netlist": CASES / "latch_cells.spice"}
+    control = ["op", 'echo "a = $&v(a)"', 'echo "b = $&v(b)"']
+    deck = ngspice.compose("latch", corner, LATCH, control,
+                           [f".nodeset v({high})=3.3 v({low})=0"], optran)
+    found = ngspice.figures(ngspice.run(deck, folder, f"latch_{high}"))
+    print(f"{optran}, {high} set high: a = {found['a']:.4g} V, b = {found['b']:.4g} V")
+    return found[high], found[low]
+
+
+@pytest.mark.parametrize("high, low", [("a", "b"), ("b", "a")])
+def test_latch_follows_its_nodeset_under_direct_iteration(tmp_path, high, low):
+    up, down = latch(tmp_path, ngspice.SETTLE_OPTRAN, high, low)
+    assert up > 3.2 and down < 0.1
+
+
+def test_latch_ignores_its_nodeset_under_noopiter(tmp_path):
+    # Under noopiter both nodesets land on the metastable point, which is why
+    # the settle-mode aid turns direct iteration back on
+    first = latch(tmp_path, ngspice.NO_FALLBACK, "a", "b")
+    second = latch(tmp_path, ngspice.NO_FALLBACK, "b", "a")
+    assert abs(first[0] - first[1]) < 1e-3 and abs(second[0] - second[1]) < 1e-3
