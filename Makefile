@@ -32,9 +32,11 @@ signoff: gds model
 gmid:
 	$(PYTHON) -m phoq.gmid
 
-# Place the poles, tune the ten sections at typical and rewrite spice/sections.spice
+# Place the poles, tune the ten sections at typical and rewrite spice/sections.spice,
+# then tune each drawn section on its own extraction
 poles:
 	$(PYTHON) -m phoq.poles --folder build/poles --corners typical slow_cold fast_hot
+	$(PYTHON) -m phoq.poles --folder build/poles_drawn --drawn
 
 # Op-amp open-loop gain, phase margin, offset and current at typical
 opamp:

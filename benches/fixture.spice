@@ -9,14 +9,13 @@ vground vss 0 dc 0
 vsystem system 0 dc {vdd/2}
 vsense isense 0 dc 1.0
 
-* VREF pin from a 100 kOhm divider of the system, decoupled by 100 nF with
-* its series resistance. The pin's 1 pF pad is left out: behind the 0.1 Ohm it
-* is a pole near 1.6 THz, which made the time step stall at VREF at fast edges,
-* and the 100 nF holds the pin at every frequency of interest.
+* VREF pin from a 100 kOhm divider of the system, decoupled by 100 nF
+* The capacitor joins the pin directly. Any series resistance, with the pin's
+* wiring, is a pole of a few femtoseconds that stalls the time step at the
+* switching edges.
 vreference divider 0 dc {vdd/2}
 rreference divider vref 50k
-rdecoupling vref decoupling 0.1
-creference decoupling 0 100n
+creference vref 0 100n
 
 * source impedance of the input and of the PD driver
 rsource src in 10k

@@ -10,12 +10,17 @@ PHOQ loop gain of the drawn section
 vddrive din 0 dc {vdd/2}
 xdrefbuf vref dvrefi pdi pdb vbp vdd vss refbuf
 xdrawn din dout dvrefi low high low high vbp vdd vss dnet probed_drawn_i1
+xwelldrawn din vss well_i1
 vprobed dnet dout dc 0 ac 0
 iprobed 0 dnet dc 0 ac 0
 xdi2 dout di2 dvrefi low high low high vbp vdd vss section_i2
+xwelldi2 dout vss well_i2
 xdi3 di2 di3 dvrefi low high low high vbp vdd vss section_i3
+xwelldi3 di2 vss well_i3
 xdi4 di3 di4 dvrefi low high low high vbp vdd vss section_i4
+xwelldi4 di3 vss well_i4
 xdi5 di4 di dvrefi low high low high vbp vdd vss section_i5
+xwelldi5 di4 vss well_i5
 rdload di system 100k
 cdload di 0 5p
 

@@ -14,8 +14,7 @@ vhigh high 0 dc {vdd}
 * VREF pin as in the fixture, 50 kOhm and 100 nF
 vreference divider 0 dc {vdd/2}
 rreference divider vref 50k
-rdecoupling vref decoupling 0.1
-creference decoupling 0 100n
+creference vref 0 100n
 
 * bias and its power-down buffers, active
 vpd pdsrc 0 dc 0

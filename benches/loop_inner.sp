@@ -7,10 +7,13 @@ PHOQ loop gain of an inner section
 vndrive nin 0 dc {vdd/2}
 xnrefbuf vref nvrefi pdi pdb vbp vdd vss refbuf
 xinner nin nnet namp nvrefi low high low high vbp vdd vss probed_q3
+xwellinner nin vss well_q3
 vproben nnet namp dc 0 ac 0
 iproben 0 nnet dc 0 ac 0
 xnq4 nnet nq4 nvrefi low high low high vbp vdd vss section_q4
+xwellnq4 nnet vss well_q4
 xnq5 nq4 nq nvrefi low high low high vbp vdd vss section_q5
+xwellnq5 nq4 vss well_q5
 rnload nq system 100k
 cnload nq 0 5p
 

@@ -7,6 +7,7 @@ PHOQ loop gain of the output section
 vodrive oin 0 dc {vdd/2}
 xorefbuf vref ovrefi pdi pdb vbp vdd vss refbuf
 xoutput oin onet oamp ovrefi low high low high vbp vdd vss probed_i5
+xwelloutput oin vss well_i5
 vprobeo onet oamp dc 0 ac 0
 iprobeo 0 onet dc 0 ac 0
 roload onet system 100k

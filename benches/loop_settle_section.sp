@@ -7,12 +7,17 @@ PHOQ loop gain of a section in settle mode
 vtdrive tin 0 dc {vdd/2}
 xtrefbuf vref tvrefi pdi pdb vbp vdd vss refbuf
 xsettle tin tnet tamp tvrefi low high high low vbp vdd vss probed_q1
+xwellsettle tin vss well_q1
 vprobet tnet tamp dc 0 ac 0
 iprobet 0 tnet dc 0 ac 0
 xtq2 tnet tq2 tvrefi low high high low vbp vdd vss section_q2
+xwelltq2 tnet vss well_q2
 xtq3 tq2 tq3 tvrefi low high high low vbp vdd vss section_q3
+xwelltq3 tq2 vss well_q3
 xtq4 tq3 tq4 tvrefi low high high low vbp vdd vss section_q4
+xwelltq4 tq3 vss well_q4
 xtq5 tq4 tq tvrefi low high high low vbp vdd vss section_q5
+xwelltq5 tq4 vss well_q5
 rtload tq system 100k
 ctload tq 0 5p
 

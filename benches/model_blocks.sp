@@ -36,32 +36,50 @@ ireference 0 vrefi dc 0 ac 0
 * each section alone, driven from an ideal source and loaded by its next stage
 vi1 ini1 0 dc {vdd/2} ac 0
 xi1 ini1 outi1 vref hold holdb settle settleb vbp vdd vss section_i1
+xwelli1 ini1 vss well_i1
 xloadi1 outi1 endi1 vref hold holdb settle settleb vbp vdd vss section_i2
+xwellloadi1 outi1 vss well_i2
 vi2 ini2 0 dc {vdd/2} ac 0
 xi2 ini2 outi2 vref hold holdb settle settleb vbp vdd vss section_i2
+xwelli2 ini2 vss well_i2
 xloadi2 outi2 endi2 vref hold holdb settle settleb vbp vdd vss section_i3
+xwellloadi2 outi2 vss well_i3
 vi3 ini3 0 dc {vdd/2} ac 0
 xi3 ini3 outi3 vref hold holdb settle settleb vbp vdd vss section_i3
+xwelli3 ini3 vss well_i3
 xloadi3 outi3 endi3 vref hold holdb settle settleb vbp vdd vss section_i4
+xwellloadi3 outi3 vss well_i4
 vi4 ini4 0 dc {vdd/2} ac 0
 xi4 ini4 outi4 vref hold holdb settle settleb vbp vdd vss section_i4
+xwelli4 ini4 vss well_i4
 xloadi4 outi4 endi4 vref hold holdb settle settleb vbp vdd vss section_i5
+xwellloadi4 outi4 vss well_i5
 vi5 ini5 0 dc {vdd/2} ac 0
 xi5 ini5 outi5 vref hold holdb settle settleb vbp vdd vss section_i5
+xwelli5 ini5 vss well_i5
 vq1 inq1 0 dc {vdd/2} ac 0
 xq1 inq1 outq1 vref hold holdb settle settleb vbp vdd vss section_q1
+xwellq1 inq1 vss well_q1
 xloadq1 outq1 endq1 vref hold holdb settle settleb vbp vdd vss section_q2
+xwellloadq1 outq1 vss well_q2
 vq2 inq2 0 dc {vdd/2} ac 0
 xq2 inq2 outq2 vref hold holdb settle settleb vbp vdd vss section_q2
+xwellq2 inq2 vss well_q2
 xloadq2 outq2 endq2 vref hold holdb settle settleb vbp vdd vss section_q3
+xwellloadq2 outq2 vss well_q3
 vq3 inq3 0 dc {vdd/2} ac 0
 xq3 inq3 outq3 vref hold holdb settle settleb vbp vdd vss section_q3
+xwellq3 inq3 vss well_q3
 xloadq3 outq3 endq3 vref hold holdb settle settleb vbp vdd vss section_q4
+xwellloadq3 outq3 vss well_q4
 vq4 inq4 0 dc {vdd/2} ac 0
 xq4 inq4 outq4 vref hold holdb settle settleb vbp vdd vss section_q4
+xwellq4 inq4 vss well_q4
 xloadq4 outq4 endq4 vref hold holdb settle settleb vbp vdd vss section_q5
+xwellloadq4 outq4 vss well_q5
 vq5 inq5 0 dc {vdd/2} ac 0
 xq5 inq5 outq5 vref hold holdb settle settleb vbp vdd vss section_q5
+xwellq5 inq5 vss well_q5
 
 * last sections, loaded as the macro's outputs with their wires
 rloadi outi5 vref 100k

@@ -12,8 +12,7 @@ rsource src in 10k
 vsystem system 0 dc {vdd/2}
 vreference divider 0 dc {vdd/2}
 rreference divider vref 50k
-rdecoupling vref decoupling 0.1
-creference decoupling 0 100n
+creference vref 0 100n
 xmodel in i q vref system phoq_model_loaded
 
 * Keep 1.001 s from 99 ms on. The slowest pole (38 Hz, 4.1 ms) has then

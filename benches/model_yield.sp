@@ -13,8 +13,7 @@ rsource src in 10k
 vsystem system 0 dc {vdd/2}
 vreference divider 0 dc {vdd/2}
 rreference divider vref 50k
-rdecoupling vref decoupling 0.1
-creference decoupling 0 100n
+creference vref 0 100n
 
 .control
 ac dec 50 300 3k

@@ -12,7 +12,7 @@ ipole pole mid dc 0 ac 1
 xpole pole mid vss rhigh w=0.5u l=297u b=0
 
 igain gain mid dc 0 ac 1
-xgain gain mid vss rhigh w=4u l=550u b=0
+xgain gain mid vss rhigh w=4.4u l=500u b=0
 
 * input switch of the buffer, closed
 iinput input mid dc 0 ac 1

@@ -4,6 +4,7 @@ PHOQ slowest section alone: pole, gain and offset
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
 .temp 27
 .param vdd=3.3
 
@@ -34,7 +35,9 @@ vsettleb settleb 0 dc {vdd}
 * section q1 from a low-impedance source, loaded with section q2
 vinput in 0 dc {vdd/2} ac 1
 xdut in out vref hold holdb settle settleb vbp vdds vss section_q1
+xwelldut in vss well_q1
 xnext out next vref hold holdb settle settleb vbp vdd vss section_q2
+xwellnext out vss well_q2
 
 .control
 * read offset and supply current

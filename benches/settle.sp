@@ -27,7 +27,9 @@ xstage drive in in vbp vdd vss opamp
 
 * the slowest section, loaded by the next one as in the Q chain
 xdut in out vref hold holdb settle settleb vbp vdd vss section_q1
+xwelldut in vss well_q1
 xnext out next vref hold holdb settle settleb vbp vdd vss section_q2
+xwellnext out vss well_q2
 
 .control
 * Read 2 us after SETTLE has fallen (release + window + edge), so that the

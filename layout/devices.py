@@ -12,7 +12,7 @@ sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-from netlist import POLE_PITCH, miller, opamp_sizes, pole  # noqa: E402
+from netlist import POLE_PITCH, gain_unit, miller, opamp_sizes, pole  # noqa: E402
 
 OUTPUT = ROOT / "build" / "layout" / "devices.gds"
 SECTION = "i1"
@@ -37,6 +37,7 @@ def main():
     resistor = pole(SECTION)
     width, unit, last = resistor["width"], resistor["length"], resistor["last"]
     miller_width, miller_length = miller()
+    gain_width, gain_length = gain_unit()
 
     # Sizes in metres, as the PCells take them
     cells = {
@@ -47,13 +48,13 @@ def main():
         "driver": ("nmosHV", device(sizes, "xdriver")),
         "switch_n": ("nmosHV", {"w": 2e-6, "l": 6.5e-6, "ng": 1}),
         "switch_p": ("pmosHV", {"w": 6e-6, "l": 6.5e-6, "ng": 1}),
-        "gain_unit": ("rhigh", {"w": 4e-6, "l": 550e-6, "b": 0}),
+        "gain_unit": ("rhigh", {"w": gain_width * 1e-6, "l": gain_length * 1e-6, "b": 0}),
         "pole_unit": ("rhigh", {"w": width * 1e-6, "l": unit * 1e-6, "b": 0}),
         "pole_last": ("rhigh", {"w": width * 1e-6, "l": last * 1e-6, "b": 0}),
         "null": ("rhigh", {"w": 1e-6, "l": 2e-6, "b": 0}),
         "cap_unit": ("cmim", {"w": 30e-6, "l": 30e-6}),
         "miller": ("cmim", {"w": miller_width * 1e-6, "l": miller_length * 1e-6}),
-        "ptap_gain": ("ptap1", {"w": 1e-6, "l": 566e-6}),
+        "ptap_gain": ("ptap1", {"w": 1e-6, "l": (gain_length + 16.0) * 1e-6}),
         "ptap_switch": ("ptap1", {"w": 1e-6, "l": 22e-6}),
         "ntap_row": ("ntap1", {"w": 1e-6, "l": 10e-6}),
         "ntap_pair": ("ntap1", {"w": 1e-6, "l": 18e-6}),

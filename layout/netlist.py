@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SECTIONS = ROOT / "spice" / "sections.spice"
 OPAMP = ROOT / "spice" / "opamp.spice"
+SECTION = ROOT / "spice" / "section.spice"
 
 # Pole rows in the serpentine, shared by the device cells and the placement
 POLE_PITCH = 2.0
@@ -79,3 +80,13 @@ def opamp_sizes():
     found = re.findall(r"^(x\w+) .* sg13_hv_[np]mos w=([\d.]+)u l=([\d.]+)u ng=(\d+)",
                        OPAMP.read_text(), re.M)
     return {name: (float(w), float(l), int(ng)) for name, w, l, ng in found}
+
+
+def gain_unit():
+    """Width and length in um of the gain pair's units, which must all be alike."""
+    body = subcircuit(SECTION, "section_gain")
+    units = set(re.findall(r"^xr[12]\w* \S+ \S+ \S+ rhigh w=([\d.]+)u l=([\d.]+)u", body, re.M))
+    if len(units) != 1:
+        sys.exit("netlist: the units of section_gain must all have one size")
+    width, length = units.pop()
+    return float(width), float(length)

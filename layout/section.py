@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from netlist import CELL_SIZE, POLE_PITCH, capacitor_cells, miller, pole
+from netlist import CELL_SIZE, POLE_PITCH, capacitor_cells, gain_unit, miller, pole
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ROOT / "build" / "layout" / "devices.gds"
@@ -21,7 +21,8 @@ STACK = list(METALS)
 # Five R1 (A) and five R2 (B) units cannot share one centroid in ten slots, so this
 # order leaves their centroids 0.2 pitch apart with equal second moments
 GAIN_ORDER = "ABBABABAAB"
-GAIN_PITCH = 5.2
+GAIN_WIDTH = gain_unit()[0]
+GAIN_PITCH = GAIN_WIDTH + 1.2
 CELL_PITCH = CELL_SIZE + 2.0
 
 library = gdstk.Library("section_i1")
@@ -230,22 +231,25 @@ gain_length = length("gain_unit")
 for slot in range(12):
     place("gain_unit", x0, slot * GAIN_PITCH, turned=True)
 inn_bar = (x0 - 1.65, x0 - 0.15)
-box(METALS["M1"], inn_bar[0], GAIN_PITCH + 0.02, inn_bar[1], 10 * GAIN_PITCH + 3.98)
+box(METALS["M1"], inn_bar[0], GAIN_PITCH + 0.02, inn_bar[1], 10 * GAIN_PITCH + GAIN_WIDTH - 0.02)
 in_x, out_x = x0 + gain_length + 3.0, x0 + gain_length + 6.0
 right = x0 + gain_length + 0.15
 for slot, side in enumerate(GAIN_ORDER, start=1):
-    middle = slot * GAIN_PITCH + 2.0
+    middle = slot * GAIN_PITCH + GAIN_WIDTH / 2
     end = in_x if side == "A" else out_x
     box(METALS["M1"], right, middle - 0.8, end + 0.2, middle + 0.8)
     via(end, middle, "M1", "M2")
 
 # Guard rails, with the dummies at both ends shorted to them
 place("ptap_gain", x0 - 4.0, -2.0, turned=True)
-rail_top = 11 * GAIN_PITCH + 5.0
+rail_top = 11 * GAIN_PITCH + GAIN_WIDTH + 1.0
+
+# Everything above the gain pair rises with it
+lift = rail_top - 62.2
 place("ptap_gain", x0 - 4.0, rail_top, turned=True)
 for head in (x0 - 0.41, right):
     box(METALS["M1"], head, -1.5, head + 0.26, 1.0)
-    box(METALS["M1"], head, 11 * GAIN_PITCH + 3.0, head + 0.26, rail_top + 0.5)
+    box(METALS["M1"], head, 11 * GAIN_PITCH + GAIN_WIDTH - 1.0, head + 0.26, rail_top + 0.5)
 for x in (x0 - 3.0, x0 + gain_length + 11.5):
     line("M2", x, -1.5, x, rail_top + 0.5)
     via(x, -1.5, "M1", "M2")
@@ -256,7 +260,7 @@ for x in (x0 - 3.0, x0 + gain_length + 11.5):
 resistor = pole("i1")
 units = resistor["count"]
 unit_length, last_length = length("pole_unit"), length("pole_last")
-pole_x, pole_y = x0 + gain_length - unit_length, 66.0
+pole_x, pole_y = x0 + gain_length - unit_length, 66.0 + lift
 rows = [pole_y + row * POLE_PITCH for row in range(units + 1)]
 for y in rows[:-1]:
     place("pole_unit", pole_x, y, turned=True)
@@ -285,14 +289,14 @@ if well_rows:
 
 # Input and output bars at the right end of the gain pair
 line("M2", in_x, -4.0, in_x, pole_y + 0.25)
-line("M2", out_x, -7.0, out_x, 10 * GAIN_PITCH + 2.0)
+line("M2", out_x, -7.0, out_x, 10 * GAIN_PITCH + GAIN_WIDTH / 2)
 label("M2", "in", in_x, 20.0)
 label("M2", "out", out_x, 20.0)
 label("M1", "inn", inn_bar[0] + 0.75, 30.0)
 label("M1", "vss", 300.0, -1.5)
 
 # Op-amp at the left, its substrate rail strapped to the gain pair's upper rail
-ox, oy = x0, 70.0
+ox, oy = x0, 70.0 + lift
 amplifier = opamp(ox, oy)
 for x in (ox + 25.0, ox + 45.0):
     box(METALS["M1"], x - 0.4, rail_top + 0.5, x + 0.4, oy + 0.5)
@@ -309,7 +313,7 @@ line("M3", out_jumper, -7.0, out_x, -7.0)
 via(out_x, -7.0, "M2", "M3")
 
 # Hold and settle switches: NMOS over a substrate rail, PMOS in a well at VDD
-sx, sy = amplifier["right"] + 7.0, 70.0
+sx, sy = amplifier["right"] + 7.0, 70.0 + lift
 line("M2", amplifier["right"], amplifier["vdd"], sx + 18.4, amplifier["vdd"])
 place("ptap_switch", sx - 1.0, sy, turned=True)
 box(METALS["M1"], sx + 9.6, rail_top + 0.5, sx + 10.4, sy + 0.5)

@@ -30,7 +30,12 @@ NO_FALLBACK = "optran 0 1 1 0 10u 0"
 # converges far more easily. Its node voltages are read back as nodesets under
 # direct iteration, because under noopiter gmin stepping does not follow a
 # nodeset (a cross-coupled latch lands on its metastable point either way).
-SETTLE_FORCE = ("vforcesettle xdut.settle 0 {vdd}", "vforcesettleb xdut.settleb 0 0")
+# The settle-mode point is solved with 10 TOhm from every node to ground, which
+# moves no node by more than 0.2 pA through its resistance: at slow_cold its
+# gmin stepping otherwise ends on a singular matrix inside a pole resistor.
+# The point it starts carries no shunt.
+SETTLE_FORCE = ("vforcesettle xdut.settle 0 {vdd}", "vforcesettleb xdut.settleb 0 0",
+                ".option rshunt=1e13")
 SETTLE_OPTRAN = "optran 1 1 1 0 10u 0"
 NODE_VOLTAGE = re.compile(r"(?i)^\.ic\s+v\(([^()\s]+)\)\s*=\s*"
                           r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)$")

@@ -3,6 +3,7 @@
 import argparse
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -30,19 +31,38 @@ CMIM_CORNERS = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
 NARROWING_UM = 0.08
 BODY_AREA_AF_UM2 = 90.0
 BODY_EDGE_AF_UM = 50.0
-POLE_WIDTHS_UM = (0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0)
+POLE_WIDTH_MIN_UM = 0.5
+WIDTH_GRID_UM = 0.005
 UNIT_MAX_UM = 300.0
 LENGTH_GRID_UM = 0.005
 
-# Size for 0.4% so that the 0.5% limit still holds with cap_bcs (C 10% low)
-BODY_RATIO_LIMIT = 0.005
-BODY_RATIO_DESIGN = 0.004
+# Body capacitance of every pole resistor at one share of its capacitor, so that
+# the corners of body and MIM capacitance move every pole alike
+BODY_RATIO_DESIGN = 0.04
+BODY_RATIO_LIMIT = 0.045
 POLE_AREA_LIMIT_UM2 = 1250.0
 POLE_AREA_DESIGN_UM2 = 1300.0
+
+# The first units of each pole resistor lie over an n-well tied to the section
+# input. At a share of 1/sqrt(3) of its length the shape of the distributed body
+# capacitance cancels to first order, and only a pole shift is left to tune out.
+WELL_SHARE = 1.0 / math.sqrt(3.0)
+WELL_SHARE_LIMITS = (0.57, 0.59)
+LAST_SHARE = (0.3, 0.8)
+
+# Drawn well around its rows: the ntap at the right end and 1 um of margin
+POLE_PITCH_UM = 2.0
+WELL_MARGIN_X_UM = 3.24
+WELL_MARGIN_Y_UM = 0.25
 
 CELL_UM = 30.0
 CMIM_AREA_FF_UM2 = 1.5
 CMIM_EDGE_AF_UM = 40.0
+
+# Whole-chip MIM that the kit recommends (rule MIM.gR); the pole cells take what
+# the Miller, timer and bias capacitors leave
+MIM_LIMIT_UM2 = 174800.0
+BAND_HZ = (300.0, 3000.0)
 
 # Metal2 wire loads, estimated
 WIRE_FF_UM = 0.08
@@ -244,32 +264,105 @@ def body_farad(width_um, length_um):
     return (BODY_AREA_AF_UM2 * width_um + BODY_EDGE_AF_UM) * length_um * 1e-18
 
 
-def snap(length_um):
-    return round(length_um / LENGTH_GRID_UM) * LENGTH_GRID_UM
+def snap(length_um, grid=LENGTH_GRID_UM):
+    return round(round(length_um / grid) * grid, 6)
 
 
-def size_section(pole_hz):
-    """Fewest capacitor cells, then the narrowest pole resistor that meets both rules."""
+def resistor_length(width_um, capacitance, tau):
+    return tau / capacitance * (width_um - NARROWING_UM) / SHEET_OHM
+
+
+def least_width(capacitance, tau):
+    """Narrowest width whose resistor holds the matching area."""
+    product = POLE_AREA_DESIGN_UM2 * SHEET_OHM * capacitance / tau
+    width = 0.5 * (NARROWING_UM + math.sqrt(NARROWING_UM ** 2 + 4.0 * product))
+    return max(POLE_WIDTH_MIN_UM, width)
+
+
+def body_share(width_um, capacitance, tau):
+    return body_farad(width_um, resistor_length(width_um, capacitance, tau)) / capacitance
+
+
+def least_cells(pole_hz, ratio=BODY_RATIO_DESIGN):
+    """Fewest cells for which a resistor of the matching area keeps its body under the ratio."""
     tau = 1.0 / (2 * math.pi * pole_hz)
     for cells in range(1, 5000):
         capacitance = cells * cell_farad()
-        resistance = tau / capacitance
-        for width in POLE_WIDTHS_UM:
-            length = resistance * (width - NARROWING_UM) / SHEET_OHM
-            if (length * width >= POLE_AREA_DESIGN_UM2
-                    and body_farad(width, length) <= BODY_RATIO_DESIGN * capacitance):
-                break
-        else:
-            continue
-        break
-    else:
-        raise PoleError(f"no sizing found for the {pole_hz:.2f} Hz pole")
+        if body_share(least_width(capacitance, tau), capacitance, tau) <= ratio:
+            return cells
+    raise PoleError(f"no cell count keeps the body of the {pole_hz:.2f} Hz pole "
+                    f"under {100 * ratio:g}%")
 
-    # Keep every unit but one at one length, the last at half a unit, so it can move both ways
-    units = max(1, math.ceil(length / UNIT_MAX_UM - 0.5))
-    unit = round(length / (units + 0.5))
-    return {"pole_hz": pole_hz, "cells": cells, "width": width, "units": units,
-            "unit_um": float(unit), "last_um": snap(length - units * unit)}
+
+def band_share(pole_hz, band_hz=BAND_HZ):
+    """Share of a pole resistor's kT/C noise that falls in the band, up to a constant."""
+    return math.atan(band_hz[1] / pole_hz) - math.atan(band_hz[0] / pole_hz)
+
+
+def allocate(poles_by_name, total):
+    """Cells of each section: the body rule's least, then one at a time to the noisier chain.
+
+    Each pole resistor puts 4kT/C times its band share at its section output, and the
+    sections after it pass that on at unit gain, so a cell goes where it cuts the
+    noisier chain's sum the most.
+    """
+    cells = {name: least_cells(pole) for name, pole in poles_by_name.items()}
+    if sum(cells.values()) > total:
+        raise PoleError(f"the body rule alone takes {sum(cells.values())} cells, "
+                        f"over the {total} that the MIM budget leaves")
+
+    def noise(chain):
+        return sum(band_share(poles_by_name[name]) / cells[name] for name in cells
+                   if name[0] == chain)
+
+    while sum(cells.values()) < total:
+        chain = max("iq", key=noise)
+        members = [name for name in cells if name[0] == chain]
+        best = max(members, key=lambda name: band_share(poles_by_name[name])
+                   * (1.0 / cells[name] - 1.0 / (cells[name] + 1)))
+        cells[best] += 1
+    return cells
+
+
+def size_section(pole_hz, cells, ratio=BODY_RATIO_DESIGN):
+    """Pole resistor for a given cell count, its body at the ratio, its first part over the well."""
+    tau = 1.0 / (2 * math.pi * pole_hz)
+    capacitance = cells * cell_farad()
+
+    # Widen the resistor until its body capacitance is the common share of C
+    constant = ratio * SHEET_OHM * capacitance ** 2 / (tau * 1e-18)
+    linear = BODY_EDGE_AF_UM - BODY_AREA_AF_UM2 * NARROWING_UM
+    offset = BODY_EDGE_AF_UM * NARROWING_UM + constant
+    width = (-linear + math.sqrt(linear ** 2 + 4 * BODY_AREA_AF_UM2 * offset)) \
+        / (2 * BODY_AREA_AF_UM2)
+    width = math.floor(width / WIDTH_GRID_UM + 1e-9) * WIDTH_GRID_UM
+    if width < least_width(capacitance, tau) - WIDTH_GRID_UM:
+        raise PoleError(f"{cells} cells are too few for the {pole_hz:.2f} Hz pole")
+    length = resistor_length(width, capacitance, tau)
+
+    # Split into equal units, of which the first well_units make up the well share,
+    # and a last unit of 0.3 to 0.8 of a unit that the tuning can move both ways
+    for well_units in range(1, 1000):
+        unit = WELL_SHARE * length / well_units
+        units = math.floor(well_units / WELL_SHARE - LAST_SHARE[0])
+        remainder = well_units / WELL_SHARE - units
+        if unit <= UNIT_MAX_UM and units >= 2 and LAST_SHARE[0] <= remainder <= LAST_SHARE[1]:
+            break
+    else:
+        raise PoleError(f"no unit split found for the {pole_hz:.2f} Hz pole")
+    unit = snap(unit)
+    return {"pole_hz": pole_hz, "cells": cells, "width": round(width, 3), "units": units,
+            "unit_um": unit, "last_um": snap(length - units * unit), "well_units": well_units}
+
+
+def well_size(design):
+    """Drawn n-well under the well units, width and height in um."""
+    return (design["unit_um"] + WELL_MARGIN_X_UM,
+            design["well_units"] * POLE_PITCH_UM + WELL_MARGIN_Y_UM)
+
+
+def well_share(design):
+    return design["well_units"] * design["unit_um"] / section_length(design)
 
 
 def section_length(design):
@@ -300,15 +393,27 @@ def _pole_resistor(name, design):
     lines = [f".subckt pole_{name} a b bn",
              f"* {design['units']} units of {width:g} x {design['unit_um']:g} um and one of "
              f"{design['last_um']:g} um that sets the pole",
-             f"* {width:g} um is the narrowest width that keeps body capacitance near "
-             f"{100 * body_ratio(design):.2f}% of C with W L of {area:.0f} um2 for matching"]
+             f"* {width:g} um puts the body capacitance at {100 * body_ratio(design):.2f}% of C, "
+             f"W L is {area:.0f} um2",
+             f"* the first {design['well_units']} units ({100 * well_share(design):.1f}% of the "
+             "length) lie over an n-well tied to the input"]
     nodes = ["a"] + [f"n{k}" for k in range(1, design["units"] + 1)] + ["b"]
     for k in range(design["units"]):
-        lines.append(f"xunit{k + 1} {nodes[k]} {nodes[k + 1]} bn rhigh w={width:g}u "
+        body = "a" if k < design["well_units"] else "bn"
+        lines.append(f"xunit{k + 1} {nodes[k]} {nodes[k + 1]} {body} rhigh w={width:g}u "
                      f"l={design['unit_um']:g}u b=0")
     lines.append(f"xlast {nodes[-2]} b bn rhigh w={width:g}u l={design['last_um']:g}u b=0")
     lines.append(f".ends pole_{name}")
     return lines
+
+
+def _well(name, design):
+    width, height = well_size(design)
+    return [f".subckt well_{name} a bn",
+            f"* junction of the {width:g} x {height:g} um n-well under the first pole units, "
+            "which extraction leaves out",
+            f"xjunction a bn ddnwpsub w={width:g}u l={height:g}u",
+            f".ends well_{name}"]
 
 
 def _capacitor(name, design):
@@ -355,6 +460,8 @@ def netlist(designs):
         lines.append("")
         lines += _capacitor(name, design)
         lines.append("")
+        lines += _well(name, design)
+        lines.append("")
         lines += _section(name, design)
     return "\n".join(lines) + "\n"
 
@@ -381,14 +488,15 @@ def stored_designs(path=SECTIONS_FILE):
         if not pole or not capacitor:
             raise PoleError(f"pole_{name} or capacitor_{name} is missing from {path}")
         size = r" rhigh w=([\d.]+)u l=([\d.]+)u"
-        units = re.findall(r"^xunit\d+ .*" + size, pole[0], re.M)
+        units = re.findall(r"^xunit\d+ \S+ \S+ (\S+)" + size, pole[0], re.M)
         last = re.search(r"^xlast .*" + size, pole[0], re.M)
         if not units or not last:
             raise PoleError(f"pole_{name} in {path} has no units")
         designs[name] = {"pole_hz": sections_pole(path, name),
                          "cells": len(re.findall(r"^xcell\d+ ", capacitor[0], re.M)),
-                         "width": float(units[0][0]), "units": len(units),
-                         "unit_um": float(units[0][1]), "last_um": float(last[2])}
+                         "width": float(units[0][1]), "units": len(units),
+                         "unit_um": float(units[0][2]), "last_um": float(last[2]),
+                         "well_units": sum(unit[0] == "a" for unit in units)}
     return designs
 
 
@@ -397,14 +505,56 @@ def chain_names():
             [f"q{n}" for n in range(1, SECTIONS_PER_CHAIN + 1)])
 
 
-def designs_for(poles_hz):
+def designs_for(poles_hz, cells_total):
     q_poles, i_poles = split_chains(poles_hz)
     i_names, q_names = chain_names()
-    designs = {}
-    for names, poles in ((i_names, i_poles), (q_names, q_poles)):
-        for name, pole in zip(names, poles):
-            designs[name] = size_section(float(pole))
-    return designs
+    by_name = dict(zip(i_names + q_names, [float(pole) for pole in list(i_poles) + list(q_poles)]))
+    cells = allocate(by_name, cells_total)
+    return {name: size_section(pole, cells[name]) for name, pole in by_name.items()}
+
+
+def mim_by_cell(sections_path=SECTIONS_FILE):
+    """MIM area in um2 under each subcircuit of the macro, from its netlists."""
+    files = [path for path in sorted((ROOT / "spice").glob("*.spice"))
+             if path.name != SECTIONS_FILE.name] + [Path(sections_path)]
+    bodies = {}
+    for path in files:
+        current = None
+        for line in path.read_text().splitlines():
+            fields = line.lower().split()
+            if fields[:1] == [".subckt"]:
+                current = bodies.setdefault(fields[1], [])
+            elif fields[:1] == [".ends"]:
+                current = None
+            elif current is not None and fields and fields[0].startswith("x"):
+                current.append(fields)
+
+    def area(cell, depth=0):
+        if depth > 20 or cell not in bodies:
+            raise PoleError(f"subcircuit {cell} is missing or nests too deep")
+        total = 0.0
+        for fields in bodies[cell]:
+            names = [field for field in fields[1:] if "=" not in field]
+            params = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+            if names[-1] == "cap_cmim":
+                total += float(params["w"].rstrip("u")) * float(params["l"].rstrip("u"))
+            elif names[-1] in bodies:
+                total += area(names[-1], depth + 1)
+        return total
+
+    return area
+
+
+def macro_mim_um2(sections_path=SECTIONS_FILE):
+    return mim_by_cell(sections_path)("phoq")
+
+
+def pole_cells_left(sections_path=SECTIONS_FILE):
+    """Pole cells that the MIM budget leaves beside every other capacitor of the macro."""
+    area = mim_by_cell(sections_path)
+    names = [name for pair in zip(*chain_names()) for name in pair]
+    poles_area = sum(area(f"capacitor_{name}") for name in names)
+    return int((MIM_LIMIT_UM2 - (area("phoq") - poles_area)) // CELL_UM ** 2)
 
 
 # Benches
@@ -420,6 +570,7 @@ def header(corner, sections_path):
         f".lib {models / 'cornerMOShv.lib'} {corner['mos']}",
         f".lib {models / 'cornerRES.lib'} {corner['res']}",
         f".lib {models / 'cornerCAP.lib'} {corner['cap']}",
+        f".lib {models / 'cornerDIO.lib'} dio_tt",
         f".temp {corner['temp']:g}",
         ".option method=gear reltol=1e-4",
         "* Go straight to gmin stepping: at -40 C the direct operating point meets a",
@@ -446,11 +597,11 @@ def supplies(corner, controls=True):
     return lines
 
 
-def pole_deck(name, corner, sections_path, result_file, wide=False):
+def pole_deck(name, corner, sections_path, result_file, wide=False, pole=None):
     i_names, q_names = chain_names()
     chain = i_names if name in i_names else q_names
     position = chain.index(name)
-    pole = sections_pole(sections_path, name)
+    pole = pole or sections_pole(sections_path, name)
     ports = "vref hold holdb settle settleb vbp vdd vss"
     if wide:
         low, high, per_decade = CORNER_SWEEP
@@ -462,7 +613,9 @@ def pole_deck(name, corner, sections_path, result_file, wide=False):
     lines += ["", f"vinput in 0 dc {corner['vdd'] / 2:g} ac 1",
               f"xdut in out {ports} section_{name}"]
     if position + 1 < len(chain):
-        lines += ["* next section as load", f"xnext out next {ports} section_{chain[position + 1]}"]
+        lines += ["* next section as load, with its well on this output",
+                  f"xnext out next {ports} section_{chain[position + 1]}",
+                  f"xwellnext out vss well_{chain[position + 1]}"]
     else:
         lines += ["* chain end load", "cload out 0 5p", "rload out vref 100k"]
     lines += ["* pole resistor alone, both ends driven, for its body capacitance",
@@ -512,11 +665,11 @@ def minus_45_crossing(freq_hz, response):
     return float(np.exp(np.log(freq[n]) + fraction * np.log(freq[n + 1] / freq[n])))
 
 
-def measure_pole(name, corner, sections_path, folder, wide=False):
+def measure_pole(name, corner, sections_path, folder, wide=False, pole=None):
     result = Path(folder) / f"pole_{name}.txt"
     if result.exists():
         result.unlink()
-    ngspice.run(pole_deck(name, corner, sections_path, result.name, wide), folder,
+    ngspice.run(pole_deck(name, corner, sections_path, result.name, wide, pole), folder,
                 f"pole_{name}")
     data = read_table(result, 7)
     response = (data[:, 1] + 1j * data[:, 2]) / (data[:, 3] + 1j * data[:, 4])
@@ -552,6 +705,50 @@ def tune(designs, folder, corner_name="typical"):
             design["last_um"] = last
     path.write_text(netlist(designs))
     return results
+
+
+def with_extraction(sections_path, extracted, name, out_path):
+    """A sections file in which section_NAME is its extracted layout."""
+    lines = Path(sections_path).read_text().splitlines()
+    kept = ngspice.drop_cells(lines, {f"section_{name}"})
+    if len(kept) == len(lines):
+        raise PoleError(f"section_{name} is missing from {sections_path}")
+    Path(out_path).write_text("\n".join(kept) + "\n" + Path(extracted).read_text())
+    return Path(out_path)
+
+
+def tune_drawn(folder, config="signoff/section.toml"):
+    """Trim the last unit of each drawn section until its extracted pole lands on the placed value.
+
+    Each round draws the section again from spice/sections.spice and extracts it.
+    """
+    designs = stored_designs()
+    corner = CORNERS["typical"]
+    for name in DRAWN:
+        design = designs[name]
+        print(f"tuning drawn section {name} ({design['pole_hz']:.2f} Hz)", flush=True)
+        for round_number in range(1, TUNING_ROUNDS + 1):
+            for command in (["make", "gds"],
+                            ["signoff", "extract", config, f"section_{name}", "--out",
+                             str(Path(folder) / "extract"), "--to", str(Path(folder) / "extracted")]):
+                done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+                if done.returncode != 0:
+                    raise PoleError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+            path = with_extraction(SECTIONS_FILE, Path(folder) / "extracted" / f"section_{name}.spice",
+                                   name, Path(folder) / "drawn_sections.spice")
+            measured, _ = measure_pole(name, corner, path, folder, pole=design["pole_hz"])
+            error = measured / design["pole_hz"] - 1.0
+            print(f"  round {round_number}: last unit {design['last_um']:g} um, "
+                  f"extracted pole {measured:.4f} Hz, error {100 * error:+.4f}%", flush=True)
+            if abs(error) <= TUNING_STOP:
+                return error
+            design["last_um"] = snap(design["last_um"] + section_length(design) * error)
+            if not 0.05 * design["unit_um"] < design["last_um"] < 0.95 * design["unit_um"]:
+                raise PoleError(f"the last unit of {name} leaves its range at {design['last_um']:g} um")
+            SECTIONS_FILE.write_text(netlist(designs))
+            PROBED_FILE.write_text(probed_netlist(designs))
+    raise PoleError(f"the drawn pole did not land within {100 * TUNING_STOP:g}% "
+                    f"in {TUNING_ROUNDS} rounds")
 
 
 SWITCH_OFFSETS_V = (-0.2, 0.0, 0.2)
@@ -611,6 +808,7 @@ def chain_deck(corner, sections_path, result_file):
         nodes = ["in"] + [f"{label.lower()}{n}" for n in range(1, len(names))] + [output]
         for k, name in enumerate(names):
             lines.append(f"x{name} {nodes[k]} {nodes[k + 1]} {ports} section_{name}")
+            lines.append(f"xwell{name} {nodes[k]} vss well_{name}")
         lines += [f"cload{output} {output} 0 5p", f"rload{output} {output} vref 100k"]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               f"ac dec 50 {suppression.BAND_HZ[0]:g} {suppression.BAND_HZ[1]:g}",
@@ -633,8 +831,9 @@ def chain_check(corner_name, sections_path, folder):
 def report(designs, results):
     print()
     print("| Section | Placed pole (Hz) | Units | Width (um) | Unit (um) | Last unit (um) | "
-          "Area (um2) | R (Mohm, est.) | Cells | C (pF) | Body ratio (%) | Pole error (%) |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+          "Over the well | Area (um2) | R (Mohm, est.) | Cells | C (pF) | Body ratio (%) | "
+          "Pole error (%) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     worst = 0.0
     for name, design in designs.items():
         result = results[name]
@@ -643,15 +842,20 @@ def report(designs, results):
                       + unit_ohm(design["width"], design["last_um"]))
         ratio = result["body_f"] / capacitance
         area = design["width"] * section_length(design)
+        share = well_share(design)
         worst = max(worst, abs(result["error"]))
         print(f"| {name} | {design['pole_hz']:.3f} | {design['units']} + 1 | "
               f"{design['width']:g} | {design['unit_um']:g} | {design['last_um']:g} | "
+              f"{design['well_units']} ({100 * share:.1f}%) | "
               f"{area:.0f} | {resistance / 1e6:.3f} | {design['cells']} | {capacitance * 1e12:.1f} | "
               f"{100 * ratio:.3f} | {100 * result['error']:+.4f} |")
         if ratio > BODY_RATIO_LIMIT:
             raise PoleError(f"section {name}: body capacitance is {100 * ratio:.3f}% of C")
         if area < POLE_AREA_LIMIT_UM2:
             raise PoleError(f"section {name}: pole resistor W L is only {area:.0f} um2")
+        if not WELL_SHARE_LIMITS[0] <= share <= WELL_SHARE_LIMITS[1]:
+            raise PoleError(f"section {name}: {100 * share:.1f}% of the pole resistor "
+                            "lies over the well")
     print(f"worst_pole_error_pct = {100 * worst:.4f}")
     return worst
 
@@ -662,11 +866,22 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=["typical"], choices=list(CORNERS))
     parser.add_argument("--no-write", action="store_true",
                         help="leave spice/sections.spice as it is")
+    parser.add_argument("--drawn", action="store_true",
+                        help="tune the drawn sections on their extraction and rewrite the netlists")
     parser.add_argument("--rewrite", action="store_true",
                         help="rewrite spice/sections.spice from the sizes it holds, without tuning")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
+
+    if args.drawn:
+        try:
+            error = tune_drawn(folder)
+        except (PoleError, ngspice.SimulationError) as error:
+            print(f"poles: {error}", file=sys.stderr)
+            return 1
+        print(f"drawn_pole_error_pct = {100 * error:.4f}")
+        return 0
 
     if args.rewrite:
         try:
@@ -689,13 +904,19 @@ def main(argv=None):
         print(f"ideal_suppression_db = {ideal:.2f}")
 
         # size, tune and write the sections
-        designs = designs_for(poles)
+        cells = pole_cells_left()
+        print(f"pole_cells = {cells}")
+        designs = designs_for(poles, cells)
         results = tune(designs, folder)
         worst = report(designs, results)
         if worst > POLE_GOAL:
             raise PoleError(f"worst pole error {100 * worst:.4f}% is over "
                             f"{100 * POLE_GOAL:.2f}%")
         tuned = folder / "sections.spice"
+        mim = macro_mim_um2(tuned)
+        print(f"macro_mim_um2 = {mim:.0f}")
+        if mim > MIM_LIMIT_UM2:
+            raise PoleError(f"the macro holds {mim:.0f} um2 of MIM, over {MIM_LIMIT_UM2:.0f}")
         if not args.no_write:
             SECTIONS_FILE.write_text(tuned.read_text())
             print(f"wrote {SECTIONS_FILE.relative_to(ROOT)}")

@@ -34,5 +34,5 @@ xsource10 out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u
 
 * Miller compensation with nulling resistor
 xnull stage1 miller vss rhigh w=1u l=2u b=0
-xmiller miller out cap_cmim w=58u l=58u
+xmiller miller out cap_cmim w=54u l=54u
 .ends opamp

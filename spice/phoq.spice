@@ -18,19 +18,30 @@ xbuf in vref buf mute muteb vbp vdd vss inbuf
 * reference buffer, the return of every pole capacitor and hold switch
 xrefbuf vref vrefi pdi pdb vbp vdd vss refbuf
 
-* I chain, lowest pole first
+* I chain, lowest pole first, each section with the junction of its pole well on
+* its input, which extraction leaves out
 xi1 buf i1 vrefi hold holdb settle settleb vbp vdd vss section_i1
+xwelli1 buf vss well_i1
 xi2 i1 i2 vrefi hold holdb settle settleb vbp vdd vss section_i2
+xwelli2 i1 vss well_i2
 xi3 i2 i3 vrefi hold holdb settle settleb vbp vdd vss section_i3
+xwelli3 i2 vss well_i3
 xi4 i3 i4 vrefi hold holdb settle settleb vbp vdd vss section_i4
+xwelli4 i3 vss well_i4
 xi5 i4 i vrefi hold holdb settle settleb vbp vdd vss section_i5
+xwelli5 i4 vss well_i5
 
 * Q chain, holds the lowest pole
 xq1 buf q1 vrefi hold holdb settle settleb vbp vdd vss section_q1
+xwellq1 buf vss well_q1
 xq2 q1 q2 vrefi hold holdb settle settleb vbp vdd vss section_q2
+xwellq2 q1 vss well_q2
 xq3 q2 q3 vrefi hold holdb settle settleb vbp vdd vss section_q3
+xwellq3 q2 vss well_q3
 xq4 q3 q4 vrefi hold holdb settle settleb vbp vdd vss section_q4
+xwellq4 q3 vss well_q4
 xq5 q4 q vrefi hold holdb settle settleb vbp vdd vss section_q5
+xwellq5 q4 vss well_q5
 
 * estimated wire loads
 * The gate line and the control lines run past all twelve amplifiers, about

@@ -1,20 +1,20 @@
 * PHOQ section common parts
 
 * Gain pair R1 = R2, the same in every section
-* Five parallel units of 4 x 550 um a side: 38 kOhm at typical and 11000 um2 for matching.
-* At 38 kOhm the body capacitance (about 1.1 pF a side) keeps the feedback pole
-* above 5 MHz, far over the op-amp crossover.
+* Five parallel units of 4.4 x 500 um a side: 31.4 kOhm at typical and 11000 um2 for
+* matching. The short, wide units keep the pair's body pole at least five times over
+* the op-amp crossover at slow_cold with the 4.38 pF Miller capacitor.
 .subckt section_gain in out inn vss
-xr1a in inn vss rhigh w=4u l=550u b=0
-xr1b in inn vss rhigh w=4u l=550u b=0
-xr1c in inn vss rhigh w=4u l=550u b=0
-xr1d in inn vss rhigh w=4u l=550u b=0
-xr1e in inn vss rhigh w=4u l=550u b=0
-xr2a out inn vss rhigh w=4u l=550u b=0
-xr2b out inn vss rhigh w=4u l=550u b=0
-xr2c out inn vss rhigh w=4u l=550u b=0
-xr2d out inn vss rhigh w=4u l=550u b=0
-xr2e out inn vss rhigh w=4u l=550u b=0
+xr1a in inn vss rhigh w=4.4u l=500u b=0
+xr1b in inn vss rhigh w=4.4u l=500u b=0
+xr1c in inn vss rhigh w=4.4u l=500u b=0
+xr1d in inn vss rhigh w=4.4u l=500u b=0
+xr1e in inn vss rhigh w=4.4u l=500u b=0
+xr2a out inn vss rhigh w=4.4u l=500u b=0
+xr2b out inn vss rhigh w=4.4u l=500u b=0
+xr2c out inn vss rhigh w=4.4u l=500u b=0
+xr2d out inn vss rhigh w=4.4u l=500u b=0
+xr2e out inn vss rhigh w=4.4u l=500u b=0
 .ends section_gain
 
 * Hold and settle switches, transmission gates

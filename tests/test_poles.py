@@ -97,15 +97,52 @@ def test_minus_45_crossing_missing_fails():
 
 
 def test_sizing_meets_rules(placed):
-    for pole in placed:
-        design = poles.size_section(float(pole))
+    designs = poles.designs_for(placed, 150)
+    assert sum(design["cells"] for design in designs.values()) == 150
+    for name, design in designs.items():
         ratio = poles.body_ratio(design)
         area = design["width"] * poles.section_length(design)
-        print(f"{pole:9.2f} Hz: {design['cells']} cells, width {design['width']} um, "
-              f"body {100 * ratio:.3f}%, area {area:.0f} um2")
-        assert ratio <= poles.BODY_RATIO_DESIGN * 1.01
+        share = poles.well_share(design)
+        print(f"{name}: {design['cells']} cells, width {design['width']} um, "
+              f"body {100 * ratio:.3f}%, area {area:.0f} um2, well {100 * share:.1f}%")
+        assert poles.BODY_RATIO_DESIGN * 0.97 <= ratio <= poles.BODY_RATIO_DESIGN * 1.001
         assert area >= poles.POLE_AREA_LIMIT_UM2
-        assert 0 < design["last_um"] < design["unit_um"]
+        assert 0.3 * design["unit_um"] < design["last_um"] < 0.8 * design["unit_um"]
+        assert abs(share - poles.WELL_SHARE) < 0.002
+
+
+def test_cells_follow_the_root_of_the_band_share():
+    # Least noise for a given sum of C puts C in proportion to the root of each share
+    by_name = {"i1": 731.178, "i2": 3661.747, "q1": 731.178, "q2": 3661.747}
+    cells = poles.allocate(by_name, 400)
+    assert sum(cells.values()) == 400
+    expected = math.sqrt(poles.band_share(731.178) / poles.band_share(3661.747))
+    assert cells["i1"] / cells["i2"] == pytest.approx(expected, rel=0.02)
+    assert cells["q1"] / cells["q2"] == pytest.approx(expected, rel=0.02)
+
+
+def test_cells_go_to_the_noisier_chain():
+    # A chain whose sections sit in the band takes more cells than one whose sit outside it
+    cells = poles.allocate({"i1": 1230.891, "q1": 23389.485}, 60)
+    assert cells["i1"] > cells["q1"]
+    cells = poles.allocate({"q1": 1230.891, "i1": 23389.485}, 60)
+    assert cells["q1"] > cells["i1"]
+
+
+def test_too_few_cells_fail(placed):
+    with pytest.raises(poles.PoleError):
+        poles.designs_for(placed, 60)
+
+
+def test_macro_mim_counts_every_instance(tmp_path):
+    # The macro's count must hold twelve Miller capacitors and the pole cells
+    area = poles.mim_by_cell()
+    miller = 54.0 * 54.0
+    assert area("opamp") == pytest.approx(miller)
+    assert area("refbuf") == pytest.approx(miller)
+    cells = sum(area(f"capacitor_{name}") for name in sum(poles.chain_names(), []))
+    assert area("phoq") == pytest.approx(cells + 12 * miller + area("bias") + area("wake"))
+    assert area("phoq") <= poles.MIM_LIMIT_UM2
 
 
 def test_narrow_units_carry_less_body_per_ohm():
