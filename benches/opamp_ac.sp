@@ -51,6 +51,7 @@ if (a0_db > 0) & (gbw_hz > 0)
   echo "gbw_mhz = $&gbw_mhz"
   echo "pm_deg = $&pm_deg"
   echo "offset_mv = $&op1.offset_mv"
+  echo "offset_budget_mv = 0.5"
   echo "supply_ua = $&op1.supply_ua"
 else
   echo "measurement failed"

@@ -25,17 +25,16 @@ NO_FALLBACK = "optran 0 1 1 0 10u 0"
 # Start of the active operating point of a deck that holds the macro: its
 # settle-mode point, with SETTLE forced high and HOLD left to the wake block.
 # The settle switch lies across the pole resistor, which carries no DC current
-# once the capacitor is charged, so both points agree within 0.1 mV, and the
-# settle-mode one, with every capacitor node tied to its section input,
-# converges far more easily. Its node voltages are read back as nodesets under
-# direct iteration, because under noopiter gmin stepping does not follow a
-# nodeset (a cross-coupled latch lands on its metastable point either way).
-# The settle-mode point is solved with 10 TOhm from every node to ground, which
-# moves no node by more than 0.2 pA through its resistance: at slow_cold its
-# gmin stepping otherwise ends on a singular matrix inside a pole resistor.
-# The point it starts carries no shunt.
-SETTLE_FORCE = ("vforcesettle xdut.settle 0 {vdd}", "vforcesettleb xdut.settleb 0 0",
-                ".option rshunt=1e13")
+# once the capacitor is charged, so both points agree within 0.1 mV. The
+# settle-mode point is reached by a short transient from power-down, because
+# Newton on the whole macro, in either mode, ends on a singular matrix inside
+# a pole resistor in a third of the mismatch samples. Its node voltages are
+# read back as nodesets under direct iteration, because under noopiter gmin
+# stepping does not follow a nodeset (a cross-coupled latch lands on its
+# metastable point either way).
+SETTLE_FORCE = ("vforcesettle xdut.settle 0 {vdd}", "vforcesettleb xdut.settleb 0 0")
+SETTLE_RELEASE = "pwl(0 {vdd} 5u {vdd} 5.1u 0)"
+SETTLE_RUN = "tran 0.2u 100u"
 SETTLE_OPTRAN = "optran 1 1 1 0 10u 0"
 NODE_VOLTAGE = re.compile(r"(?i)^\.ic\s+v\(([^()\s]+)\)\s*=\s*"
                           r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)$")
@@ -257,19 +256,33 @@ def run_with_code(name, corner, code, tag=None, control=None, active_op=False,
 
 
 def settle_nodesets(title, corner, circuit, params, name):
-    """Nodeset cards of the operating point with SETTLE forced high.
+    """Nodeset cards of the settle-mode point, 95 us after PD is released.
 
-    The point is solved in a run of its own, which fails as any run does, and
-    its node voltages come back from wrnodev. A file left by an earlier run is
-    removed first, so that a run that writes none cannot pass on old voltages.
+    The transient starts in power-down, so its own point is the easy one; if
+    that fails, the first stage of every op-amp starts at VSS. Node voltages
+    come back from wrnodev. A file left by an earlier run is removed first, so
+    that a run that writes none cannot pass on old voltages.
     """
+    sources = [n for n, line in enumerate(circuit) if line.lower().split()[:2] == ["vpd", "pdsrc"]]
+    if len(sources) != 1:
+        raise SimulationError("the deck has no single PD source vpd to release")
+    released = list(circuit)
+    released[sources[0]] = f"vpd pdsrc 0 {SETTLE_RELEASE}"
     path = Path(corner["folder"]) / f"{name}_settle.ic"
-    if path.exists():
-        path.unlink()
-    deck = compose(f"{title} in settle mode", corner, circuit, ["op", f"wrnodev {path.name}"],
-                   tuple(params) + SETTLE_FORCE)
-    run(deck, corner["folder"], f"{name}_settle")
-    return nodeset_cards(path)
+    starts = ((), tuple(power_down_conditions(circuit, corner["netlist"])))
+    for number, start in enumerate(starts, 1):
+        if path.exists():
+            path.unlink()
+        deck = compose(f"{title} in settle mode", corner, released,
+                       [SETTLE_RUN, f"wrnodev {path.name}"],
+                       tuple(params) + SETTLE_FORCE + start)
+        try:
+            run(deck, corner["folder"], f"{name}_settle")
+        except TransientOperatingPoint:
+            if number == len(starts):
+                raise
+            continue
+        return nodeset_cards(path)
 
 
 def nodeset_cards(path):

@@ -54,6 +54,7 @@ xwholdb holdb vss cparasitic c=200f
 xwsettle settle vss cparasitic c=200f
 xwsettleb settleb vss cparasitic c=200f
 xwvref vref vss cparasitic c=50f
+xwpd pd vss cparasitic c=50f
 xwvrefi vrefi vss cparasitic c=300f
 xwbuf buf vss cparasitic c=100f
 xwin in vss cparasitic c=50f

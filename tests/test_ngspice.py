@@ -234,6 +234,8 @@ def test_macro_starts_from_its_settle_mode_point(tmp_path, monkeypatch, capsys):
     settle, active = runs
     assert all(card in settle for card in ngspice.SETTLE_FORCE)
     assert "\nwrnodev sideband_before_settle.ic\n" in settle
+    assert f"\nvpd pdsrc 0 {ngspice.SETTLE_RELEASE}\n" in settle
+    assert f"\n{ngspice.SETTLE_RUN}\n" in settle and "vpd pdsrc 0 dc 0" not in settle
     assert "vforcesettle" not in active and active.count(".nodeset v(") == 12
     assert ngspice.SETTLE_OPTRAN in active and ngspice.NO_FALLBACK not in active
     assert "reached by the settle-mode nodeset (aid 1 of 7)" in capsys.readouterr().out
@@ -248,10 +250,13 @@ def test_deck_without_the_macro_gets_no_settle_mode_aid(tmp_path, monkeypatch):
 
 
 def test_settle_mode_point_not_reached_goes_on_to_the_ramp(tmp_path, monkeypatch, capsys):
+    # The settle-mode transient is tried once more from the first stages at VSS
     runs = []
     settling_ngspice(monkeypatch, runs, settled=False)
     ngspice.run_with_code("sideband", corner_in(tmp_path), 7, active_op=True)
-    assert len(runs) == 2 and ".nodeset v(xdut.xwake.ramp)=" in runs[1]
+    assert len(runs) == 3
+    assert ".ic v(" not in runs[0] and ".ic v(" in runs[1]
+    assert ".nodeset v(xdut.xwake.ramp)=" in runs[2]
     assert "(aid 2 of 7)" in capsys.readouterr().out
 
 
@@ -294,3 +299,9 @@ def test_latch_ignores_its_nodeset_under_noopiter(tmp_path):
     first = latch(tmp_path, ngspice.NO_FALLBACK, "a", "b")
     second = latch(tmp_path, ngspice.NO_FALLBACK, "b", "a")
     assert abs(first[0] - first[1]) < 1e-3 and abs(second[0] - second[1]) < 1e-3
+
+
+def test_deck_without_a_pd_source_gets_no_settle_mode_point(tmp_path):
+    circuit = ["xdut vdd vss vref in i q pd trim0 trim1 trim2 trim3 isense phoq"]
+    with pytest.raises(ngspice.SimulationError, match="PD source"):
+        ngspice.settle_nodesets("title", corner_in(tmp_path), circuit, (), "sideband")
