@@ -23,9 +23,10 @@ that the README's results name. The crossings are in ``doc/crossings.md``.
      - Pole-resistor body capacitance of 4.7% of the section capacitor turns the
        section into a distributed line, 42 dB with the other budget lines.
      - Body capacitance of each pole resistor at most 0.5% of its capacitor,
-       long narrow rhigh units.
+       long narrow rhigh units; since the reduced network, 4.0% with the first
+       part over an input-tied well (DR24, DR28).
      - spec:suppression (sideband bench, units drawn as kit rhigh devices);
-       ``make poles`` prints each ratio and fails over 0.5%
+       ``make poles`` prints each ratio and well share and fails outside them
    * - DR2
      - high
      - With IN connected during settle, every capacitor stores the live tone
@@ -200,9 +201,9 @@ Second stage
 The signed-off macro was reviewed as built, by reading its netlists and
 layout and by runs of its own benches with one condition changed at a time,
 and the plan was changed to make the macro one that can be drawn whole. The
-rows below take the faults of that review. DR24 to DR28 belong to the
-reduced pole network and the drawn macro, which are not built yet, and stand
-in ``signoff/pending`` until they are.
+rows below take the faults of that review. DR25 and DR26 belong to the
+drawn macro, which is not built yet, and stand in ``signoff/pending`` until
+it is.
 
 .. list-table::
    :header-rows: 1
@@ -252,8 +253,11 @@ in ``signoff/pending`` until they are.
      - high
      - The macro holds 508,200 um2 of MIM against the 174,800 um2 of rule
        MIM.gR.
-     - Capacitors 3.4 times smaller, pole resistors over an input-tied well.
-     - not built: ``signoff/pending`` mim_budget
+     - 150 pole cells in place of 519, twelve 54 x 54 um Miller capacitors,
+       pole resistors 3.4 times longer over an input-tied well (DR28).
+     - ``make poles`` counts the macro's MIM from the netlists (174,452 um2)
+       and fails over the limit; tests/test_poles.py counts every instance;
+       the drawn macro's DRC: ``signoff/pending`` layout_macro
    * - DR25
      - medium
      - A gradient across side-by-side chains moves every I pole against
@@ -269,17 +273,20 @@ in ``signoff/pending`` until they are.
      - high
      - At C / 3.4 the dynamic range falls to about 68.6 dB at typical and
        67.4 dB at fast_hot.
-     - The largest pole capacitance that the budget leaves, a goal of 67 dB
-       at every corner, and larger mirror loads for flicker noise.
+     - The largest pole capacitance that the budget leaves, placed where it
+       cuts the noisier chain's in-band noise most, and a goal of 67 dB at
+       every corner.
      - the noise bench in CI at every corner (stretch row dynamic_range, goal
-       67 dB), on today's network; the reduced network: ``signoff/pending``
-       mim_budget
+       67 dB)
    * - DR28
      - medium
      - A half split of the pole resistor over its well leaves the shape term
        at e/24.
-     - Seven of twelve units over the well, where the term vanishes.
-     - not built: ``signoff/pending`` mim_budget
+     - The first 1/sqrt(3) of each pole resistor's length over the well
+       (58.5 to 59.0% after tuning), where the term vanishes.
+     - spec:suppression at every corner and spec:suppression_mismatch on the
+       reduced network; ``make poles`` fails a section whose well share
+       leaves 57 to 59%
    * - DR29
      - medium
      - A fault with the buffer's tie left closed cannot fail a row.
@@ -292,6 +299,64 @@ in ``signoff/pending`` until they are.
        twelfth 5 pF Miller capacitor breaks the MIM budget.
      - The buffer draws at most 30 uA (30.0 uA built) with a 4.38 pF Miller
        capacitor, and the macro at most 710 uA until the op-amp gets an
-       output stage; twelve Miller capacitors of at most 4.4 pF.
-     - spec:active_current (supply bench); the op-amps' Miller capacitors:
-       ``signoff/pending`` mim_budget
+       output stage; twelve Miller capacitors of 4.38 pF.
+     - spec:active_current (supply bench); the MIM count of ``make poles``
+       and tests/test_poles.py
+
+Third stage
+-----------
+
+The reduced network and a class AB op-amp were first built together, and the
+class AB op-amp's operating point failed in half the mismatch samples. The plan
+was changed to land the network on the class A op-amp first and to add the
+fuse-backed trim register, and the changed plan was reviewed again. DR32, DR34
+and DR35 belong to the trim register, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 36 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR31
+     - high
+     - Under the sign-off options (noopiter) ngspice drops every nodeset, so
+       a settle-mode point read back as nodesets would do nothing: a
+       cross-coupled latch lands on its metastable point either way.
+     - The nodeset attempt runs under ``optran 1 1 1 0 10u 0``. The
+       settle-mode point itself is reached by a 100 us transient from
+       power-down with SETTLE forced high, because Newton on the whole macro
+       failed in 16 of 42 sample decks in either mode.
+     - tests/test_ngspice.py (a latch deck follows its nodeset both ways under
+       the benches' options and the composed control block, and not under
+       noopiter); every macro bench prints the aid that reached its point
+   * - DR32
+     - high
+     - The register's flip-flops leak about 27 nA each at fast_hot, unseen by
+       any bench.
+     - The power-down row covers both supplies, and the register's leakage is
+       printed beside it.
+     - not built: ``signoff/pending`` trim_register
+   * - DR33
+     - medium
+     - A 3:4 mirror load balances only at a 4:3 pair current and leaves about
+       20 mV of systematic offset, 0.2 V at I and Q.
+     - The mirror stays 1:1, and the feedback pole is raised by gain-pair
+       units of 4.4 x 500 um in place of 4 x 550 um at the same W L.
+     - tests/test_opamp.py (the op-amp bench's systematic offset within its
+       0.5 mV budget); spec:feedback_pole at slow_cold
+   * - DR34
+     - medium
+     - PD can be released before the trim code is valid.
+     - Internal PD is the PD pin or not LOADED.
+     - not built: ``signoff/pending`` trim_register
+   * - DR35
+     - medium
+     - A level shifter whose input cannot flip its latch still reads right
+       in an operating point that starts with the code on its pins.
+     - The shifter is sized at sf, -40 C and 3.6 V, and its own row loads
+       the code from a register reset.
+     - not built: ``signoff/pending`` trim_register
