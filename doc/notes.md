@@ -24,33 +24,30 @@ The ten poles minimise the worst ideal I/Q phase error over 150 Hz to 6 kHz. An 
 
 ### Pole networks
 
-The rhigh model lumps its body capacitance at both unit ends (90 aF/um2 of area plus 25 aF/um of perimeter at each end). For a given resistance the area term falls with the square of the width, so narrow units carry far less body capacitance per ohm. A 0.5 um unit carries 0.03 aF/ohm against 0.10 aF/ohm at 1 um. The ratio of body to section capacitance grows as R squared over the time constant, so each section takes the fewest capacitor cells for which some width meets both rules below. The narrowest width that does so is used.
+The whole macro may hold at most 174,800 um2 of MIM, the kit's recommendation for a whole chip (rule MIM.gR). `make poles` counts the MIM of every other capacitor from the netlists (twelve 54 x 54 um Miller capacitors, the settle timer and the small capacitors of the bias and wake blocks, 39,452 um2) and gives the pole capacitors what is left, 150 cells of 30 x 30 um (135,000 um2). It prints the total, 174,452 um2, and fails over the limit. The first build took 519 cells, with the body capacitance of each pole resistor held at 0.4% of its capacitor.
 
-- Body capacitance at most 0.4% of the cells, which keeps it under the 0.5% limit with the capacitor 10% low at cap_bcs.
-- Pole resistor W L at least 1300 um2 against the 1250 um2 rule.
+With 3.4 times less capacitance each pole resistor is 3.4 times longer, and its body capacitance would be about 4% of the capacitor. The rhigh model lumps the body capacitance at both unit ends (90 aF/um2 of area plus 25 aF/um of perimeter at each end). Spread along the resistor it turns the section into a distributed line whose shape no pole shift can correct. The first units of each pole resistor therefore lie over an n-well tied to the section input, so that their body capacitance returns to the input instead of the substrate. To first order in the body ratio e, the capacitor node then follows 1/(1 + s tau (1 + e a) + e (a - 1/3) (s tau)^2), where a = (1 - f^2)/2 and f is the share of the length over the well. The shape term vanishes at f = 1/sqrt(3), and the remaining pole shift is tuned out with the last unit.
 
-Low sections are limited by body capacitance and use 0.5 um units. High sections are limited by area and use wider units. This gives 519 cells of 30 x 30 um (0.467 mm2). Widths of 1 um or more throughout would need 752 cells (0.677 mm2). Each pole resistor holds N units of about 290 um and one last unit that sets the pole. The script tunes that last unit from a simulation of the section alone at typical, loaded with the next section (or 5 pF and 100 kOhm at a chain end), with op-amp input capacitance, switch junctions, rhigh body and wire loads present.
+The cells are shared out in two steps. Each section first takes the fewest cells for which a resistor with the matching area (W L of at least 1300 um2) keeps its body under 4.0% of C. The rest go one at a time to the section of the noisier chain where they cut that chain's in-band noise most. A pole resistor's noise at its section output is 4kT/C times its share in the band, (atan(3 kHz/p) - atan(300 Hz/p)) up to a constant, and later sections pass it on at unit gain. Each resistor is then widened until its body is exactly 4.0% of its C, so that the corners of body and MIM capacitance move every pole alike. Its units are cut so that whole units make up 1/sqrt(3) of the length, with a last unit of 0.3 to 0.8 of a unit for the tuning. Each well's junction with the substrate (0.3 to 2.3 pF at zero bias) is a `well_NAME` subcircuit of the kit's n-well diode beside its section in the top netlist and every bench that holds sections, because extraction leaves it out.
 
-The pole is measured on the RC itself, as the frequency where the capacitor node lags the input by 45 degrees. The op-amp's closed-loop lag is the same in every section, so it cancels between the chains and is left out of the tuning.
+| Section | Width (um) | Units + last | Unit (um) | Last (um) | Over the well | W L (um2) | R (MOhm) | Cells | C (pF) | Body to substrate / C (%) | Pole error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| i1 | 0.51 | 42 + 1 | 296.995 | 164.955 | 25 (58.7%) | 6446 | 40.0 | 23 | 31.2 | 1.63 | 0.0000 (extracted) |
+| i2 | 0.54 | 27 + 1 | 255.895 | 73.645 | 16 (58.6%) | 3771 | 20.6 | 13 | 17.6 | 1.63 | -0.0024 |
+| i3 | 0.915 | 17 + 1 | 281.925 | 14.54 | 10 (58.6%) | 4399 | 7.83 | 12 | 16.3 | 1.63 | -0.0025 |
+| i4 | 1.39 | 10 + 1 | 297.355 | 67.205 | 6 (58.7%) | 4227 | 3.16 | 10 | 13.5 | 1.63 | -0.0026 |
+| i5 | 1.405 | 8 + 1 | 141.255 | 67.705 | 5 (59.0%) | 1683 | 1.23 | 4 | 5.4 | 1.62 | -0.0029 |
+| q1 | 0.505 | 78 + 1 | 292.06 | 166.665 | 46 (58.5%) | 11588 | 73.4 | 41 | 55.5 | 1.64 | -0.0022 |
+| q2 | 0.53 | 34 + 1 | 268.55 | 35.035 | 20 (58.6%) | 4858 | 27.7 | 17 | 23.0 | 1.62 | -0.0023 |
+| q3 | 0.675 | 20 + 1 | 281.825 | 130.06 | 12 (58.6%) | 3892 | 13.2 | 12 | 16.3 | 1.63 | -0.0024 |
+| q4 | 1.125 | 15 + 1 | 252.095 | 86.18 | 9 (58.7%) | 4351 | 5.03 | 11 | 14.9 | 1.63 | -0.0025 |
+| q5 | 1.355 | 8 + 1 | 253.48 | 129.61 | 5 (58.7%) | 2923 | 2.30 | 7 | 9.5 | 1.62 | -0.0027 |
 
-| Section | Width (um) | Units + last | Unit (um) | Last (um) | W L (um2) | R (MOhm) | Cells | C (pF) | Body / C (%) | Pole error (%) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| i1 | 0.5 | 13 + 1 | 297 | 127.375 | 1994 | 12.915 | 72 | 97.5 | 0.390 | -0.0005 (extracted) |
-| i2 | 0.6 | 8 + 1 | 272 | 130.870 | 1384 | 6.033 | 45 | 61.0 | 0.395 | +0.0009 |
-| i3 | 1.0 | 5 + 1 | 286 | 138.410 | 1568 | 2.319 | 41 | 55.5 | 0.397 | +0.0008 |
-| i4 | 1.5 | 3 + 1 | 281 | 138.120 | 1472 | 0.940 | 34 | 46.1 | 0.396 | +0.0008 |
-| i5 | 4.0 | 1 + 1 | 284 | 140.065 | 1696 | 0.147 | 34 | 46.1 | 0.380 | +0.0014 |
-| q1 | 0.5 | 24 + 1 | 298 | 132.255 | 3642 | 23.587 | 129 | 174.8 | 0.397 | +0.0008 |
-| q2 | 0.5 | 10 + 1 | 276 | 123.205 | 1442 | 9.336 | 51 | 69.1 | 0.398 | +0.0009 |
-| q3 | 0.8 | 6 + 1 | 297 | 143.615 | 1540 | 3.637 | 44 | 59.6 | 0.396 | +0.0009 |
-| q4 | 1.2 | 4 + 1 | 278 | 135.070 | 1496 | 1.514 | 37 | 50.1 | 0.395 | +0.0008 |
-| q5 | 2.0 | 2 + 1 | 289 | 142.150 | 1440 | 0.510 | 32 | 43.4 | 0.384 | +0.0012 |
-
-R is the script's estimate from the sheet resistance. Body capacitance is simulated, C counts the cells alone, and the pole error is simulated at typical against a goal of 0.05%. The same sections at slow_cold and fast_hot move every pole by 0.6256 and 1.6940 times, with a spread between sections of 0.005% and 0.047%. The design band then covers 94 Hz to 3.75 kHz and 254 Hz to 10.2 kHz, both of which hold the 300 Hz to 3 kHz band.
+These come from `make poles` at commit df0bacf. R is the script's estimate from the sheet resistance. The body column is simulated, with the section input and output driven together, so it holds only the units over the substrate (the 42% of the 4.0%). The pole error is simulated at typical against a goal of 0.05%, and i1's on its extraction (see "Pole of the drawn section"). The same sections at slow_cold and fast_hot move every pole by 0.6262 and 1.6919 times, with a spread between sections of 0.039% and 0.247%. The chain check reads 70.30, 72.90 and 66.99 dB at typical, slow_cold and fast_hot.
 
 ### Gain pair and switches
 
-R1 and R2 are each five parallel rhigh units of 4 x 550 um (38.2 kOhm at typical, 11000 um2, about 1.1 pF of body capacitance). Every section uses the same pair.
+R1 and R2 are each five parallel rhigh units of 4.4 x 500 um (31.4 kOhm at typical, 11000 um2, about 1.0 pF of body capacitance). Every section uses the same pair. The first build used units of 4 x 550 um, which put the pair's body pole only 4.43 times over the crossover at slow_cold once the Miller capacitor shrank to 4.38 pF. The shorter, wider units keep W L and raise that pole about 22%.
 
 The hold switch (capacitor node to VREF) and the settle switch (across the pole resistor) are transmission gates of an NMOS of 2/6.5 um and a PMOS of 6/6.5 um. A lone NMOS has its body effect at VREF and sits close to threshold, so its resistance spans 4.3 to 1 over VREF plus or minus 0.2 V at slow_cold. The wider PMOS flattens the sum. The table gives the simulated resistance of either switch.
 
@@ -70,15 +67,15 @@ Both chains of five are run from one ideal AC source at VREF, with the bias from
 
 | Corner | Worst suppression | At |
 |---|---|---|
-| typical | 66.86 dB | 2613 Hz |
-| slow_cold (mos_ss, res_wcs, cap_wcs, -40 C, 3.0 V) | 65.91 dB | 3000 Hz |
-| fast_hot (mos_ff, res_bcs, cap_bcs, 85 C, 3.6 V) | 69.36 dB | 1649 Hz |
+| typical | 70.30 dB | 361 Hz |
+| slow_cold (mos_ss, res_wcs, cap_wcs, -40 C, 3.0 V) | 72.90 dB | 361 Hz |
+| fast_hot (mos_ff, res_bcs, cap_bcs, 85 C, 3.6 V) | 66.99 dB | 627 Hz |
 
-`benches/section.sp` runs section q1 alone at typical, loaded with q2. It reads a pole of 38.479 Hz, 0.004 dB of gain and -89.96 degrees at the pole, 0.02 mV of offset and 50.1 uA.
+These come from `make poles` at commit df0bacf, on the reduced network (the first build read 66.86, 65.91 and 69.36 dB).
 
-A transient of section q5 alone (the smallest capacitor, 43 pF) with its input 20 mV off VREF through 10 kOhm, hold released and then a 100 us settle window, left the capacitor node 0.09 mV off its settled value just after release. Charge injection from the switches is therefore small.
+`benches/section.sp` runs section q1 alone at typical, loaded with q2. It reads a pole of 38.478 Hz, -0.004 dB of gain and -90.01 degrees at the pole, 0.005 mV of offset and 60.2 uA (run at commit 3a01f3d).
 
-Not run yet: mismatch, the loop gain of a section in settle mode, and the chain at the crossings other than slow_cold and fast_hot.
+In the first build a transient of section q5 alone (then the smallest capacitor, 43 pF) with its input 20 mV off VREF through 10 kOhm, hold released and then a 100 us settle window, left the capacitor node 0.09 mV off its settled value just after release. Charge injection from the switches is therefore small.
 
 ### Failures met
 
@@ -268,21 +265,21 @@ Each op-amp output drives its own R2 and the next section's R1, and must source 
 
 ## Drawn section
 
-Section i1 is drawn from the kit's own PCells. `layout/devices.py` runs the PCells under `$PYTHON_EXE` and writes each device to `build/layout/devices.gds`. Both scripts take their sizes from the netlists through `layout/netlist.py`: the op-amp devices and the Miller capacitor (the `xmiller` line) from `spice/opamp.spice`, and from `spice/sections.spice` the pole units of `pole_i1` with their width, lengths and bodies, and the cell count of `capacitor_i1`. When the netlists change, you only need to run the scripts again. `layout/section.py` (gdstk) places the devices, draws the wiring and writes `build/gds/section_i1.gds`. `layout/picture.py` draws `doc/section_layout.png`. Run `make layout` for all three.
+Section i1 is drawn from the kit's own PCells. `layout/devices.py` runs the PCells under `$PYTHON_EXE` and writes each device to `build/layout/devices.gds`. Both scripts take their sizes from the netlists through `layout/netlist.py`: the op-amp devices and the Miller capacitor (the `xmiller` line) from `spice/opamp.spice`, the gain units from `section_gain` in `spice/section.spice`, and from `spice/sections.spice` the pole units of `pole_i1` with their width, lengths and bodies, and the cell count of `capacitor_i1`. When the netlists change, you only need to run the scripts again. `layout/section.py` (gdstk) places the devices, draws the wiring and writes `build/gds/section_i1.gds`. `layout/picture.py` draws `doc/section_layout.png`. Run `make layout` for all three.
 
 ![Section i1](section_layout.png)
 
-The gain pair runs along the bottom as twelve horizontal units of 4 x 550 um, with a dummy at each end shorted to the substrate rail beside it. The inverting input joins the left ends, and R1 and R2 end at the input and output bars on the right. Five units a side cannot share one centroid in ten slots, so the order R1 R2 R2 R1 R2 R1 R2 R1 R1 R2 is used. It leaves the centroids 0.2 pitch apart with equal second moments. The pole resistor lies above the pair as a serpentine of 0.5 um units, from the input bar at the right to the capacitor array above it. Any count of equal units can be drawn. After an odd count the last unit starts at the left end of its row, and after an even count it is drawn against the right end, so its free end always faces the middle. The 72 cells of the array are joined by Metal5 bridges (VREF) and TopMetal1 bridges (capacitor node), each in a tree. The op-amp, its Miller capacitor and the switches sit at the left. The op-amp is drawn by the function `opamp()` in `layout/section.py`, which returns where its ports land, so that another op-amp can replace it. The bounding box is 568.2 x 297.8 um (0.169 mm2).
+The gain pair runs along the bottom as twelve horizontal units of 4.4 x 500 um at a pitch of their width plus 1.2 um, with a dummy at each end shorted to the substrate rail beside it. The inverting input joins the left ends, and R1 and R2 end at the input and output bars on the right. Five units a side cannot share one centroid in ten slots, so the order R1 R2 R2 R1 R2 R1 R2 R1 R1 R2 is used. It leaves the centroids 0.2 pitch apart with equal second moments. The pole resistor lies above the pair as a serpentine of 0.51 um units, from the input bar at the right to the capacitor array above it. Any count of equal units can be drawn. After an odd count the last unit starts at the left end of its row, and after an even count it is drawn against the right end, so its free end always faces the middle. The 23 cells of the array are joined by Metal5 bridges (VREF) and TopMetal1 bridges (capacitor node), each in a tree. The op-amp, its Miller capacitor and the switches sit at the left. The op-amp is drawn by the function `opamp()` in `layout/section.py`, which returns where its ports land, so that another op-amp can replace it. The bounding box is 518.2 x 264.6 um (0.137 mm2). The first build's cell, with 72 cells and 4 x 550 um gain units, was 568.2 x 297.8 um.
 
 ### Split well and capacitor array
 
 The units of `pole_i1` whose body is the port `a` are drawn over an n-well, and those whose body is `bn` are drawn over the substrate. Magic extracts each unit with the region under it as its body terminal. The well units must be the first ones in series order, and the last unit must lie over the substrate, or `layout/netlist.py` stops. The well is one rectangle under the first rows, with its upper edge midway between the last well row and the first substrate row. It is tied to the input by an ntap along its right end, whose Metal1 meets the strap from the first unit to the input bar. The tie is required because a terminal reached only through a well reads as open in LVS. Note that Magic does not extract the junction capacitance of the well to the substrate, so a bench that needs it must add it from the well's area and perimeter.
 
-The capacitor array sits above the serpentine, 8 um over its last row. It is given as many 32 um columns as fit between the switches and the right end of the gain pair (12 today), and then the fewest rows. The columns are then evened out, and a short row goes on top, aligned to the left. The TopMetal1 tree runs along every row and up column 0, where the switches and the op-amp's input join it. The Metal5 tree runs along every row and up the last column that every row reaches. The pole end rises on TopMetal1 into the nearest column outside the last unit.
+The capacitor array sits above the serpentine, 8 um over its last row. It is given as many 32 um columns as fit between the switches and the right end of the gain pair (8 today), and then the fewest rows. The columns are then evened out, and a short row goes on top, aligned to the left. The TopMetal1 tree runs along every row and up column 0, where the switches and the op-amp's input join it. The Metal5 tree runs along every row and up the last column that every row reaches. The pole end rises on TopMetal1 into the nearest column outside the last unit.
 
 The script was checked on a provisional netlist that is not committed: 34 units of 0.5 x 300 um, of which the first 20 lie over the well, a last unit of 150 um, 28 cells and a Miller capacitor of 54 x 54 um.
 
-| Result | Netlists of the branch | Provisional split |
+| Result | First build | Provisional split |
 |---|---|---|
 | Array | 6 rows of 12 cells | 3 rows of 10, 8 in the top row |
 | Bounding box | 568.2 x 297.8 um | 568.2 x 243.8 um |
@@ -309,21 +306,22 @@ While you draw, `signoff extract signoff/section.toml section_i1` matches and ex
 | Check | Result |
 |---|---|
 | DRC | no violation |
-| LVS | 119 devices and 10 ports match |
-| Wiring capacitance | 4512 fF, most of it VREF and the floating bodies of the resistors |
-| gain_match, 30 samples at typical | worst 0.115% (sample 19), every sample under 0.3% |
-| gain_match, no mismatch | 0.00003% on both the schematic and the extracted netlist |
+| LVS | match |
+| gain_match, 30 samples at typical | worst 0.126% (sample 8), every sample under 0.3% |
+
+These come from `signoff run signoff/section.toml` at commit 3a01f3d, on the reduced network.
 
 ### Pole of the drawn section
 
-The pole is measured as in `phoq/poles.py`, as the frequency where the capacitor node lags the input by 45 degrees, with section i2 as the load. In the extracted netlist the capacitor node carries 181 fF to VREF, 105 fF to VSS and 17 fF to the op-amp's tail, against the 37.7 fF that the schematic estimated. This moves the pole 0.29% below the schematic's, so the last unit of `pole_i1` was shortened from 137.385 to 127.375 um in the netlist and the layout together.
+The pole is measured as in `phoq/poles.py`, as the frequency where the capacitor node lags the input by 45 degrees, with section i2 as the load. The extraction carries the wiring of the capacitor node, which the schematic only estimates, and Magic also extracts the overlap capacitance of the units over the well to the well, which the kit's rhigh model already holds. The extracted pole therefore reads low, and the last unit of `pole_i1` is tuned on the extraction. `make poles` ends with `python3 -m phoq.poles --drawn`, which draws the section, extracts it with `signoff extract`, measures its pole and shortens or lengthens the last unit until it lands within 0.005%. The double count of the well overlap is then tuned in as well, so the drawn i1's figures on its extraction are slightly pessimistic.
 
-| Netlist at typical | Last unit 137.385 um | Last unit 127.375 um |
-|---|---|---|
-| schematic, without wire loads | 125.6233 Hz | 125.9393 Hz |
-| extracted | 125.2596 Hz | 125.5734 Hz (-0.0005% from 125.5740 Hz) |
+| Round (commit df0bacf) | Last unit | Extracted pole | Error |
+|---|---|---|---|
+| 1 | 213.615 um, tuned on the schematic | 125.0802 Hz | -0.393% |
+| 2 | 163.72 um | 125.5863 Hz | +0.010% |
+| 3 | 164.955 um | 125.5741 Hz | 0.000% |
 
-`section_i1` no longer carries the estimated wire loads. `python3 -m phoq.poles --rewrite` writes `spice/sections.spice` again from the sizes it holds, without placing or tuning, which is how the file was changed. Note that `make poles` tunes every section on its schematic and would move the last unit of i1 back.
+`section_i1` carries no estimated wire loads. `python3 -m phoq.poles --rewrite` writes `spice/sections.spice` again from the sizes it holds, without placing or tuning.
 
 ### Failures met
 
@@ -409,46 +407,61 @@ The first build put the target at code 6 with a core resistor of 175 um. The tri
 |---|---|---|
 | The first run (commit bc709b5, window from 15 ms) read a THD of Q of -72.8 dB at 300 Hz and -83.4 dB at 1 kHz at typical, and -65.2 and -78.4 dB at slow_cold, nearly the same from 50 to 500 mV. THD of I was -101.8 dB at 1 kHz. | A figure that does not move with level is not distortion. The tone's start leaves a decaying offset on Q with the time constant of section q1 (38.5 Hz, 4.1 ms at typical; 24 Hz, 6.6 ms at slow_cold), and over a rectangular window its leakage falls into every harmonic bin. A least-squares fit of the harmonics plus an offset decaying with a free time constant, run by hand on the same waveforms, found 4.10 and 6.67 ms and left Q at -101.1 and -104.0 dB at 1 kHz and 200 mV. | The window starts at 75 ms, 11 time constants of q1 at slow_cold. The run at commit 8f2d723 then read Q at -101.2 dB (typical) and -103.9 dB (slow_cold) at 1 kHz and 200 mV, within 0.1 dB of the fit, and Q's THD grows with level like I's. |
 
-## MIM budget and class AB op-amp
+## Reduced pole network
 
-The macro still holds 511,480 um2 of MIM (519 pole cells, eleven 58 x 58 um and one 54 x 54 um Miller capacitors, the timer and 364 um2 in bias and wake, counted from the netlists) against the 174,800 um2 of the kit's rule MIM.gR. A macro that fits was designed and drawn, and is kept on the branch `mim-budget` (commit 69bf53d) because its active operating point is not reached in half of the mismatch samples that finished and at slow_cold. It is not part of the signed-off macro. The figures below come from the commands named beside them, run on that branch from commit 6ffb382 on (section i1 extracted unless the row says otherwise), not from CI. The sideband, noise, loop, active current and wake runs came before the fixture change of commit e6ece6b.
-
-### Design
+The macro now holds 174,452 um2 of MIM against the 174,800 um2 of the kit's rule MIM.gR (see "Pole networks"). The network landed on the class A op-amp, with three changes to it and the sections.
 
 | Part | Change |
 |---|---|
-| Pole network | 150 cells of 30 x 30 um in place of 519. Each pole resistor is about 3.4 times longer, its width is raised until its body capacitance is 4.0% of C in every section, and the first 57 to 59% of its length lies over an n-well tied to the section input, where the shape of the body capacitance cancels. |
-| MIM | 174,452 um2 for the whole macro, printed by `make poles`: 135,000 um2 of pole cells and 39,452 um2 of twelve 54 x 54 um Miller capacitors, the wake timer and the bias and wake capacitors. |
-| Op-amp | Same tail and input pair, a 3 to 4 mirror load of 16/12 and 12/12 um, a class AB output (an NMOS and a PMOS between the output gates, biased from two local diode stacks) of about 12 uA quiescent, a 4.38 pF Miller capacitor, and nine 1/1 um power-down clamps on new pd and pdb ports (HOLD and HOLDB in the sections). It draws 31.6 uA against 60 uA. |
-| Well load | Magic does not extract n-well junction capacitance, so each section's well (0.30 to 2.32 pF, from the kit's junction figures at zero bias) is a `well_NAME` subcircuit placed beside the section in the top netlist and the loop benches. |
-| Section i1 | Redrawn by `layout/section.py` with 46 pole units (26 over the well), 23 capacitor cells and the class AB op-amp, and retuned on its extraction. |
+| Pole network | 150 cells of 30 x 30 um in place of 519, each pole resistor with its body at 4.0% of C and its first 58.5 to 59.0% over an input-tied n-well |
+| Miller capacitor | 54 x 54 um (4.38 pF) in all twelve op-amps, in place of 58 x 58 um |
+| Gain pair | units of 4.4 x 500 um in place of 4 x 550 um, the same W L |
+| Mirror load | unchanged, 1:1 |
+| Fixture | the 100 nF joins the VREF pin directly, and the PD pin carries 50 fF of estimated wiring |
 
-The 3 to 4 mirror is needed because the feedback_pole row read 5.062 at slow_cold on the class A op-amp. The 4.38 pF Miller capacitor alone raised the crossover 15% and dropped it to 4.43, and halving the input pair's length dropped it to 3.98. With three quarters of the diode side's current mirrored, the first stage delivers 0.875 times the pair's gm, the crossover stays where it was, and the pair's gm and input noise are unchanged.
-
-### Figures
+The smaller Miller capacitor raises the crossover about 15%, which took the feedback_pole row at slow_cold from 5.06 to 4.43 with the old gain units. A 3:4 mirror would hold the crossover, but it balances only at a 4:3 pair current and leaves about 20 mV of systematic offset, which ten sections with a noise gain of 2 turn into 0.2 V at I and Q. The gain pair's own pole is raised instead. Its body capacitance is set by W L, which matching fixes, so shorter and wider units at the same W L lower R and raise the pole. With the 4.4 x 500 um units the row reads 5.51 to 5.57 on the schematic sections and 5.507 on the drawn i1 at slow_cold, 10% over the limit, and 6.57 and 8.32 at typical and fast_hot (loop bench, commit df0bacf). What sets it is the pair's distributed body capacitance (about 1.0 pF a side at 31.4 kOhm) with the op-amp's input capacitance, against a crossover set by the first-stage gm over the Miller capacitor. The op-amp bench reads 0.004 mV of systematic offset against its 0.5 mV budget, 84.9 dB of DC gain and 2.49 MHz of GBW at typical (`make opamp`, checked by tests/test_opamp.py).
 
 | Figure | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
-| Ladder suppression, ideal op-amps, the new network | 72.40 dB | 71.20 dB | 70.47 dB | `phoq/ladder.py` (64.73 dB with the MIM 10% low at the slow_cold RC) |
-| Chain check, kit devices | 67.39 dB | 68.81 dB | 64.90 dB | `make poles` |
-| Suppression after trim, i1 extracted | 66.84 dB | not reached | 65.27 dB | `signoff sim signoff/phoq.toml sideband` |
-| Dynamic range, i1 extracted | 69.13 dB | not run | 68.32 dB | `signoff sim signoff/phoq.toml noise` |
-| Least phase margin | 72.80 deg | 71.44 deg | 73.58 deg | `signoff sim signoff/phoq.toml loop` |
-| Feedback pole over crossover | 6.005 | 5.108 | 7.546 | same |
-| Active current | 388.7 uA | | 534.2 uA | `signoff sim signoff/phoq.toml supply` (fast_hot with i1 as its schematic) |
-| Wake-up | 110.89 us | | | `signoff sim signoff/phoq.toml wake` |
-| Output drive, source and sink | 80 uA or more | 80 uA or more | 80 uA or more | `signoff sim ... drive` with every section as its schematic |
+| Suppression after trim | 70.12 dB | 71.42 dB | 67.32 dB | sideband, commit 6968b5e |
+| Suppression, 30 mismatch samples | 50.36 dB worst (sample 21) | | | sideband, commit 3a01f3d |
+| Wake-up, nominal and 3 mismatch samples | 111.08 us, 110.11 us worst | | | wake, commit 3a01f3d |
+| Least phase margin | 72.71 deg | 73.16 deg | 72.10 deg | loop, commit df0bacf |
+| Dynamic range | 70.27 dB | 70.13 dB | 68.29 dB | noise, commit 6968b5e |
+| Active current | 701.9 uA | | | supply, commit 6968b5e |
 
-On the same branch `signoff run signoff/section.toml` passed (DRC, LVS, gain_match and the layout fault), and with the class A op-amp and every section as its schematic the sideband bench read 69.11, 69.69 and 67.78 dB and the noise bench 68.90, 70.19 and 68.10 dB.
+These runs are `signoff sim` or `signoff run` of signoff/phoq.toml on the branch before it landed, with section i1 extracted. The mismatch runs of the sideband and wake benches (30 and 3 samples) took 8.0 minutes on 5 cores.
 
-Moving one of the six well units of section i4 onto the substrate, a slip a designer could make, took the suppression at typical from 66.8 to 56.98 dB. It does not pass the 45 dB row, so it is not planted. The extraction's LVS does not compare resistor bodies, so it would not see it either.
+### Operating point
+
+With pole resistors of up to 79 units the whole macro's operating point became hard to reach. In the first whole run of the reduced network, the active point of one mismatch sample failed with every aid, and the others needed the ramp nodeset, the plain point or KLU after a failed first try. The active point of each section equals its settle-mode one within 0.1 mV, because the settle switch lies across a pole resistor that carries no DC current. The first aid of every active run of the macro is now its settle-mode point, reached by a transient of 100 us from power-down with SETTLE forced high and written out with `wrnodev`. It is read back as nodesets, under `optran 1 1 1 0 10u 0`, because the sign-off options hold noopiter and ngspice then drops every nodeset (a cross-coupled latch deck in tests/test_ngspice.py follows its nodeset both ways under that line and not under noopiter). Every run prints the aid that reached its point. In the 30 sideband samples and 3 wake samples of commit 3a01f3d, every active point was reached by this first aid.
 
 ### Failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The sideband and noise benches found no active operating point with the class AB op-amp on the new network. | With pole resistors of up to 80 units, the first Newton steps put volts across single units, where the kit's rhigh model loses its conductance, and gmin stepping ends on a singular matrix. | A nodeset of every inner pole node, capacitor node and inverting input at VREF, tried first. The nominal typical and fast_hot points then converged. |
-| The wake bench read 1156 us at typical. | Its reference point needed 10 TOhm shunts on every node, whose 0.2 pA a node through the megohm pole resistors moved the Q outputs by up to 5 mV. | The shunted point is solved again without shunts from its own node voltages. The wake bench then read 110.89 us, every output within 0.41 mV after 1 ms. |
-| The supply and tone benches stopped with a time step too small at VREF at the end of the settle window. | The fixture's 0.1 Ohm in series with the 100 nF left the gates and junctions on the pin behind a pole near a terahertz. | The 100 nF joins the pin directly on the branch. |
-| The extracted i1 pole was 0.41% low. | Magic extracts the poly-to-well overlap capacitance of the units over the input-tied well, which the kit's rhigh model already holds, so that share's body capacitance is counted twice. Over the substrate it extracts none. | The last unit was shortened from 183.36 to 132.58 um. The double count also weakens the well's cancellation in the extracted i1, so its suppression figures are pessimistic. |
-| Eight of the first sixteen typical mismatch samples that finished, and the nominal slow_cold point, stopped on the sideband bench's operating point with every aid, the shunts included. | Not found. Each attempt on the whole macro takes minutes. | Open. A further aid that starts every op-amp's inner nodes where one op-amp alone sits was added on the branch. Run on typical samples 1 to 3 and at slow_cold, it did not bring sample 3 to its operating point, and sample 1 converged by the first aid (52.79 dB) after about 10 minutes. |
+| The settle-mode point, solved by Newton as an operating point, failed in 16 of 42 sideband sample decks at typical, and at slow_cold (sample decks of the first whole run, each run again by hand). 10 TOhm or 1 TOhm shunts, KLU, and 100 gmin and source steps each saved some decks and lost others. | Newton's first steps put volts across single rhigh units of the long pole resistors, where the kit's model warns of V over vmax and the matrix goes singular at a unit's inner node. | The settle-mode point is reached by a short transient from power-down, whose own operating point is the easy one. Sample 15, which failed every Newton variant, then converged in 4 s from its nodesets. |
+| The wake run at typical stopped at 161 us with a time step too small at node pd, once the fixture's 0.1 Ohm was gone. | The PD pin had no wiring load, so its 1 kOhm source and a few fF of gate made a pole of a few picoseconds, which the step control tried to resolve at the Schmitt trigger's edge. | The PD pin gets 50 fF of estimated wiring, like the other pins. The same deck then passed in 43 s. |
+| The extracted pole of i1 was 0.39% low. | The extraction's wiring on the capacitor node, and the overlap capacitance of the well units to their well, which Magic adds to the kit model's own. | The last unit is tuned on the extraction by `make poles` (see "Pole of the drawn section"). |
+| The model read 3.30 dB below the transistors at typical and 5.59 dB at slow_cold (model bench, commit 6968b5e). | The fitted section, a pole and a gain, cannot take the shape of a body capacitance of 4% of C spread along the pole resistor: at 3 kHz q1's body line is beyond its own corner, and its fit left 4.3e-4 rms. | See "Model". |
+
+## Class AB op-amp
+
+An output stage that sources and sinks 30 uA on less quiescent current would bring the macro from about 700 uA toward the 500 uA goal. A class AB op-amp was designed and drawn together with the reduced network on a branch that was lost with its machine, so its figures below cannot be run again from this tree. They come from the commands named beside them on that branch (section i1 extracted unless the row says otherwise).
+
+| Part | Change |
+|---|---|
+| Op-amp | the same tail and pair, a 3:4 mirror load of 16/12 and 12/12 um, a class AB output (an NMOS and a PMOS between the output gates, biased from two local diode stacks) of about 12 uA quiescent, a 4.38 pF Miller capacitor, and nine 1/1 um power-down clamps on new pd and pdb ports. It drew 31.6 uA against 60 uA. |
+
+| Figure | typical | slow_cold | fast_hot | Run |
+|---|---|---|---|---|
+| Suppression after trim | 66.84 dB | not reached | 65.27 dB | sideband |
+| Dynamic range | 69.13 dB | not run | 68.32 dB | noise |
+| Least phase margin | 72.80 deg | 71.44 deg | 73.58 deg | loop |
+| Feedback pole over crossover | 6.005 | 5.108 | 7.546 | loop |
+| Active current | 388.7 uA | | 534.2 uA | supply (fast_hot with i1 as its schematic) |
+| Output drive, source and sink | 80 uA or more | 80 uA or more | 80 uA or more | drive, every section as its schematic |
+
+Its active operating point was not reached in 8 of the first 16 typical mismatch samples that finished, nor at the nominal slow_cold point, with every solver aid of that time. The 3:4 mirror it used is now ruled out by its offset (see above).
+
+Moving one of the six well units of section i4 onto the substrate, a slip a designer could make, took the suppression at typical from 66.8 to 56.98 dB on that branch. It does not pass the 45 dB row, so it is not planted. The extraction's LVS does not compare resistor bodies, so it would not see it either.
