@@ -427,7 +427,7 @@ The smaller Miller capacitor raises the crossover about 15%, which took the feed
 | Suppression, 30 mismatch samples | 50.36 dB worst (sample 21) | | | sideband, commit 3a01f3d |
 | Wake-up, nominal and 3 mismatch samples | 111.08 us, 110.11 us worst | | | wake, commit 3a01f3d |
 | Least phase margin | 72.71 deg | 73.16 deg | 72.10 deg | loop, commit df0bacf |
-| Dynamic range | 70.27 dB | 70.13 dB | 68.29 dB | noise, commit 6968b5e |
+| Dynamic range | 69.05 dB | 70.27 dB | 68.29 dB | noise, commit 6968b5e |
 | Active current | 701.9 uA | | | supply, commit 6968b5e |
 
 These runs are `signoff sim` or `signoff run` of signoff/phoq.toml on the branch before it landed, with section i1 extracted. The mismatch runs of the sideband and wake benches (30 and 3 samples) took 8.0 minutes on 5 cores.
