@@ -2,7 +2,9 @@
 
 import argparse
 import math
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,16 +16,113 @@ BAND_HZ = suppression.BAND_HZ
 I_NAMES, Q_NAMES = poles.chain_names()
 SECTIONS = I_NAMES + Q_NAMES
 MODEL_FILES = ("section", "follower", "reference")
-GAIN_PAIR_UNITS = 5
-GAIN_UNIT_UM = (4.0, 550.0)
+SECTION_COMMON = ngspice.ROOT / "spice" / "section.spice"
 FIT_GAIN_RANGE = (0.5, 2.0)
 FIT_RESIDUAL_LIMIT = 1e-3
 OPAMP_LOW_SHARE = 0.1
 REFERENCE_RESIDUAL_LIMIT = 5e-3
 
+# Segments of the pole resistor, as `SEGMENTS in model/section.va
+LADDER_SEGMENTS = 12
+
 
 class FitError(measure.MeasureError):
     pass
+
+
+@dataclass(frozen=True)
+class Ladder:
+    """Body capacitance of a pole resistor over the section capacitor.
+
+    The first share of the resistance lies over the n-well, whose body is the
+    section input, and the rest over the substrate.
+    """
+    well: float = 0.0
+    substrate: float = 0.0
+    share: float = 0.0
+
+    def __post_init__(self):
+        if not (self.well >= 0 and self.substrate >= 0 and 0 <= self.share <= 1):
+            raise FitError(f"no ladder has body {self.well:g} and {self.substrate:g} "
+                           f"with a well share of {self.share:g}")
+        if (self.well > 0 and self.share == 0) or (self.substrate > 0 and self.share == 1):
+            raise FitError("a ladder's body lies over a part of no length")
+
+    @property
+    def wells(self):
+        """Segments over the well, at least one of each kind where both are present."""
+        if self.share <= 0:
+            return 0
+        if self.share >= 1:
+            return LADDER_SEGMENTS
+        return min(max(round(LADDER_SEGMENTS * self.share), 1), LADDER_SEGMENTS - 1)
+
+    def segments(self):
+        """Resistance, body capacitance and body-on-input flag of every segment, in order."""
+        wells = self.wells
+        rest = LADDER_SEGMENTS - wells
+        resistance, body = [], []
+        if wells:
+            resistance += [self.share / wells] * wells
+            body += [self.well / wells] * wells
+        if rest:
+            resistance += [(1 - self.share) / rest] * rest
+            body += [self.substrate / rest] * rest
+        return resistance, body, [k < wells for k in range(LADDER_SEGMENTS)]
+
+
+NO_BODY = Ladder()
+
+
+def ladder_of(design, scale=1.0):
+    """The ladder of a section as its netlist draws it, with its MIM capacitance
+    scaled by the corner's factor. A design given by its cells alone has no body.
+    """
+    capacitance = section_capacitance(design, scale)
+    if "units" not in design:
+        return NO_BODY
+    unit = poles.body_farad(design["width"], design["unit_um"])
+    well = design["well_units"] * unit
+    substrate = ((design["units"] - design["well_units"]) * unit
+                 + poles.body_farad(design["width"], design["last_um"]))
+    return Ladder(well / capacitance, substrate / capacitance, poles.well_share(design))
+
+
+def section_capacitance(design, scale=1.0):
+    return design["cells"] * poles.cell_farad() * scale
+
+
+def ladder_response(frequency_hz, pole_hz, ladder=NO_BODY):
+    """v(cap) / v(in) of the pole network by nodal analysis of its ladder.
+
+    Each segment's body capacitance is lumped half at each end, as the kit's
+    rhigh model does per unit. Admittances are in units of 1 / R, where R is
+    the whole pole resistance and R C = 1 / (2 pi pole).
+    """
+    s = 1j * np.atleast_1d(np.asarray(frequency_hz, dtype=float)) / pole_hz
+    resistance, body, on_input = ladder.segments()
+    count = len(resistance)
+    admittance = np.zeros((s.size, count, count), dtype=complex)
+    source = np.zeros((s.size, count), dtype=complex)
+
+    # Stamp each segment on nodes 1 to count, node 0 being the driven input
+    for k in range(count):
+        conductance = 1.0 / resistance[k]
+        half = 0.5 * body[k] * s
+        for node, other in ((k, k + 1), (k + 1, k)):
+            if node == 0:
+                continue
+            admittance[:, node - 1, node - 1] += conductance + half
+            if other == 0:
+                source[:, node - 1] += conductance
+            else:
+                admittance[:, node - 1, other - 1] -= conductance
+            if on_input[k]:
+                source[:, node - 1] += half
+
+    # Add the section capacitor at the far end
+    admittance[:, -1, -1] += s
+    return np.linalg.solve(admittance, source[:, :, None])[:, -1, 0]
 
 
 def closed_loop(frequency_hz, gain, a0, gbw_hz):
@@ -34,14 +133,14 @@ def closed_loop(frequency_hz, gain, a0, gbw_hz):
     return loop / (1.0 + loop)
 
 
-def section_response(frequency_hz, pole_hz, gain, a0, gbw_hz):
+def section_response(frequency_hz, pole_hz, gain, a0, gbw_hz, ladder=NO_BODY):
     """All-pass section with gain pair R2 / R1 = gain, on an op-amp of one pole.
 
     The op-amp output is (1 + gain) v(cap) - gain v(in) times the closed-loop
-    factor, so the ideal section is (1 - gain s tau) / (1 + s tau).
+    factor, so the ideal section with no body is (1 - gain s tau) / (1 + s tau).
     """
     frequency = np.asarray(frequency_hz, dtype=float)
-    cap = 1.0 / (1.0 + 1j * frequency / pole_hz)
+    cap = ladder_response(frequency, pole_hz, ladder)
     return closed_loop(frequency, gain, a0, gbw_hz) * ((1.0 + gain) * cap - gain)
 
 
@@ -104,17 +203,19 @@ def in_band(frequency_hz, values, band, what):
     return frequency, values
 
 
-def fit_section(frequency_hz, response, a0, gbw_hz, band=BAND_HZ):
+def fit_section(frequency_hz, response, a0, gbw_hz, ladder=NO_BODY, band=BAND_HZ):
     """Pole and gain of a section by complex least squares over the band.
 
-    The op-amp's closed-loop factor stays inside the fitted form, so that its
-    lag is not taken for a pole shift. Returns (pole, gain, rms residual).
+    The op-amp's closed-loop factor and the pole resistor's ladder stay inside
+    the fitted form, so that neither is taken for a pole shift. Returns
+    (pole, gain, rms residual).
     """
     frequency, response = in_band(frequency_hz, response, band, "section")
     pole0 = start_pole(frequency, response)
 
     def residual(x):
-        error = section_response(frequency, pole0 * math.exp(x[0]), x[1], a0, gbw_hz) - response
+        error = section_response(frequency, pole0 * math.exp(x[0]), x[1], a0, gbw_hz,
+                                 ladder) - response
         return np.concatenate([error.real, error.imag])
 
     result = optimize.least_squares(residual, [0.0, 1.0], method="lm", xtol=1e-15,
@@ -182,29 +283,50 @@ def model_paths():
     return paths
 
 
-def gain_pair_ohm():
-    """R1 of the gain pair at the typical sheet resistance."""
-    return poles.unit_ohm(*GAIN_UNIT_UM) / GAIN_PAIR_UNITS
+def gain_pair_ohm(path=SECTION_COMMON):
+    """R1 of the gain pair at the typical sheet resistance, from its parallel units."""
+    text = Path(path).read_text()
+    pair = re.search(r"^\.subckt section_gain .*?^\.ends", text, re.M | re.S)
+    units = re.findall(r"^xr1\w* \S+ \S+ \S+ rhigh w=([\d.]+)u l=([\d.]+)u", pair[0], re.M) \
+        if pair else []
+    if not units:
+        raise FitError(f"section_gain in {path} has no R1 units")
+    return 1.0 / sum(1.0 / poles.unit_ohm(float(width), float(length))
+                     for width, length in units)
 
 
-def model_cards(a0, gbw_hz, fits, designs, reference):
+def mim_scale(corner):
+    """MIM capacitance at the corner's header over its typical value."""
+    _, cap_corner = poles.header_corners(corner["header"])
+    if cap_corner not in poles.CMIM_CORNERS:
+        raise FitError(f"no MIM figure for {cap_corner}")
+    return poles.CMIM_CORNERS[cap_corner]
+
+
+def model_cards(a0, gbw_hz, fits, designs, reference, scale=1.0):
     """Model cards of the buffer, the reference buffer and every section.
 
-    reference is the fitted (ohm, henry) of the reference buffer's output.
+    reference is the fitted (ohm, henry) of the reference buffer's output, and
+    scale the MIM capacitance at the corner over its typical value.
     """
     amplifier = f"a0={a0:.10g} gbw={gbw_hz:.10g}"
     ohm, henry = reference
+    r1 = gain_pair_ohm()
     lines = [f".model ap_buffer phoq_follower {amplifier}",
              f".model ap_reference phoq_reference rout={ohm:.10g} lout={henry:.10g}"]
     for name in SECTIONS:
         pole, gain = fits[name]
-        capacitance = designs[name]["cells"] * poles.cell_farad()
+        capacitance = section_capacitance(designs[name], scale)
+        ladder = ladder_of(designs[name], scale)
         lines.append(f".model ap_{name} phoq_section pole={pole:.12g} gain={gain:.12g} "
-                     f"{amplifier} cpole={capacitance:.6g} r1={gain_pair_ohm():.6g}")
+                     f"{amplifier} cpole={capacitance:.10g} r1={r1:.6g} "
+                     f"cwell={ladder.well * capacitance:.10g} "
+                     f"csub={ladder.substrate * capacitance:.10g} "
+                     f"share={ladder.share:.10g} wells={ladder.wells}")
     return "\n".join(lines) + "\n"
 
 
-def fit_blocks(corner, code):
+def fit_blocks(corner, code, designs):
     """Op-amp gain and GBW, the reference buffer's output impedance, and every
     section's fitted pole and gain, at the code."""
     found = ngspice.run_with_code("model_blocks", corner, code, active_op=True)
@@ -221,8 +343,10 @@ def fit_blocks(corner, code):
     print(f"reference_uh = {henry * 1e6:.5f}")
 
     fits = {}
+    scale = mim_scale(corner)
     for name in SECTIONS:
-        pole, gain, rms = fit_section(*read_response(folder / f"model_{name}.txt"), a0, gbw)
+        pole, gain, rms = fit_section(*read_response(folder / f"model_{name}.txt"), a0, gbw,
+                                      ladder_of(designs[name], scale))
         fits[name] = (pole, gain)
         print(f"  {name}: pole {pole:10.4f} Hz, gain {gain:.6f}, rms error {rms:.2e}",
               flush=True)
@@ -260,8 +384,9 @@ def run_cascade(folder, cards, vdd):
 
 
 def model(corner, code):
-    a0, gbw, reference, fits = fit_blocks(corner, code)
-    cards = model_cards(a0, gbw, fits, poles.stored_designs(), reference)
+    designs = poles.stored_designs()
+    a0, gbw, reference, fits = fit_blocks(corner, code, designs)
+    cards = model_cards(a0, gbw, fits, designs, reference, mim_scale(corner))
     model_db, model_hz = run_cascade(corner["folder"], cards, corner["vdd"])
 
     found = ngspice.run_with_code("sideband", corner, code, "model_macro", active_op=True)
@@ -275,7 +400,7 @@ def model(corner, code):
 
 
 def sections(corner, code):
-    fit_blocks(corner, code)
+    fit_blocks(corner, code, poles.stored_designs())
 
 
 BENCHES = {"model": model, "sections": sections}
