@@ -285,10 +285,10 @@ def model_paths():
 
 def gain_pair_ohm(path=SECTION_COMMON):
     """R1 of the gain pair at the typical sheet resistance, from its parallel units."""
-    text = Path(path).read_text()
-    pair = re.search(r"^\.subckt section_gain .*?^\.ends", text, re.M | re.S)
-    units = re.findall(r"^xr1\w* \S+ \S+ \S+ rhigh w=([\d.]+)u l=([\d.]+)u", pair[0], re.M) \
-        if pair else []
+    pair = re.search(r"^\.subckt section_gain .*?^\.ends", Path(path).read_text(), re.M | re.S)
+    if not pair:
+        raise FitError(f"{path} holds no section_gain")
+    units = re.findall(r"^xr1\w* \S+ \S+ \S+ rhigh w=([\d.]+)u l=([\d.]+)u", pair[0], re.M)
     if not units:
         raise FitError(f"section_gain in {path} has no R1 units")
     return 1.0 / sum(1.0 / poles.unit_ohm(float(width), float(length))
@@ -344,6 +344,7 @@ def fit_blocks(corner, code, designs):
 
     fits = {}
     scale = mim_scale(corner)
+    print(f"  pole resistor ladders on MIM at {scale:g} of typical", flush=True)
     for name in SECTIONS:
         pole, gain, rms = fit_section(*read_response(folder / f"model_{name}.txt"), a0, gbw,
                                       ladder_of(designs[name], scale))

@@ -207,9 +207,11 @@ def test_gain_pair_is_read_from_the_netlist():
     assert model.gain_pair_ohm() == pytest.approx(1360 * 500 / (4.4 - 0.08) / 5, rel=1e-12)
 
 
-def test_gain_pair_without_units_fails(tmp_path):
+@pytest.mark.parametrize("text", [".subckt section_gain in out inn vss\n.ends section_gain\n",
+                                  "* no gain pair\n"])
+def test_gain_pair_without_units_fails(tmp_path, text):
     path = tmp_path / "section.spice"
-    path.write_text(".subckt section_gain in out inn vss\n.ends section_gain\n")
+    path.write_text(text)
     with pytest.raises(model.FitError):
         model.gain_pair_ohm(path)
 
