@@ -337,23 +337,23 @@ The pole is measured as in `phoq/poles.py`, as the frequency where the capacitor
 
 ## Model
 
-Each section of the Verilog-A model (`model/section.va`) is the circuit's own equation set: the pole resistor and capacitor, the gain pair R2 = gain R1, and an op-amp of one pole at GBW / A0 whose output drives the next stage. The buffer (`model/follower.va`) is the same op-amp as a follower. The model bench (`python3 -m phoq.model`) reads A0 and GBW from the open-loop AC of one op-amp loaded by two gain pairs, then fits the pole and gain of every section to its own AC on transistors. Each section is swept alone from an ideal source, one at a time, and loaded by a transistor copy of its next stage (or by the output load), so the op-amp's output resistance and the load are already inside the fitted pole and gain, and the model's output is ideal.
+Each section of the Verilog-A model (`model/section.va`) is the circuit's own equation set: the pole resistor as a ladder of twelve segments with its body capacitance, the pole capacitor, the gain pair R2 = gain R1, and an op-amp of one pole at GBW / A0 whose output drives the next stage. The buffer (`model/follower.va`) is the same op-amp as a follower. The model bench (`python3 -m phoq.model`) reads A0 and GBW from the open-loop AC of one op-amp loaded by two gain pairs, then fits the pole and gain of every section to its own AC on transistors. Each section is swept alone from an ideal source, one at a time, and loaded by a transistor copy of its next stage (or by the output load), so the op-amp's output resistance and the load are already inside the fitted pole and gain, and the model's output is ideal.
 
 The op-amp alone follows one pole closely. At fast_hot its 1/A has a real part within 0.06% of 1/A0 up to 2.2 kHz and an imaginary part within 0.001% of f/GBW above 15 Hz (model bench, `signoff sim signoff/phoq.toml model --corner fast_hot`).
 
-### Fit residual
+### Pole resistor ladder
 
-The fitted form leaves an rms error of 1.1e-4 to 2.6e-4 of the section's gain over the band, mostly in magnitude and growing toward 3 kHz. The model leaves out the body capacitance spread along the pole resistor (0.4% of the pole capacitor) and along the gain pair, which gives each section a shape that no pole or gain can take. In the high sections, whose poles lie far above the band, the band fixes only the product of pole time constant and 1 + gain, so the fitted gain of i5 reads 1.013 at typical and 1.094 at fast_hot while its in-band response still fits to 1.3e-4.
+In the first build the model left out the body capacitance of the pole resistors, 0.4% of each capacitor, and read 0.9 to 1.5 dB from the transistors. On the reduced network the body is 4.0% of C, and at 3 kHz q1's body line is beyond its own corner, so a fitted pole and gain could not take its shape: the model read 3.30 dB below the transistors at typical and 5.59 dB at slow_cold, against at most 2 dB. Each model section's pole resistor is now a ladder of twelve segments, of which the first seven (the well share) return their body to the section input and the other five to ground, with each segment's body lumped half at each end as the kit's rhigh model lumps it per unit. The body of each part is not fitted: `phoq/model.py` sums it from the units of `pole_NAME` in `spice/sections.spice`, and scales the pole capacitance by the corner's MIM factor, because the rhigh body does not move with the capacitor corner. The fitted form uses the same ladder by nodal analysis, so the fit and the Verilog-A agree (a deck of one model section matched the numpy ladder within 1.3e-13). Pole and gain are still the only fitted parameters.
 
-| Corner | Code | Transistors | Model | Difference |
+| Corner (code) | Transistors | Model | Difference | Fit rms, best to worst section |
 |---|---|---|---|---|
-| typical | 6 | 67.113 dB | 68.357 dB | 1.244 dB |
-| slow_cold | 12 | 65.564 dB | 67.062 dB | 1.498 dB |
-| fast_hot | 0 | 71.047 dB | 69.940 dB | 1.107 dB |
+| typical (7) | 70.123 dB | 71.501 dB | 1.378 dB | 1.07e-4 to 2.34e-4 |
+| slow_cold (13) | 71.422 dB | 72.737 dB | 1.315 dB | 0.91e-4 to 1.68e-4 |
+| fast_hot (1) | 67.323 dB | 67.561 dB | 0.238 dB | 1.76e-4 to 3.47e-4 |
 
-These come from `signoff sim signoff/phoq.toml model` at each corner, at commit 57ab829's sources, with section i1 extracted. The model reads high at typical and slow_cold, and low at fast_hot.
+These come from `signoff sim signoff/phoq.toml model` at each corner at commit 347383f, with section i1 extracted. Twenty-four or 48 segments moved the suppression by under 0.03 dB. The residual left is a magnitude shape common to every section, which points at the op-amp's measured DC gain: the model bench reads it into a 31.5 kOhm load grounded at AC, which in a section carries almost no signal current. With three times the measured gain, the model would read 70.16 dB at typical and 71.78 dB at slow_cold (offline, on the same fits). This was not changed. In the high sections, whose poles lie far above the band, the band fixes only the product of pole time constant and 1 + gain, so the fitted gain of i5 reads 1.02 at typical and 1.12 at fast_hot while its in-band response still fits.
 
-With one of the 37 unit capacitors of section q4 left out, the model reads 37.42 dB and the transistors 37.45 dB at typical, so the model follows a real fault of the circuit.
+With one of the 11 unit capacitors of section q4 left out, the model reads 26.579 dB and the transistors 26.585 dB at typical, so the model follows a real fault of the circuit.
 
 ### Reference buffer in the model
 
