@@ -17,14 +17,14 @@ A unity-gain buffer drives two chains of five first-order RC op-amp all-pass sec
  TRIM[3:0] - bias: rhigh beta multiplier, trim, gate line ------- ISENSE
 ```
 
-Each section is an op-amp with an equal gain pair (R1 = R2, 38 kOhm at typical), a pole resistor of long rhigh units and a pole capacitor of identical cap_cmim cells. The ten poles are placed for a band four times wider than the one used (150 Hz to 6 kHz), so the common shift of every RC over process and temperature only slides the band. The bias is a weak-inversion beta multiplier on rhigh, so the op-amp bandwidth follows the poles over temperature, and the trim removes its process spread.
+Each section is an op-amp with an equal gain pair (R1 = R2, 31 kOhm at typical), a pole resistor of long rhigh units whose first 58% lies over an n-well tied to the section input, and a pole capacitor of identical cap_cmim cells. The macro holds 174,452 um2 of MIM in all (150 pole cells of 30 x 30 um, twelve 54 x 54 um Miller capacitors, the settle timer and the small capacitors of the bias and wake blocks), under the 174,800 um2 that the kit recommends for a whole chip (rule MIM.gR), as counted from the netlists by `make poles`. The ten poles are placed for a band four times wider than the one used (150 Hz to 6 kHz), so the common shift of every RC over process and temperature only slides the band. The bias is a weak-inversion beta multiplier on rhigh, so the op-amp bandwidth follows the poles over temperature, and the trim removes its process spread.
 
 The design poles below are those that `phoq/poles.py` placed and wrote into `spice/sections.spice`, each tuned on its own section at typical (on the extraction for i1).
 
 | Section | i1 | i2 | i3 | i4 | i5 | q1 | q2 | q3 | q4 | q5 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Design pole (Hz) | 125.57 | 431.00 | 1230.89 | 3661.75 | 23389.49 | 38.48 | 245.78 | 731.18 | 2088.15 | 7167.09 |
-| Capacitor cells | 72 | 45 | 41 | 34 | 34 | 129 | 51 | 44 | 37 | 32 |
+| Capacitor cells | 23 | 13 | 12 | 10 | 4 | 41 | 17 | 12 | 11 | 7 |
 
 ## Pins
 
@@ -147,7 +147,7 @@ With VREF steady, a ripple on VDD reaches I and Q 72 dB down or more at 100 Hz a
 
 ## Model
 
-The Verilog-A model in `model/` is for system simulation and for records too long for transistors. Each section is its pole resistor and capacitor, its gain pair R2 = gain R1 and an op-amp of one pole at GBW / A0, written with `ddt`, and the buffer is the same op-amp as a follower. The reference buffer is its closed-loop output impedance, a resistance in series with an inductance, between the VREF pin and VREFI, where the sections' capacitors return. `model/cascade.spice` connects them as the macro (`phoq_model`) and adds the output loads (`phoq_model_loaded`). Compile it with `make model` and load `build/model/section.osdi`, `build/model/follower.osdi` and `build/model/reference.osdi` with the `osdi` command of ngspice.
+The Verilog-A model in `model/` is for system simulation and for records too long for transistors. Each section is its pole resistor, a ladder of twelve segments that carries the resistor's body capacitance from the netlist (the first seven to the section input, as over the well), its capacitor, its gain pair R2 = gain R1 and an op-amp of one pole at GBW / A0, written with `ddt`, and the buffer is the same op-amp as a follower. The reference buffer is its closed-loop output impedance, a resistance in series with an inductance, between the VREF pin and VREFI, where the sections' capacitors return. `model/cascade.spice` connects them as the macro (`phoq_model`) and adds the output loads (`phoq_model_loaded`). Compile it with `make model` and load `build/model/section.osdi`, `build/model/follower.osdi` and `build/model/reference.osdi` with the `osdi` command of ngspice.
 
 The parameters come from transistor runs at the corner and trim code of interest, which `python3 -m phoq.model` makes under `signoff`. It reads A0 and GBW from the open-loop AC of one op-amp, then fits the pole and gain of every section by complex least squares to that section's own AC from 300 Hz to 3 kHz, with the op-amp's closed-loop factor inside the fitted form. It fits the reference buffer's output impedance, from an AC current into VREFI of the buffer as drawn in the schematic, over the same band. The model is linear and has no power-down, hold or settle path, so it cannot stand in for the wake-up, supply or start-up figures.
 
