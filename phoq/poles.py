@@ -55,6 +55,13 @@ POLE_PITCH_UM = 2.0
 WELL_MARGIN_X_UM = 3.24
 WELL_MARGIN_Y_UM = 0.25
 
+# n-well to substrate junction at zero bias, area and perimeter, as the kit's
+# isolation-box diode (ddnwpsub) has it. The diode itself carries a series
+# resistance with no capacitance behind it, whose inner node stalled transients
+# at the switching edges, so the well is its capacitance alone.
+WELL_AREA_AF_UM2 = 70.13
+WELL_EDGE_AF_UM = 471.3
+
 CELL_UM = 30.0
 CMIM_AREA_FF_UM2 = 1.5
 CMIM_EDGE_AF_UM = 40.0
@@ -361,6 +368,12 @@ def well_size(design):
             design["well_units"] * POLE_PITCH_UM + WELL_MARGIN_Y_UM)
 
 
+def well_farad(design):
+    """Junction capacitance of the pole well to the substrate at zero bias."""
+    width, height = well_size(design)
+    return (WELL_AREA_AF_UM2 * width * height + WELL_EDGE_AF_UM * 2 * (width + height)) * 1e-18
+
+
 def well_share(design):
     return design["well_units"] * design["unit_um"] / section_length(design)
 
@@ -411,8 +424,9 @@ def _well(name, design):
     width, height = well_size(design)
     return [f".subckt well_{name} a bn",
             f"* junction of the {width:g} x {height:g} um n-well under the first pole units, "
-            "which extraction leaves out",
-            f"xjunction a bn ddnwpsub w={width:g}u l={height:g}u",
+            "which extraction leaves out,",
+            "* at zero bias from the junction figures of the kit's isolation-box n-well",
+            f"xjunction a bn cparasitic c={well_farad(design) * 1e15:.1f}f",
             f".ends well_{name}"]
 
 
