@@ -28,7 +28,7 @@ The whole macro may hold at most 174,800 um2 of MIM, the kit's recommendation fo
 
 With 3.4 times less capacitance each pole resistor is 3.4 times longer, and its body capacitance would be about 4% of the capacitor. The rhigh model lumps the body capacitance at both unit ends (90 aF/um2 of area plus 25 aF/um of perimeter at each end). Spread along the resistor it turns the section into a distributed line whose shape no pole shift can correct. The first units of each pole resistor therefore lie over an n-well tied to the section input, so that their body capacitance returns to the input instead of the substrate. To first order in the body ratio e, the capacitor node then follows 1/(1 + s tau (1 + e a) + e (a - 1/3) (s tau)^2), where a = (1 - f^2)/2 and f is the share of the length over the well. The shape term vanishes at f = 1/sqrt(3), and the remaining pole shift is tuned out with the last unit.
 
-The cells are shared out in two steps. Each section first takes the fewest cells for which a resistor with the matching area (W L of at least 1300 um2) keeps its body under 4.0% of C. The rest go one at a time to the section of the noisier chain where they cut that chain's in-band noise most. A pole resistor's noise at its section output is 4kT/C times its share in the band, (atan(3 kHz/p) - atan(300 Hz/p)) up to a constant, and later sections pass it on at unit gain. Each resistor is then widened until its body is exactly 4.0% of its C, so that the corners of body and MIM capacitance move every pole alike. Its units are cut so that whole units make up 1/sqrt(3) of the length, with a last unit of 0.3 to 0.8 of a unit for the tuning. Each well's junction with the substrate (0.3 to 2.3 pF at zero bias) is a `well_NAME` subcircuit of the kit's n-well diode beside its section in the top netlist and every bench that holds sections, because extraction leaves it out.
+The cells are shared out in two steps. Each section first takes the fewest cells for which a resistor with the matching area (W L of at least 1300 um2) keeps its body under 4.0% of C. The rest go one at a time to the section of the noisier chain where they cut that chain's in-band noise most. A pole resistor's noise at its section output is 4kT/C times its share in the band, (atan(3 kHz/p) - atan(300 Hz/p)) up to a constant, and later sections pass it on at unit gain. Each resistor is then widened until its body is exactly 4.0% of its C, so that the corners of body and MIM capacitance move every pole alike. Its units are cut so that whole units make up 1/sqrt(3) of the length, with a last unit of 0.3 to 0.8 of a unit for the tuning. Each well's junction with the substrate (0.25 to 2.28 pF at zero bias, from the area and perimeter figures of the kit's isolation-box n-well diode) is a `well_NAME` subcircuit beside its section in the top netlist and every bench that holds sections, because extraction leaves it out. The zero-bias value overstates the load at the well's working bias of about VDD/2, which is the safe side for the op-amps that drive it.
 
 | Section | Width (um) | Units + last | Unit (um) | Last (um) | Over the well | W L (um2) | R (MOhm) | Cells | C (pF) | Body to substrate / C (%) | Pole error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -442,6 +442,8 @@ With pole resistors of up to 79 units the whole macro's operating point became h
 |---|---|---|
 | The settle-mode point, solved by Newton as an operating point, failed in 16 of 42 sideband sample decks at typical, and at slow_cold (sample decks of the first whole run, each run again by hand). 10 TOhm or 1 TOhm shunts, KLU, and 100 gmin and source steps each saved some decks and lost others. | Newton's first steps put volts across single rhigh units of the long pole resistors, where the kit's model warns of V over vmax and the matrix goes singular at a unit's inner node. | The settle-mode point is reached by a short transient from power-down, whose own operating point is the easy one. Sample 15, which failed every Newton variant, then converged in 4 s from its nodesets. |
 | The wake run at typical stopped at 161 us with a time step too small at node pd, once the fixture's 0.1 Ohm was gone. | The PD pin had no wiring load, so its 1 kOhm source and a few fF of gate made a pole of a few picoseconds, which the step control tried to resolve at the Schmitt trigger's edge. | The PD pin gets 50 fF of estimated wiring, like the other pins. The same deck then passed in 43 s. |
+| The tone run at typical stopped at 211 us, at the end of the settle window, with a time step too small at the well junction of section i4, and the supply run at fast_hot at 281 us (whole run at commit 7b644d0). | The wells were the kit's n-well diode (ddnwpsub), whose outer junction carries a series resistance with no capacitance at its inner node, a node the step control could not settle at the edge. | Each well is its zero-bias junction capacitance alone. |
+| The tone run at slow_cold then stopped at 266 us with a time step too small at VREF. | The step collapse at the Schmitt trigger's edge met before (see "Wake run and the operating point"), now with the 100 nF joined to the pin directly. | trtol of 1 in place of ngspice's 7 in the sign-off options. The same deck also passed with gmin at 1e-12 S, and failed with trtol at 3. |
 | The extracted pole of i1 was 0.39% low. | The extraction's wiring on the capacitor node, and the overlap capacitance of the well units to their well, which Magic adds to the kit model's own. | The last unit is tuned on the extraction by `make poles` (see "Pole of the drawn section"). |
 | The model read 3.30 dB below the transistors at typical and 5.59 dB at slow_cold (model bench, commit 6968b5e). | The fitted section, a pole and a gain, cannot take the shape of a body capacitance of 4% of C spread along the pole resistor: at 3 kHz q1's body line is beyond its own corner, and its fit left 4.3e-4 rms. | See "Model". |
 
