@@ -444,7 +444,7 @@ With pole resistors of up to 79 units the whole macro's operating point became h
 | The wake run at typical stopped at 161 us with a time step too small at node pd, once the fixture's 0.1 Ohm was gone. | The PD pin had no wiring load, so its 1 kOhm source and a few fF of gate made a pole of a few picoseconds, which the step control tried to resolve at the Schmitt trigger's edge. | The PD pin gets 50 fF of estimated wiring, like the other pins. The same deck then passed in 43 s. |
 | The tone run at typical stopped at 211 us, at the end of the settle window, with a time step too small at the well junction of section i4, and the supply run at fast_hot at 281 us (whole run at commit 7b644d0). | The wells were the kit's n-well diode (ddnwpsub), whose outer junction carries a series resistance with no capacitance at its inner node, a node the step control could not settle at the edge. | Each well is its zero-bias junction capacitance alone. |
 | The tone run at slow_cold then stopped at 266 us with a time step too small at VREF. | The step collapse at the Schmitt trigger's edge met before (see "Wake run and the operating point"), now with the 100 nF joined to the pin directly. | trtol of 1 in place of ngspice's 7 in the sign-off options. The same deck also passed with gmin at 1e-12 S, and failed with trtol at 3. |
-| With trtol at 1, the planted timer fault's wake run at slow_cold stopped at 1.75 ms, at the end of its long window, with a time step too small at VREF (whole run at commit 6c96200). The fault then counted as not caught, because that corner gave no figure. | The same edge. | gmin of 1e-12 S in place of 1e-13 S, with trtol at 1. The deck passed with that, and with trtol at 0.5, and not with chgtol at 1e-12. gmin acts only while an operating point is stepped, because no run may start from the fallback. |
+| With trtol at 1, the planted timer fault's wake run at slow_cold stopped at 1.75 ms, at the end of its long window, with a time step too small at VREF (whole run at commit efea5d0). The fault then counted as not caught, because that corner gave no figure. | The same edge. | gmin of 1e-12 S in place of 1e-13 S, with trtol at 1. The deck passed with that, and with trtol at 0.5, and not with chgtol at 1e-12. gmin acts only while an operating point is stepped, because no run may start from the fallback. |
 | The extracted pole of i1 was 0.39% low. | The extraction's wiring on the capacitor node, and the overlap capacitance of the well units to their well, which Magic adds to the kit model's own. | The last unit is tuned on the extraction by `make poles` (see "Pole of the drawn section"). |
 | The model read 3.30 dB below the transistors at typical and 5.59 dB at slow_cold (model bench, commit 6968b5e). | The fitted section, a pole and a gain, cannot take the shape of a body capacitance of 4% of C spread along the pole resistor: at 3 kHz q1's body line is beyond its own corner, and its fit left 4.3e-4 rms. | See "Model". |
 
