@@ -54,7 +54,7 @@ The design poles below are those that `phoq/poles.py` placed and wrote into `spi
 
 The pin carries no DC current while the macro is active. Every pole capacitor returns to VREFI, so the capacitors' signal current, which would need a stiff reference (a pin fed through 1 kOhm left 40 dB), never reaches the pin. Every figure of this datasheet was taken with the pin fed through 50 kOhm (the Thevenin source of a 100 kOhm divider from VDD) with 100 nF to VSS. A pin ripple passes to I and Q as an input would, so filter VREF as well as a quiet supply needs (see supply rejection below).
 
-Return the output loads to the system's VDD/2, not to VSS. With 100 kOhm loads on VSS each output draws its load current in power-down from the VREF pin, through the tie and hold switches and the section resistors (the held nodes fall to about 0.8 V at fast_hot), and after release the pin recovers with its 5 ms time constant: the wake then took 27.4 to 35 ms and a 1 kHz tone through the release read 43.1 dB (crossings run at commit bc709b5, `doc/crossings.md`). Couple such a load through a capacitor; a stiffer VREF feed would shorten the recovery but was not run.
+Return the output loads to the system's VDD/2, not to VSS. With 100 kOhm loads on VSS each output draws its load current in power-down from the VREF pin, through the tie and hold switches and the section resistors (the held nodes fall to about 0.8 V at fast_hot), and after release the pin recovers with its 5 ms time constant: the wake then took 27.4 to 35 ms and a 1 kHz tone through the release read 43.1 dB (crossings run at commit bc709b5 on the first build's pole network, `doc/crossings.md`). Couple such a load through a capacitor; a stiffer VREF feed would shorten the recovery but was not run.
 
 The corners of the characteristics below are typical (tt devices, typical resistors and capacitors, 3.3 V, 27 C), slow_cold (ss devices, wcs resistors and capacitors, 3.0 V, -40 C) and fast_hot (ff devices, bcs resistors and capacitors, 3.6 V, 85 C).
 
@@ -74,14 +74,14 @@ The trim sets the bias current, and with it the op-amp bandwidth, to its target 
 
 While PD is high every bias leg is off, the reference buffer is off and a switch ties VREFI to the VREF pin, each pole capacitor is held at VREFI by its hold switch, and the buffer input is switched from IN to VREF (MUTE). When you release PD the bias starts within a few microseconds, HOLD opens, and a settle window of about 110 us at typical begins. During the window SETTLE closes a switch across every pole resistor, so that each capacitor charges to its own stage's DC level through tens of kilohms, op-amp offsets included, while the input stays muted. At the end of the window the settle switches open and IN is reconnected.
 
-The times below come from the wake bench of the clean-clone run at commit db1ef5a, with section i1 extracted. The run lasts 35 ms after release, five time constants of the slowest pole at slow_cold, so an output that drifts out of its band late would be seen.
+The times below come from the wake bench of the clean-clone run at commit a862a9b, with section i1 extracted. The run lasts 35 ms after release, five time constants of the slowest pole at slow_cold, so an output that drifts out of its band late would be seen.
 
 | Phase | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Bias within 5% of its current, from PD release | 2.03 us | 2.55 us | 1.88 us |
-| SETTLE falls, from PD release | 111.7 us | 166.4 us | 80.8 us |
-| Every output within 5 mV, from PD release | 111.7 us | 166.4 us | 80.9 us |
-| Largest excursion of any output from its operating point, 1 ms to 35 ms | 0.29 mV | 0.11 mV | 0.23 mV |
+| Bias within 5% of its current, from PD release | 2.09 us | 2.48 us | 1.84 us |
+| SETTLE falls, from PD release | 111.7 us | 166.6 us | 80.8 us |
+| Every output within 5 mV, from PD release | 111.7 us | 166.6 us | 80.9 us |
+| Largest excursion of any output from its operating point, 1 ms to 35 ms | 0.39 mV | 0.09 mV | 0.60 mV |
 
 ### Start of a frame
 
@@ -89,8 +89,8 @@ A receiver plans its frame by the time from PD release until the outputs can be 
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| MUTE falls and IN is connected, from PD release | 111.5 us | 166.3 us | 80.2 us |
-| Every later window at least 45 dB, from PD release | 2250 us | 2700 us | 2350 us |
+| MUTE falls and IN is connected, from PD release | 111.7 us | 166.6 us | 80.8 us |
+| Every later window at least 45 dB, from PD release | 2300 us | 2700 us | 2300 us |
 | Ideal network at the corner's RC, from the tone coming on, same phase | 2150 us | 2550 us | 2200 us |
 | Ideal network, worst of 12 phases of the tone | 3650 us | 3950 us | 3300 us |
 
@@ -100,34 +100,35 @@ Plan a frame by the worst phase. The fall of MUTE plus the ideal network's worst
 
 ## Electrical characteristics
 
-Every figure below comes from one run of `make check` (`.ci/run` on a clean clone) at commit db1ef5a, unless its row says otherwise. Minimum and maximum are taken over the three corners, and typical is the typical corner. The source column says what was simulated: extracted means section i1 from its drawn layout with every other block as its schematic netlist (transistors, kit resistors and capacitors, estimated wire loads), schematic means schematic netlists alone, and model means the Verilog-A model.
+Every figure below comes from one run of `make check` (`.ci/run` on a clean clone) at commit a862a9b, unless its row says otherwise. Minimum and maximum are taken over the three corners, and typical is the typical corner. The source column says what was simulated: extracted means section i1 from its drawn layout with every other block as its schematic netlist (transistors, kit resistors and capacitors, estimated wire loads, and the zero-bias junction of each pole well, which extraction leaves out), schematic means schematic netlists alone, and model means the Verilog-A model.
 
 | Parameter | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| Opposite-sideband suppression, 300 Hz to 3 kHz, after trim | 65.28 dB | 66.87 dB | 70.90 dB | at least 45 dB | extracted | sideband |
-| Same, before trim (code 7) | 64.79 dB | 66.87 dB | 70.89 dB | | extracted | sideband |
-| Same, 30 mismatch samples at typical after trim | 49.59 dB | | 70.50 dB | at least 40 dB | extracted | sideband |
-| Suppression of a 1 kHz tone of 200 mV peak, from PD release | 71.33 dB | 71.33 dB | 74.99 dB | at least 45 dB | extracted | tone |
+| Opposite-sideband suppression, 300 Hz to 3 kHz, after trim | 67.32 dB | 70.12 dB | 71.42 dB | at least 45 dB | extracted | sideband |
+| Same, before trim (code 7) | 67.80 dB | 70.12 dB | 70.73 dB | | extracted | sideband |
+| Same, 30 mismatch samples at typical after trim | 50.36 dB | | 66.18 dB | at least 40 dB | extracted | sideband |
+| Suppression of a 1 kHz tone of 200 mV peak, from PD release | 67.43 dB | 69.95 dB | 73.53 dB | at least 45 dB | extracted | tone |
 | Trimmed bias current error at 27 C, 3.0 to 3.6 V | 0.07% | 0.30% | 0.71% | at most 5% | schematic | trim |
 | Sense current at the chosen code, 27 C and 3.3 V | 4.968 uA | 4.985 uA | 4.993 uA | | schematic | trim |
-| Wake-up, every output within 5 mV of its settled value after PD release | 80.9 us | 111.7 us | 166.4 us | at most 500 us | extracted | wake |
+| Wake-up, every output within 5 mV of its settled value after PD release | 80.9 us | 111.7 us | 166.6 us | at most 500 us | extracted | wake |
 | Same, 3 mismatch samples at typical | 107.8 us | | 110.3 us | at most 500 us | extracted | wake |
-| Bias start-up after a supply ramp or PD release | 1.88 us | 2.20 us | 2.53 us | at most 100 us | schematic | startup |
-| Settle error of the slowest section at the end of its window | 0.02 mV | 0.09 mV | 0.11 mV | at most 2 mV | schematic | settle |
+| Bias start-up after a supply ramp or PD release | 1.82 us | 2.13 us | 2.45 us | at most 100 us | schematic | startup |
+| Settle error of the slowest section at the end of its window | 0.04 mV | 0.26 mV | 0.35 mV | at most 2 mV | schematic | settle |
 | Active supply current, input at mid-rail | | 701.9 uA | 961.5 uA | at most 760 uA at typical | extracted | supply |
 | Power-down supply current | | 0.015 nA | 2.48 nA | at most 100 nA at fast_hot | extracted | supply |
-| Least phase margin of the op-amp loops | 72.4 deg | 73.0 deg | 73.4 deg | at least 60 deg | extracted | loop |
-| Phase margin of the reference buffer, the lesser of active and settle mode | 78.9 deg | 81.6 deg | 86.7 deg | at least 60 deg | extracted | loop |
-| Feedback pole of the gain pair over the crossover | 5.06 | 5.92 | 7.43 | at least 5 | extracted | loop |
+| Least phase margin of the op-amp loops | 72.1 deg | 72.7 deg | 73.2 deg | at least 60 deg | extracted | loop |
+| Phase margin of the reference buffer, the lesser of active and settle mode | 74.4 deg | 76.3 deg | 82.6 deg | at least 60 deg | extracted | loop |
+| Feedback pole of the gain pair over the crossover | 5.51 | 6.57 | 8.32 | at least 5 | extracted | loop |
 | Op-amp output drive, least of source and sink at VREF plus and minus 200 mV | 33.0 uA | 49.5 uA | 68.0 uA | at least 30 uA | schematic | drive |
-| Output noise density at 1 kHz, noisier of I and Q | 618 nV/rtHz | 718 nV/rtHz | 767 nV/rtHz | | extracted | noise |
-| Output noise, 300 Hz to 3 kHz, noisier of I and Q | 29.1 uV | 33.7 uV | 36.9 uV | | extracted | noise |
-| Dynamic range against 200 mV peak, 300 Hz to 3 kHz | 71.68 dB | 72.45 dB | 73.75 dB | 67 dB goal | extracted | noise |
-| Supply rejection at I and Q, least of 100 Hz and 1 kHz, VREF steady | 71.7 dB | 79.2 dB | 79.2 dB | | extracted | rejection |
-| Same, VREF following VDD through its 100 kOhm divider and 100 nF | 10.5 dB | 10.6 dB | 10.6 dB | | extracted | rejection |
-| Model against transistors, worst in-band suppression | 0.86 dB | 1.21 dB | 1.49 dB | at most 2 dB | model and extracted | model |
-| Suppression on the model after trim | 66.76 dB | 68.08 dB | 70.04 dB | at least 45 dB, 52 dB at typical (stretch) | model | model |
-| Gain pair R2/R1 error of the drawn section, 30 mismatch samples | | | 0.115% | at most 0.3% | extracted | match |
+| Output noise density at 1 kHz, noisier of I and Q | 913 nV/rtHz | 1055 nV/rtHz | 1140 nV/rtHz | | extracted | noise |
+| Output noise, 300 Hz to 3 kHz, noisier of I and Q | 43.4 uV | 49.9 uV | 54.4 uV | | extracted | noise |
+| Dynamic range against 200 mV peak, 300 Hz to 3 kHz | 68.29 dB | 69.05 dB | 70.27 dB | 67 dB goal | extracted | noise |
+| Supply rejection at I and Q, least of 100 Hz and 1 kHz, VREF steady | 61.7 dB | 68.0 dB | 68.0 dB | | extracted | rejection |
+| Same, VREF following VDD through its 100 kOhm divider and 100 nF | 10.6 dB | 10.7 dB | 10.7 dB | | extracted | rejection |
+| Model against transistors, worst in-band suppression | 0.24 dB | 1.38 dB | 1.32 dB | at most 2 dB | model and extracted | model |
+| Suppression on the model after trim | 67.56 dB | 71.50 dB | 72.74 dB | at least 45 dB, 52 dB at typical (stretch) | model | model |
+| Gain pair R2/R1 error of the drawn section, 30 mismatch samples | | | 0.126% | at most 0.3% | extracted | match |
+| MIM of the whole macro, counted from the netlists | | 174,452 um2 | | at most 174,800 um2 (rule MIM.gR) | schematic and drawn | `make poles` |
 
 The active current is limited at typical only, and its fast_hot figure is given for information. It includes 30 uA for the reference buffer. The power-down current is limited at fast_hot, and its typical figure is given for information. The settle, output drive, feedback pole and model_band rows are the design's own, and the gain pair row belongs to the drawn section's own configuration. The noise, supply rejection and start-of-frame figures gate nothing.
 
@@ -135,15 +136,15 @@ The active current is limited at typical only, and its fast_hot figure is given 
 
 ### Noise
 
-The noise bench runs `.noise` on the whole macro at the trimmed code, with the input at mid-rail through its 10 kOhm, and integrates the output noise density of I and of Q from 300 Hz to 3 kHz. Most of it is the thermal noise of the pole resistors, which at each section output is 4kT/C times its share in band whatever the resistance. Before the macro is run, the bench checks the kit's noise models at the corner against 4kTR: a pole resistor unit, a gain resistor unit, the input switch and a settle switch, each closed and driven from an AC current source at mid-rail, read 1.000, 1.000, 1.008 and 1.007 times 4kTR at typical, and within 1.000 to 1.009 at the other corners.
+The noise bench runs `.noise` on the whole macro at the trimmed code, with the input at mid-rail through its 10 kOhm, and integrates the output noise density of I and of Q from 300 Hz to 3 kHz. Most of it is the thermal noise of the pole resistors, which at each section output is 4kT/C times its share in band whatever the resistance. Before the macro is run, the bench checks the kit's noise models at the corner against 4kTR: a pole resistor unit, a gain resistor unit, the input switch and a settle switch, each closed and driven from an AC current source at mid-rail, read 1.000, 1.000, 1.008 and 1.007 times 4kTR at typical, and within 1.000 to 1.009 at the other corners. The pole capacitors are 3.4 times smaller than the first build's, so to fit the kit's MIM budget, and the dynamic range fell from 71.7 to 73.8 dB to the 68.3 to 70.3 dB above.
 
 ### Supply rejection
 
-With VREF steady, a ripple on VDD reaches I and Q 72 dB down or more at 100 Hz and 1 kHz. With VREF taken from a divider of VDD, half of the ripple reaches the pin, filtered only by the 100 nF and the 50 kOhm of the divider (a 32 Hz pole). The network treats VREF against the input as a signal, so the ripple that reaches the pin appears at I and Q like an input: the rejection is only 10.5 dB at 100 Hz and 30 dB at 1 kHz. If your VREF comes from the supply, filter it harder, for example with 1 uF, or feed the input from the same reference.
+With VREF steady, a ripple on VDD reaches I and Q 61.7 dB down or more at 100 Hz and 1 kHz (fast_hot, 100 Hz), and 67.8 dB down or more at the other corners. With VREF taken from a divider of VDD, half of the ripple reaches the pin, filtered only by the 100 nF and the 50 kOhm of the divider (a 32 Hz pole). The network treats VREF against the input as a signal, so the ripple that reaches the pin appears at I and Q like an input: the rejection is only about 10.6 dB at 100 Hz. If your VREF comes from the supply, filter it harder, for example with 1 uF, or feed the input from the same reference.
 
 ### Distortion
 
-`make distortion` runs the whole macro from its active operating point with a tone through the 10 kOhm source, and reads the harmonics of I and Q over whole periods. `doc/distortion.md` holds the figures at 300 Hz and 1 kHz and the 1 kHz level sweep to 500 mV peak, at typical and slow_cold, with the commit of its run. At 200 mV peak the THD of I and Q is -101.2 dB or less at typical and -103.1 dB or less at slow_cold, at both tones, and at 500 mV peak -91.1 dB and -92.5 dB (run at commit 8f2d723). The harmonics grow with the level, about 10 dB from 200 to 500 mV, mostly the second.
+`make distortion` runs the whole macro from its active operating point with a tone through the 10 kOhm source, and reads the harmonics of I and Q over whole periods. `doc/distortion.md` holds the figures at 300 Hz and 1 kHz and the 1 kHz level sweep to 500 mV peak, at typical and slow_cold, with the commit of its run. At 200 mV peak the THD of I and Q is -101.2 dB or less at typical and -103.1 dB or less at slow_cold, at both tones, and at 500 mV peak -91.1 dB and -92.5 dB (run at commit 8f2d723, on the first build's pole network, not run again on the reduced one). The harmonics grow with the level, about 10 dB from 200 to 500 mV, mostly the second.
 
 ## Model
 
@@ -151,21 +152,21 @@ The Verilog-A model in `model/` is for system simulation and for records too lon
 
 The parameters come from transistor runs at the corner and trim code of interest, which `python3 -m phoq.model` makes under `signoff`. It reads A0 and GBW from the open-loop AC of one op-amp, then fits the pole and gain of every section by complex least squares to that section's own AC from 300 Hz to 3 kHz, with the op-amp's closed-loop factor inside the fitted form. It fits the reference buffer's output impedance, from an AC current into VREFI of the buffer as drawn in the schematic, over the same band. The model is linear and has no power-down, hold or settle path, so it cannot stand in for the wake-up, supply or start-up figures.
 
-The figures below come from the model bench of the clean-clone run at commit db1ef5a, with section i1 extracted in the transistor runs.
+The figures below come from the model bench of the clean-clone run at commit a862a9b, with section i1 extracted in the transistor runs.
 
 | Figure | slow_cold | typical | fast_hot | Limit |
 |---|---|---|---|---|
 | Trim code | 13 | 7 | 1 | |
-| Op-amp A0, loaded by two gain pairs | 79.8 dB | 77.1 dB | 73.5 dB | |
-| Op-amp GBW | 1.733 MHz | 2.114 MHz | 2.513 MHz | |
+| Op-amp A0, loaded by two gain pairs | 78.3 dB | 75.5 dB | 71.8 dB | |
+| Op-amp GBW | 1.970 MHz | 2.395 MHz | 2.827 MHz | |
 | Reference buffer output impedance | 13.45 Ohm and 547.3 uH | 12.84 Ohm and 377.4 uH | 12.91 Ohm and 280.5 uH | |
-| Worst suppression, transistors (extracted) | 65.28 dB | 66.87 dB | 70.90 dB | at least 45 dB |
-| Worst suppression, model | 66.76 dB | 68.08 dB | 70.04 dB | at least 45 dB (model_band), 52 dB at typical (stretch) |
-| Model against transistors | 1.49 dB | 1.21 dB | 0.86 dB | at most 2 dB |
+| Worst suppression, transistors (extracted) | 71.42 dB | 70.12 dB | 67.32 dB | at least 45 dB |
+| Worst suppression, model | 72.74 dB | 71.50 dB | 67.56 dB | at least 45 dB (model_band), 52 dB at typical (stretch) |
+| Model against transistors | 1.32 dB | 1.38 dB | 0.24 dB | at most 2 dB |
 
-The model reads 0.9 to 1.5 dB away from the transistors, because it leaves out the body capacitance spread along each pole resistor and gain pair, which gives each section a shape that no pole or gain can take. The fit leaves an rms error of 1e-4 to 3e-4 of each section's gain over the band. Without the reference buffer's impedance the model read 0.36 dB higher at typical and 0.38 dB higher at slow_cold, and 0.17 dB lower at fast_hot, with the buffer's three-unit second stage of commit 6410e5c; this was not run again.
+The model reads 0.2 to 1.4 dB away from the transistors. The fit leaves an rms error of 1e-4 to 3.5e-4 of each section's gain over the band, a magnitude shape common to every section that points at the op-amp's DC gain as the bench measures it (see the design notes, section "Model"). Before the pole resistor became a ladder in the model, the reduced network read 3.30 dB from the transistors at typical and 5.59 dB at slow_cold.
 
-On the present model, with the reference buffer's impedance and the trim at code 7, `make long` recorded the following at typical (`doc/long_runs.md`, run at commit 8f2d723).
+On the model of the first build's pole network, with the reference buffer's impedance and the trim at code 7, `make long` recorded the following at typical (`doc/long_runs.md`, run at commit 8f2d723). It was not run again on the reduced network.
 
 | Figure | Value |
 |---|---|
@@ -180,26 +181,27 @@ The 60 mismatch samples on transistors of the same run, each on its own fit, rea
 
 ![Section i1](section_layout.png)
 
-Section i1 is drawn from the kit's PCells, 568.2 x 297.8 um, with its op-amp, its gain pair interdigitated between dummies, its pole resistor, its 72 capacitor cells and its hold and settle switches. It passes the kit's DRC deck and LVS, and its extraction replaces its schematic in every macro bench. Its gain pair matches within 0.115% in every one of 30 mismatch samples, against the 0.3% limit.
+Section i1 is drawn from the kit's PCells, 518.2 x 264.6 um, with its op-amp, its gain pair interdigitated between dummies, its pole resistor with its first 25 of 43 units over an n-well tied to the input, its 23 capacitor cells and its hold and settle switches. It passes the kit's DRC deck and LVS, and its extraction replaces its schematic in every macro bench. Its gain pair matches within 0.126% in every one of 30 mismatch samples, against the 0.3% limit.
 
 ## Runs
 
 | Run | What it made |
 |---|---|
-| `.ci/run` on a clean clone at commit db1ef5a: pytest (262 tests passed), then `signoff run` on `signoff/phoq.toml` and `signoff/section.toml`, 12.2 minutes on 8 cores | every figure of the electrical characteristics, the wake-up, start-of-frame, noise and model tables, and the curves (`make curves` on its run folders). Both configurations ended SIGNOFF PASS, and the seven planted faults were each caught. |
+| `.ci/run` on a clean clone at commit a862a9b: pytest (306 tests passed), then `signoff run` on `signoff/phoq.toml` and `signoff/section.toml`, 23.7 minutes on 8 cores | every figure of the electrical characteristics, the wake-up, start-of-frame, noise and model tables, and the curves (`make curves` on its run folders). Both configurations ended SIGNOFF PASS, and the seven planted faults were each caught. |
+| `make poles` at commit df0bacf | the pole network and the MIM count |
 | `make trim-spread` at commit a239b5d | the trim spread of the bias (`doc/trim_spread.md`) |
-| `make distortion` at commit 8f2d723 | the distortion and level sweep (`doc/distortion.md`) |
-| `make long` at commit 8f2d723, at typical | the spectra and the yield of the model (`doc/long_runs.md`) |
-| `signoff sim crossings/crossings.toml` at each crossing, at commit bc709b5, and at loads_to_vss_typical again at db1ef5a | the crossings of process, supply and temperature and the output loads returned to VSS (`doc/crossings.md`) |
+| `make distortion` at commit 8f2d723, first build's pole network | the distortion and level sweep (`doc/distortion.md`) |
+| `make long` at commit 8f2d723, at typical, first build's pole network | the spectra and the yield of the model (`doc/long_runs.md`) |
+| `signoff sim crossings/crossings.toml` at each crossing, at commit bc709b5, and at loads_to_vss_typical again at db1ef5a, first build's pole network | the crossings of process, supply and temperature and the output loads returned to VSS (`doc/crossings.md`) |
 
 The planted faults of that run, and the figure that caught each, are listed below.
 
 | Fault | Caught by |
 |---|---|
 | start-up device left out | startup, 150 us against at most 100 us |
-| settle timer capacitor ten times too large | wake, 1711 us at slow_cold against at most 500 us |
-| one settle switch with its gates tied off | settle, 18.36 mV against at most 2 mV |
-| MUTE released at PD release instead of at the end of settle | function (tone), 40.32 dB at slow_cold against at least 45 dB |
-| one of the 37 unit capacitors of section q4 left out | model_band, 37.43 dB against at least 45 dB |
-| the reference buffer's enable taken from PD instead of its complement | suppression, 0.32 dB at fast_hot (0.32 to 0.42 dB) against at least 45 dB |
-| one R2 unit of the drawn section left unconnected | gain_match of the drawn section, 25.14% against at most 0.3% |
+| settle timer capacitor ten times too large | wake, 1708.5 us at slow_cold against at most 500 us |
+| one settle switch with its gates tied off | settle, 15.56 mV against at most 2 mV |
+| MUTE released at PD release instead of at the end of settle | function (tone), 40.07 dB at slow_cold against at least 45 dB |
+| one of the 11 unit capacitors of section q4 left out | model_band, 26.58 dB against at least 45 dB |
+| the reference buffer's enable taken from PD instead of its complement | suppression, 1.23 dB at fast_hot (1.23 to 1.82 dB) against at least 45 dB |
+| one R2 unit of the drawn section left unconnected | gain_match of the drawn section, 25.19% against at most 0.3% |

@@ -430,7 +430,7 @@ The smaller Miller capacitor raises the crossover about 15%, which took the feed
 | Dynamic range | 69.05 dB | 70.27 dB | 68.29 dB | noise, commit 6968b5e |
 | Active current | 701.9 uA | | | supply, commit 6968b5e |
 
-These runs are `signoff sim` or `signoff run` of signoff/phoq.toml on the branch before it landed, with section i1 extracted. The mismatch runs of the sideband and wake benches (30 and 3 samples) took 8.0 minutes on 5 cores.
+These runs are `signoff sim` or `signoff run` of signoff/phoq.toml before the network landed, with section i1 extracted, and the clean-clone CI run at commit a862a9b read the same figures. The network was first built on a branch that was lost with its machine. It was rebuilt here from its design table, and each of its figures on the class A op-amp was run again; its ladder analysis (`phoq/ladder.py`) was not rebuilt, and its class AB figures (below) were not run again. The mismatch runs of the sideband and wake benches (30 and 3 samples) took 8.0 minutes on 5 cores.
 
 ### Operating point
 
