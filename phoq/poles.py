@@ -738,6 +738,7 @@ def tune_drawn(folder, config="signoff/section.toml"):
     """
     designs = stored_designs()
     corner = CORNERS["typical"]
+    worst = 0.0
     for name in DRAWN:
         design = designs[name]
         print(f"tuning drawn section {name} ({design['pole_hz']:.2f} Hz)", flush=True)
@@ -755,14 +756,17 @@ def tune_drawn(folder, config="signoff/section.toml"):
             print(f"  round {round_number}: last unit {design['last_um']:g} um, "
                   f"extracted pole {measured:.4f} Hz, error {100 * error:+.4f}%", flush=True)
             if abs(error) <= TUNING_STOP:
-                return error
+                worst = max(worst, abs(error))
+                break
             design["last_um"] = snap(design["last_um"] + section_length(design) * error)
             if not 0.05 * design["unit_um"] < design["last_um"] < 0.95 * design["unit_um"]:
                 raise PoleError(f"the last unit of {name} leaves its range at {design['last_um']:g} um")
             SECTIONS_FILE.write_text(netlist(designs))
             PROBED_FILE.write_text(probed_netlist(designs))
-    raise PoleError(f"the drawn pole did not land within {100 * TUNING_STOP:g}% "
-                    f"in {TUNING_ROUNDS} rounds")
+        else:
+            raise PoleError(f"the drawn pole of {name} did not land within "
+                            f"{100 * TUNING_STOP:g}% in {TUNING_ROUNDS} rounds")
+    return worst
 
 
 SWITCH_OFFSETS_V = (-0.2, 0.0, 0.2)
@@ -894,7 +898,7 @@ def main(argv=None):
         except (PoleError, ngspice.SimulationError) as error:
             print(f"poles: {error}", file=sys.stderr)
             return 1
-        print(f"drawn_pole_error_pct = {100 * error:.4f}")
+        print(f"drawn_pole_error_pct = {100 * error:.4f} (worst magnitude)")
         return 0
 
     if args.rewrite:

@@ -210,3 +210,31 @@ def test_switched_cosine_through_one_section():
     _, reference, _ = signal.lsim(([-tau, 1.0], [tau, 1.0]), np.cos(2 * math.pi * 1000 * time),
                                   time)
     assert np.max(np.abs(ours - reference)) < 1e-4
+
+
+def test_extraction_replaces_its_section(tmp_path):
+    sections = tmp_path / "sections.spice"
+    sections.write_text(".subckt pole_i1 a b bn\nr1 a b 1\n.ends pole_i1\n"
+                        ".subckt section_i1 in out\nr2 in out 1\n.ends section_i1\n")
+    extracted = tmp_path / "section_i1.spice"
+    extracted.write_text(".subckt section_i1 in out\nr9 in out 2\n.ends section_i1\n")
+    text = poles.with_extraction(sections, extracted, "i1", tmp_path / "out.spice").read_text()
+    assert "r9 in out 2" in text and "r2 in out 1" not in text and "pole_i1" in text
+
+
+def test_extraction_of_a_missing_section_fails(tmp_path):
+    sections = tmp_path / "sections.spice"
+    sections.write_text(".subckt pole_i1 a b bn\nr1 a b 1\n.ends pole_i1\n")
+    extracted = tmp_path / "section_i1.spice"
+    extracted.write_text(".subckt section_i1 in out\n.ends section_i1\n")
+    with pytest.raises(poles.PoleError):
+        poles.with_extraction(sections, extracted, "i1", tmp_path / "out.spice")
+
+
+def test_well_junction_known_answer():
+    # A 100 x 50 um well: 5000 um2 at 70.13 aF and 300 um of edge at 471.3 aF
+    design = {"unit_um": 100.0 - poles.WELL_MARGIN_X_UM,
+              "well_units": 1, "units": 2, "last_um": 10.0}
+    design["well_units"] = (50.0 - poles.WELL_MARGIN_Y_UM) / poles.POLE_PITCH_UM
+    assert poles.well_size(design) == pytest.approx((100.0, 50.0))
+    assert poles.well_farad(design) == pytest.approx(5000 * 70.13e-18 + 300 * 471.3e-18)
