@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/phoq.toml
 SECTION = signoff/section.toml
 
-.PHONY: all macro check test signoff gmid poles opamp gds layout model curves long distortion \
+.PHONY: all macro check test signoff gmid poles opamp opamp-classab gds layout model curves long distortion \
 	trim-spread clean
 
 all: macro
@@ -41,6 +41,10 @@ poles:
 # Op-amp open-loop gain, phase margin, offset and current at typical
 opamp:
 	cd benches && ngspice -b opamp_ac.sp
+
+# The class AB candidate alone, the same figures
+opamp-classab:
+	cd benches && ngspice -b opamp_classab_ac.sp
 
 # Draw section i1 into build/gds/section_i1.gds
 gds:

@@ -9,10 +9,10 @@ from phoq import ngspice
 BENCHES = ngspice.ROOT / "benches"
 
 
-@pytest.fixture(scope="module")
-def figures():
-    print("running benches/opamp_ac.sp at typical", flush=True)
-    done = subprocess.run(["ngspice", "-b", "opamp_ac.sp"], cwd=BENCHES, capture_output=True,
+@pytest.fixture(scope="module", params=["opamp_ac.sp", "opamp_classab_ac.sp"])
+def figures(request):
+    print(f"running benches/{request.param} at typical", flush=True)
+    done = subprocess.run(["ngspice", "-b", request.param], cwd=BENCHES, capture_output=True,
                           text=True, timeout=300)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     return ngspice.figures(done.stdout)

@@ -450,21 +450,24 @@ With pole resistors of up to 79 units the whole macro's operating point became h
 
 ## Class AB op-amp
 
-An output stage that sources and sinks 30 uA on less quiescent current would bring the macro from about 700 uA toward the 500 uA goal. A class AB op-amp was designed and drawn together with the reduced network on a branch that was lost with its machine, so its figures below cannot be run again from this tree. They come from the commands named beside them on that branch (section i1 extracted unless the row says otherwise).
+An output stage that sources and sinks 30 uA on less quiescent current would bring the macro from about 700 uA toward the 500 uA goal. The candidate is `spice/opamp_classab.spice` (subcircuit `opamp_classab`), which the macro does not use yet. It keeps the class A op-amp's tail, input pair and 1:1 mirror, with a mirror load of 12/8 um for flicker noise. A floating NMOS and PMOS pair between the two output gates, biased from two replica stacks at 1.1 uA, sets a quiescent current of about 17 uA in an output pair of fourteen fingers a side. The feed of the PMOS output gate crosses the floating pair into the mirror's output side, so an identical feed on the diode side keeps the mirror balanced at zero offset. Nine 1/1 um clamps on new pd and pdb ports hold the first stage and both output gates off in power-down. In the macro the sections take pd and pdb from their HOLD and HOLDB lines, and the input buffer from PD. `make opamp-classab` runs its open-loop bench.
 
-| Part | Change |
-|---|---|
-| Op-amp | the same tail and pair, a 3:4 mirror load of 16/12 and 12/12 um, a class AB output (an NMOS and a PMOS between the output gates, biased from two local diode stacks) of about 12 uA quiescent, a 4.38 pF Miller capacitor, and nine 1/1 um power-down clamps on new pd and pdb ports. It drew 31.6 uA against 60 uA. |
+| Op-amp bench at typical | Class A | Class AB candidate |
+|---|---|---|
+| Supply current | 60.2 uA | 34.3 uA |
+| DC gain | 84.9 dB | 88.8 dB |
+| GBW | 2.49 MHz | 2.70 MHz |
+| Phase margin | 73.4 deg | 72.8 deg |
+| Systematic offset | 0.004 mV | -0.148 mV (budget 0.5 mV) |
 
-| Figure | typical | slow_cold | fast_hot | Run |
-|---|---|---|---|---|
-| Suppression after trim | 66.84 dB | not reached | 65.27 dB | sideband |
-| Dynamic range | 69.13 dB | not run | 68.32 dB | noise |
-| Least phase margin | 72.80 deg | 71.44 deg | 73.58 deg | loop |
-| Feedback pole over crossover | 6.005 | 5.108 | 7.546 | loop |
-| Active current | 388.7 uA | | 534.2 uA | supply (fast_hot with i1 as its schematic) |
-| Output drive, source and sink | 80 uA or more | 80 uA or more | 80 uA or more | drive, every section as its schematic |
+### Attempts
 
-Its active operating point was not reached in 8 of the first 16 typical mismatch samples that finished, nor at the nominal slow_cold point, with every solver aid of that time. The 3:4 mirror it used is now ruled out by its offset (see above).
+| Attempt | Figures | Why it did not land |
+|---|---|---|
+| 1. A 3:4 mirror and a class AB output of about 12 uA, built with the reduced network before it landed, on a branch since lost (figures from that branch, section i1 extracted) | 388.7 uA at typical, suppression 66.84 and 65.27 dB at typical and fast_hot, least phase margin 71.44 deg, feedback pole 5.108 at slow_cold | The active point was not reached in 8 of the first 16 typical mismatch samples, nor at slow_cold. The 3:4 mirror also leaves about 20 mV of systematic offset. |
+| 2. The candidate above with a 1:1 mirror and a balance feed, drawn in section i1 and retuned on its extraction, on the network before the model ladder and the sign-off gmin of 1e-12 S (whole `signoff run` on a branch at commit 6b67929, which main does not hold) | every row met but model_agreement (6.999 dB at slow_cold), including all 30 mismatch samples; the planted timer and mute faults stopped on a time step too small at slow_cold | The model and step fixes of the class A macro were not yet in it. |
+| 3. Attempt 2 merged with those fixes (whole `signoff run` on a branch at commit 50b4044, which main does not hold, section i1 extracted) | 418.2 uA at typical and 581.7 uA at fast_hot; suppression at least 68.21 dB, 51.23 dB worst of 30 samples; wake 167.76 us worst; model within 1.01 dB; drive 80 uA or more; dynamic range 68.61 dB at fast_hot; section DRC, LVS and gain_match (0.157%) passed | The loop bench at slow_cold stopped: the operating point of its buffer loop in settle mode (`loop_buffer_settle`) was not reached with any aid. That deck holds no macro, so it has no settle-mode aid, and under the gmin of 1e-13 S of attempt 2 it converged. |
+
+The class A stage therefore stays in the macro. What is left is the loop deck's operating point at slow_cold under the present options, then the whole sign-off again with the candidate drawn in section i1.
 
 Moving one of the six well units of section i4 onto the substrate, a slip a designer could make, took the suppression at typical from 66.8 to 56.98 dB on that branch. It does not pass the 45 dB row, so it is not planted. The extraction's LVS does not compare resistor bodies, so it would not see it either.
