@@ -83,6 +83,7 @@ Other targets are listed below.
 |---|---|
 | `make poles` | places the poles, shares the MIM budget's cells among the sections, tunes every section at typical, rewrites `spice/sections.spice` and `benches/probed_sections.spice`, and tunes section i1 on its extraction |
 | `make opamp` | op-amp open-loop gain, phase margin, current and systematic offset (against its 0.5 mV budget) at typical |
+| `make opamp-classab` | the same for the class AB candidate, `spice/opamp_classab.spice`, which the macro does not use yet (see the design notes) |
 | `make gmid` | regenerates the gm/ID tables in `data/gmid/` from an ngspice sweep |
 | `make gds` | draws section i1 into `build/gds/section_i1.gds` |
 | `make layout` | draws section i1 and redraws `doc/section_layout.png` |
