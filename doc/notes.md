@@ -468,6 +468,8 @@ An output stage that sources and sinks 30 uA on less quiescent current would bri
 | 2. The candidate above with a 1:1 mirror and a balance feed, drawn in section i1 and retuned on its extraction, on the network before the model ladder and the sign-off gmin of 1e-12 S (whole `signoff run` on a branch at commit 6b67929, which main does not hold) | every row met but model_agreement (6.999 dB at slow_cold), including all 30 mismatch samples; the planted timer and mute faults stopped on a time step too small at slow_cold | The model and step fixes of the class A macro were not yet in it. |
 | 3. Attempt 2 merged with those fixes (whole `signoff run` on a branch at commit 50b4044, which main does not hold, section i1 extracted) | 418.2 uA at typical and 581.7 uA at fast_hot; suppression at least 68.21 dB, 51.23 dB worst of 30 samples; wake 167.76 us worst; model within 1.01 dB; drive 80 uA or more; dynamic range 68.61 dB at fast_hot; section DRC, LVS and gain_match (0.157%) passed | The loop bench at slow_cold stopped: the operating point of its buffer loop in settle mode (`loop_buffer_settle`) was not reached with any aid. That deck holds no macro, so it has no settle-mode aid, and under the gmin of 1e-13 S of attempt 2 it converged. |
 
-The class A stage therefore stays in the macro. What is left is the loop deck's operating point at slow_cold under the present options, then the whole sign-off again with the candidate drawn in section i1.
+On its branch the candidate also needed three changes outside the op-amp: the match bench forces the capacitor node through a `cap` label, because HOLD now powers the op-amp down; the loop bench opens the drawn section's loop at the gain pair when i1 is its schematic; and time marks of 2 us through the settle edge in the tone bench and through 2.2 ms in the wake bench, which carried the two faults of attempt 2 past their step collapse under gmin 1e-13 S. It drew 11.87 nA in power-down at fast_hot (2.48 nA with class A), read 0.3 dB more dynamic range, and 4 to 6 dB less supply rejection with VREF steady.
+
+The class A stage therefore stays in the macro. What is left is the loop deck's operating point at slow_cold under the present options (or those time marks in place of the gmin change), then the whole sign-off again with the candidate drawn in section i1.
 
 Moving one of the six well units of section i4 onto the substrate, a slip a designer could make, took the suppression at typical from 66.8 to 56.98 dB on that branch. It does not pass the 45 dB row, so it is not planted. The extraction's LVS does not compare resistor bodies, so it would not see it either.
