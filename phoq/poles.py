@@ -69,7 +69,6 @@ CMIM_EDGE_AF_UM = 40.0
 # Whole-chip MIM that the kit recommends (rule MIM.gR); the pole cells take what
 # the Miller, timer and bias capacitors leave
 MIM_LIMIT_UM2 = 174800.0
-BAND_HZ = (300.0, 3000.0)
 
 # Metal2 wire loads, estimated
 WIRE_FF_UM = 0.08
@@ -301,7 +300,7 @@ def least_cells(pole_hz, ratio=BODY_RATIO_DESIGN):
                     f"under {100 * ratio:g}%")
 
 
-def band_share(pole_hz, band_hz=BAND_HZ):
+def band_share(pole_hz, band_hz=suppression.BAND_HZ):
     """Share of a pole resistor's kT/C noise that falls in the band, up to a constant."""
     return math.atan(band_hz[1] / pole_hz) - math.atan(band_hz[0] / pole_hz)
 
@@ -531,29 +530,23 @@ def mim_by_cell(sections_path=SECTIONS_FILE):
     """MIM area in um2 under each subcircuit of the macro, from its netlists."""
     files = [path for path in sorted((ROOT / "spice").glob("*.spice"))
              if path.name != SECTIONS_FILE.name] + [Path(sections_path)]
-    bodies = {}
-    for path in files:
-        current = None
-        for line in path.read_text().splitlines():
-            fields = line.lower().split()
-            if fields[:1] == [".subckt"]:
-                current = bodies.setdefault(fields[1], [])
-            elif fields[:1] == [".ends"]:
-                current = None
-            elif current is not None and fields and fields[0].startswith("x"):
-                current.append(fields)
+    bodies, _ = ngspice.subcircuits([line for path in files
+                                     for line in path.read_text().splitlines()])
 
     def area(cell, depth=0):
         if depth > 20 or cell not in bodies:
             raise PoleError(f"subcircuit {cell} is missing or nests too deep")
         total = 0.0
-        for fields in bodies[cell]:
-            names = [field for field in fields[1:] if "=" not in field]
-            params = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
-            if names[-1] == "cap_cmim":
+        for line in bodies[cell]:
+            fields = line.lower().split()
+            if not fields or not fields[0].startswith("x"):
+                continue
+            child = ngspice.instance_cell(fields)
+            if child == "cap_cmim":
+                params = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
                 total += float(params["w"].rstrip("u")) * float(params["l"].rstrip("u"))
-            elif names[-1] in bodies:
-                total += area(names[-1], depth + 1)
+            elif child in bodies:
+                total += area(child, depth + 1)
         return total
 
     return area
