@@ -33,6 +33,8 @@ xsource9 out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u 
 xsource10 out vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Miller compensation with nulling resistor
+* 54 x 54 um (4.38 pF) keeps each of the twelve Miller capacitors within the
+* 4.4 pF that the macro's MIM budget leaves them; rhigh 1 x 2 um sets the zero.
 xnull stage1 miller vss rhigh w=1u l=2u b=0
 xmiller miller out cap_cmim w=54u l=54u
 .ends opamp

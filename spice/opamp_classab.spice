@@ -47,6 +47,8 @@ xoutn out stage1 vss vss sg13_hv_nmos w=28u l=2u ng=14 as=5.92p ad=5.32p ps=37.9
 xoutp out pgate vdd vdd sg13_hv_pmos w=140u l=1u ng=14 as=29.6p ad=26.6p ps=165.9u pd=145.3u
 
 * Miller compensation with nulling resistor
+* 54 x 54 um (4.38 pF) keeps each of the twelve Miller capacitors within the
+* 4.4 pF that the macro's MIM budget leaves them; rhigh 1 x 2 um sets the zero.
 xnull stage1 miller vss rhigh w=1u l=2u b=0
 xmiller miller out cap_cmim w=54u l=54u
 
