@@ -36,7 +36,7 @@ xdriver out stage1 vss vss sg13_hv_nmos w=48u l=4u ng=4 as=11.52p ad=11.52p ps=6
 * the crossover it is about 4 pF when active, but in settle mode the ten settle
 * switches put about 3 kOhm on VREFI behind the pole capacitors. With three
 * units the settle-mode loop had 56.5 degrees at ff, 3.6 V and -40 C; four
-* give 62 degrees or more at every corner and crossing.
+* give 62 degrees or more at the three corners.
 xsource1 out gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xsource2 out gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xsource3 out gate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
