@@ -16,6 +16,9 @@ BIAS_BAND = 0.05
 WAKE_LEAST_RUN_S = 500e-6
 WAKE_RUN_S = 35e-3
 WAKE_DRIFT_FROM_S = 1e-3
+FRAME_S = 1e-3
+FRAME_HOLDS_S = (2e-3, 10e-3)
+FRAME_PROBES = ("settle", "hold", "mute", "sense", "vref")
 TONE_HZ = 1000.0
 TONE_START_S = 12e-3
 TONE_PERIODS = 4
@@ -203,6 +206,69 @@ def wake(corner, code):
     print(f"settle_us = {total * 1e6:.2f}")
 
 
+def frame(corner, code):
+    """Wake-up after an active frame, for each length of the power-down that follows."""
+    _, _, own = ngspice.bench_deck("frame")
+    folder = Path(corner["folder"])
+    times = {}
+    for hold in FRAME_HOLDS_S:
+        tag = f"frame_{hold * 1e3:g}ms"
+        release = FRAME_S + hold
+        control = [f"tran 1u {release + WAKE_RUN_S:.6g} 0 20u"
+                   if line.split()[:1] == ["tran"] else line for line in own]
+        ngspice.run_with_code("frame", corner, code, tag, control, active_op=True,
+                              params=(f".param hold={hold:.6g}",))
+        path = folder / f"{tag}.txt"
+        (folder / "frame.txt").replace(path)
+        time, waves = read_frame_table(path)
+        times[tag], bound = frame_time(time, waves, release, corner["vdd"], tag, corner, code)
+        if bound:
+            print(f"{tag}: a lower bound, a waveform had not settled by the end of the run")
+        print(f"settle_{hold * 1e3:g}ms_us = {times[tag] * 1e6:.2f}")
+    name, latest = measure.latest(times)
+    print(f"worst after {name}", flush=True)
+    print(f"settle_us = {latest * 1e6:.2f}")
+
+
+def frame_time(time, waves, release, vdd, tag, corner=None, code=None):
+    """Wake time after release, each band centred on the run's own active point at t = 0."""
+    check_running(waves["sense"][0], tag, corner, code)
+    for name in ("settle", "hold", "mute"):
+        if waves[name][0] > 0.2 * vdd:
+            raise trim.TrimError(f"{tag}: {name} is asserted at the start of the frame")
+    if not time[0] < FRAME_S < release < time[-1]:
+        raise measure.MeasureError(f"{tag}: the run does not hold the frame and the release")
+    centres = {name: waves[name][0] for name in OUTPUTS}
+
+    # Check the frame itself stays at its operating point
+    frame_end = int(np.searchsorted(time, FRAME_S))
+    drift = max(measure.largest_excursion(time[:frame_end], waves[name][:frame_end],
+                                          centres[name], time[0]) for name in OUTPUTS)
+    print(f"  {tag}: outputs within {drift * 1e3:.3f} mV of the operating point "
+          f"through the frame", flush=True)
+
+    # Show where power-down leaves the pin and the outputs at release
+    at_release = int(np.searchsorted(time, release))
+    print(f"  {tag}: pin {(waves['vref'][at_release] - waves['vref'][0]) * 1e3:+.3f} mV "
+          f"at release", flush=True)
+    total, bound, parts = measure.wake_time(
+        time, release, waves["settle"], waves["sense"], waves["sense"][0],
+        {name: waves[name] for name in OUTPUTS}, centres, vdd,
+        WAKE_BAND_V, BIAS_BAND, WAKE_LEAST_RUN_S)
+    for name, value in parts.items():
+        offset = "" if name in ("settle", "bias") else \
+            f", {(waves[name][at_release] - centres[name]) * 1e3:+8.3f} mV at release"
+        print(f"  {tag}: {name:8s} {value * 1e6:8.2f} us{offset}", flush=True)
+    return total, bound
+
+
+def read_frame_table(path):
+    """Controls, sense current, pin and every section output of a frame run."""
+    vectors = ["v(xdut.settle)", "v(xdut.hold)", "v(xdut.mute)", "i(vsense)", "v(vref)"] + \
+        [f"v({probe(name)})" for name in OUTPUTS]
+    return read_columns(path, list(FRAME_PROBES) + OUTPUTS, vectors)
+
+
 def settle(corner, code):
     """Capacitor node of the slowest section at the end of a fixed settle window."""
     control = ["op", 'echo "ref_cap = $&v(xdut.cap)"', 'echo "ref_sense = $&i(vsense)"']
@@ -363,6 +429,7 @@ def startup(corner, code):
 
 
 BENCHES = {"sideband": sideband, "supply": supply, "tone": tone, "wake": wake,
+           "frame": frame,
            "loop": loop, "startup": startup, "settle": settle,
            "drive": drive, "noise": noise,
            "rejection": rejection}

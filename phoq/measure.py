@@ -200,6 +200,14 @@ def rejection_db(frequency_hz, gain, at_hz):
     return float(-20.0 * math.log10(abs(gain[index])))
 
 
+def latest(figures):
+    """Name and value of the greatest of several named times."""
+    if not figures:
+        raise MeasureError("no figures to compare")
+    name = max(figures, key=figures.get)
+    return name, figures[name]
+
+
 def least(figures):
     """Name and value of the least of several named figures."""
     if not figures:

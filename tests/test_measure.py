@@ -259,6 +259,17 @@ def test_least_in_both_orders(figures):
     assert measure.least(figures) == ("i", 70.0)
 
 
+@pytest.mark.parametrize("figures", [{"short": 1e-4, "long": 3e-4},
+                                     {"long": 3e-4, "short": 1e-4}])
+def test_latest_in_both_orders(figures):
+    assert measure.latest(figures) == ("long", 3e-4)
+
+
+def test_latest_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.latest({})
+
+
 def test_least_of_nothing_fails():
     with pytest.raises(measure.MeasureError):
         measure.least({})
