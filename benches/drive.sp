@@ -10,8 +10,8 @@ vpdb pdb 0 dc {vdd}
 * followers at the signal peaks, 200 mV above and below VREF
 vhigh high vref dc 0.2
 vlow low vref dc -0.2
-xsource high sourced sourced vbp vdd vss opamp
-xsink low sunk sunk vbp vdd vss opamp
+xsource high sourced sourced vbp pd vdd vss opamp
+xsink low sunk sunk vbp pd vdd vss opamp
 
 * load currents, drawn from one output and pushed into the other
 iout sourced vref dc 0

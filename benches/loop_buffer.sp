@@ -6,7 +6,7 @@ PHOQ loop gain of the buffer and the reference buffer, active
 * buffer as follower, both chains active as its load, on VREFI from the
 * reference buffer, whose own loop is opened here too: its load is every
 * capacitor return and hold switch of both chains, the tie switch and the wire
-xbuffer system bnet bamp vbp vdd vss opamp
+xbuffer system bnet bamp vbp low vdd vss opamp
 vprobeb bnet bamp dc 0 ac 0
 iprobeb 0 bnet dc 0 ac 0
 xrefamp vref rnet ramp pdb vbp vdd vss refbuf_amplifier

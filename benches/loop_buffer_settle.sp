@@ -7,7 +7,7 @@ PHOQ loop gain of the buffer and the reference buffer in settle mode
 * first capacitors through their settle switches, and the reference buffer
 * opened as above, each capacitor return seeing its settle switch and the
 * stage before it
-xsbuffer system snet samp vbp vdd vss opamp
+xsbuffer system snet samp vbp low vdd vss opamp
 vprobes snet samp dc 0 ac 0
 iprobes 0 snet dc 0 ac 0
 xurefamp vref unet uamp pdb vbp vdd vss refbuf_amplifier

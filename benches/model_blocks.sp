@@ -20,7 +20,7 @@ vsettleb settleb 0 dc {vdd}
 * Its load is the gain pair of its own section and the one of the next, each
 * R1 + R2 to a low-impedance node.
 vamplifier ampin 0 dc {vdd/2} ac 0
-xamplifier ampin ampinn ampout vbp vdd vss opamp
+xamplifier ampin ampinn ampout vbp pd vdd vss opamp
 lopen ampout ampinn 1e9
 cground ampinn 0 1
 xownpair vref ampout ownmid vss section_gain

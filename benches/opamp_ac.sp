@@ -21,7 +21,7 @@ ibias vbp 0 dc 5u
 
 * follower closed at DC, open at AC through the huge inductor
 vinput inp 0 dc {vdd/2} ac 1
-xamp inp inn out vbp vdda vss opamp
+xamp inp inn out vbp vss vdda vss opamp
 lfeedback out inn 1e9
 cground inn 0 1
 

@@ -23,7 +23,7 @@ vsettleb settleb 0 dc {vdd} pwl(0 {vdd} {release} {vdd} {release+edge} 0 {releas
 
 * preceding stage, a follower 20 mV above VREF
 voffset drive vref dc 20m
-xstage drive in in vbp vdd vss opamp
+xstage drive in in vbp hold vdd vss opamp
 
 * the slowest section, loaded by the next one as in the Q chain
 xdut in out vref hold holdb settle settleb vbp vdd vss section_q1

@@ -24,17 +24,17 @@ xwake vdd vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake
 
 * eleven op-amps and the reference buffer as followers at mid-rail, the real
 * gate line load, with the buffer's own gate switch and clamps
-xamp1 vref out1 out1 vbp vdd vss opamp
-xamp2 vref out2 out2 vbp vdd vss opamp
-xamp3 vref out3 out3 vbp vdd vss opamp
-xamp4 vref out4 out4 vbp vdd vss opamp
-xamp5 vref out5 out5 vbp vdd vss opamp
-xamp6 vref out6 out6 vbp vdd vss opamp
-xamp7 vref out7 out7 vbp vdd vss opamp
-xamp8 vref out8 out8 vbp vdd vss opamp
-xamp9 vref out9 out9 vbp vdd vss opamp
-xamp10 vref out10 out10 vbp vdd vss opamp
-xamp11 vref out11 out11 vbp vdd vss opamp
+xamp1 vref out1 out1 vbp hold vdd vss opamp
+xamp2 vref out2 out2 vbp hold vdd vss opamp
+xamp3 vref out3 out3 vbp hold vdd vss opamp
+xamp4 vref out4 out4 vbp hold vdd vss opamp
+xamp5 vref out5 out5 vbp hold vdd vss opamp
+xamp6 vref out6 out6 vbp hold vdd vss opamp
+xamp7 vref out7 out7 vbp hold vdd vss opamp
+xamp8 vref out8 out8 vbp hold vdd vss opamp
+xamp9 vref out9 out9 vbp hold vdd vss opamp
+xamp10 vref out10 out10 vbp hold vdd vss opamp
+xamp11 vref out11 out11 vbp hold vdd vss opamp
 xrefamp vref outref outref pdb vbp vdd vss refbuf_amplifier
 
 * wire loads

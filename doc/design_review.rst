@@ -360,3 +360,9 @@ and DR35 belong to the trim register, which is not built yet.
      - The shifter is sized at sf, -40 C and 3.6 V, and its own row loads
        the code from a register reset.
      - not built: ``signoff/pending`` trim_register
+   * - DR36
+     - high
+     - After a frame and 2 ms of power-down, wake-up took 3.9 ms: floating
+       first stages kept every output driver draining the VREF pin.
+     - A 1/1 um clamp on HOLD holds each op-amp's first stage at VSS.
+     - spec:wake_after_frame (frame bench, 2 and 10 ms)

@@ -46,6 +46,7 @@ def main():
         "pair": ("pmosHV", device(sizes, "xpair1")),
         "load": ("nmosHV", device(sizes, "xload1")),
         "driver": ("nmosHV", device(sizes, "xdriver")),
+        "clamp": ("nmosHV", device(sizes, "xclamp")),
         "switch_n": ("nmosHV", {"w": 2e-6, "l": 6.5e-6, "ng": 1}),
         "switch_p": ("pmosHV", {"w": 6e-6, "l": 6.5e-6, "ng": 1}),
         "gain_unit": ("rhigh", {"w": gain_width * 1e-6, "l": gain_length * 1e-6, "b": 0}),

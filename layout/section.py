@@ -219,10 +219,10 @@ def opamp(ox, oy):
     via(null_x + 2.0, bus["out2"], "M2", "M5")
     box(METALS["M5"], null_x + 2.0, bus["out2"] - 0.4, miller_x - 0.4, bus["out2"] + 0.4)
 
-    # Ports on Metal3 jumpers and Metal2 lines at the left edge
+    # Ports on Metal3 jumpers and Metal2 lines at the left edge, and the first-stage bus
     return {"inp": (jumper["inp"], pair2["gate_y"]), "inn": (jumper["inn"], pair1["gate_y"]),
             "out": (jumper["out"], bus["out2"]), "vdd": bus["vdd"], "vbp": tail["gate_y"],
-            "left": ox - 6.0, "right": right}
+            "stage1": (null_x + 0.5, bus["stage1"]), "left": ox - 6.0, "right": right}
 
 
 # Gain pair
@@ -317,9 +317,19 @@ sx, sy = amplifier["right"] + 7.0, 70.0 + lift
 line("M2", amplifier["right"], amplifier["vdd"], sx + 18.4, amplifier["vdd"])
 place("ptap_switch", sx - 1.0, sy, turned=True)
 box(METALS["M1"], sx + 9.6, rail_top + 0.5, sx + 10.4, sy + 0.5)
-box(TGO, sx - 1.5, sy - 1.0, sx + 20.0, sy + 16.0)
+box(TGO, sx - 6.0, sy - 1.0, sx + 20.0, sy + 16.0)
 box(NWELL, sx - 0.62, sy + 7.88, sx + 19.52, sy + 15.12)
 hold_n = mos("switch_n", sx, sy + 3.0, "bottom")
+
+# Op-amp's power-down clamp left of the hold switch, so that its gate joins the HOLD line
+# and its drain reaches the first-stage bus under the Miller capacitor
+clamp = mos("clamp", sx - 5.0, sy + 3.0, "bottom")
+clamp_source, clamp_drain = clamp["strips"]
+box(METALS["M1"], clamp_source - 0.08, sy + 0.3, clamp_source + 0.08, clamp["bottom"])
+box(METALS["M1"], clamp_source - 0.08, sy + 0.3, sx - 0.5, sy + 0.7)
+stage1_x, stage1_y = amplifier["stage1"]
+drop(clamp_drain, clamp["top"], stage1_y)
+line("M2", stage1_x, stage1_y, clamp_drain, stage1_y)
 settle_n = mos("switch_n", sx + 9.5, sy + 3.0, "bottom")
 hold_p = mos("switch_p", sx, sy + 8.5, "top")
 settle_p = mos("switch_p", sx + 9.5, sy + 8.5, "top")
@@ -348,7 +358,7 @@ via(sx + 21.0, switch_bus["in"], "M2", "M3")
 via(in_x, -4.0, "M2", "M3")
 
 # Switch gates and the well tie
-gate_line(hold_n, x0=sx - 3.0)
+gate_line(hold_n, x0=clamp["pads"][0])
 gate_line(hold_p, x0=sx - 3.0)
 gate_line(settle_n, x1=sx + 23.0)
 gate_line(settle_p)

@@ -39,7 +39,8 @@ SETTLE_OPTRAN = "optran 1 1 1 0 10u 0"
 NODE_VOLTAGE = re.compile(r"(?i)^\.ic\s+v\(([^()\s]+)\)\s*=\s*"
                           r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)$")
 
-# Op-amp nets that no device holds in power-down
+# Op-amp nets started at VSS in power-down: no device holds the tail and the
+# mirror there, and the clamp holds stage1 at VSS
 FLOATING_NETS = ("tail", "diode", "stage1")
 FLATTENED_NET = re.compile(r"^(x\w*)_(" + "|".join(FLOATING_NETS) + r")$")
 
@@ -394,8 +395,9 @@ def power_down_conditions(circuit, netlist):
     """.ic cards that start the first stage of every op-amp at VSS.
 
     In power-down the tail source, the input pair and the mirror load of an
-    op-amp are all off, so its tail, mirror and first-stage nodes have no DC
-    level but what a few attoamps of leakage give them. At -40 C Newton cannot
+    op-amp are all off, so its tail and mirror nodes have no DC level but
+    what a few attoamps of leakage give them, and its first-stage node is
+    clamped to VSS. At -40 C Newton cannot
     converge there once gmin stepping removes its diagonal conductance, and
     ngspice falls back to a transient operating point. The circuit stays as
     it is: ngspice holds an initial condition through the transient's

@@ -444,11 +444,11 @@ def _section(name, design, probed=False):
     if probed:
         head = [f".subckt probed_{name} in out amp vref hold holdb settle settleb vbp vdd vss",
                 f"* section_{name} with its op-amp output brought out on amp",
-                "xamp cap inn amp vbp vdd vss opamp"]
+                "xamp cap inn amp vbp hold vdd vss opamp"]
     else:
         head = [f".subckt section_{name} in out vref hold holdb settle settleb vbp vdd vss",
                 f"* pole {design['pole_hz']:.4f} Hz",
-                "xamp cap inn out vbp vdd vss opamp"]
+                "xamp cap inn out vbp hold vdd vss opamp"]
     lines = head + [
              "xgain in out inn vss section_gain",
              "xswitches in cap vref hold holdb settle settleb vdd vss section_switches",

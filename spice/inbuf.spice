@@ -1,6 +1,6 @@
 * PHOQ input buffer
 
-.subckt inbuf in vref out mute muteb vbp vdd vss
+.subckt inbuf in vref out mute muteb pd vbp vdd vss
 
 * input switch, closed while active
 * Gate overdrive at VREF + 0.2 V on a 3.0 V supply is still 1.1 V per side, so
@@ -13,5 +13,5 @@ xmuten inp mute vref vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xmutep inp muteb vref vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * unity follower
-xamp inp out out vbp vdd vss opamp
+xamp inp out out vbp pd vdd vss opamp
 .ends inbuf

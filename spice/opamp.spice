@@ -1,6 +1,6 @@
 * PHOQ two-stage op-amp
 
-.subckt opamp inp inn out vbp vdd vss
+.subckt opamp inp inn out vbp pd vdd vss
 
 * tail, two bias units (10 uA)
 xtail1 tail vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -14,6 +14,11 @@ xpair2 stage1 inp tail tail sg13_hv_pmos w=72u l=2u ng=4 as=19.08p ad=13.68p ps=
 * mirror load
 xload1 diode diode vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xload2 stage1 diode vss vss sg13_hv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+* Clamp the second-stage gate in power-down, 1/1 um. With the tail and the mirror
+* off, the node otherwise keeps its charge from the active frame, and the driver
+* goes on sinking current from the pin through the hold switches.
+xclamp stage1 pd vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * second stage, ten load fingers at the load's current density to null the systematic offset
 xdriver out stage1 vss vss sg13_hv_nmos w=120u l=4u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u

@@ -13,7 +13,7 @@ xbias vdd vss pdi pdb trim0 trim1 trim2 trim3 vbp isense bias
 xwake vdd vss pd vbp pdi pdb hold holdb settle settleb mute muteb wake
 
 * input buffer
-xbuf in vref buf mute muteb vbp vdd vss inbuf
+xbuf in vref buf mute muteb hold vbp vdd vss inbuf
 
 * reference buffer, the return of every pole capacitor and hold switch
 xrefbuf vref vrefi pdi pdb vbp vdd vss refbuf

@@ -10,8 +10,8 @@ xpdbn pdb pd vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xpdip pdi pdb vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpdin pdi pdb vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* hold drivers of 6/1 and 3/1 um, each into ten switch gates and the wire
-* (about 0.7 pF)
+* hold drivers of 6/1 and 3/1 um, each into ten switch gates, and HOLD into
+* eleven op-amp clamps too, with the wire (about 0.7 pF)
 xholdp hold pdb vdd vdd sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xholdn hold pdb vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xholdbp holdb pdi vdd vdd sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u

@@ -222,7 +222,7 @@ The planted fault `refbuf_enable_from_pd` takes the buffer's enable from PDI in 
 
 ## Wake run and the operating point
 
-The wake row holds only if no output leaves its band after the run ends. The first build's run stopped 1.05 ms after release, while at slow_cold every output was still drifting (q1 at -2.2 mV and growing about 2.4 mV a millisecond), and on a 40 ms run q1 left its band 2.44 ms after release. The drift came from the simulator. In power-down the tail, mirror and first-stage nodes of every op-amp have no DC path but leakage, because the tail source, the input pair and the mirror are all off. At -40 C gmin stepping reaches a diagonal of 1e-12 S and then fails its last step, and ngspice's transient fallback leaves that conductance on every node for the whole run. On q1's 129 capacitor cells that is 1.45 pA each, about 190 pA into its 29 MOhm pole, and the fallback's power-down state was wrong as well (stage1 at 0.575 V and 19.9 uA out of VREF). The kit's PSP and rhigh models ignore gmin, so it acts only through the solver's diagonal.
+The wake row holds only if no output leaves its band after the run ends. The first build's run stopped 1.05 ms after release, while at slow_cold every output was still drifting (q1 at -2.2 mV and growing about 2.4 mV a millisecond), and on a 40 ms run q1 left its band 2.44 ms after release. The drift came from the simulator. In power-down the tail, mirror and first-stage nodes of every op-amp of the first build had no DC path but leakage, because the tail source, the input pair and the mirror are all off. At -40 C gmin stepping reaches a diagonal of 1e-12 S and then fails its last step, and ngspice's transient fallback leaves that conductance on every node for the whole run. On q1's 129 capacitor cells that is 1.45 pA each, about 190 pA into its 29 MOhm pole, and the fallback's power-down state was wrong as well (stage1 at 0.575 V and 19.9 uA out of VREF). The kit's PSP and rhigh models ignore gmin, so it acts only through the solver's diagonal.
 
 Every composed deck now switches the fallback off, and a run whose operating point is not reached fails. A power-down bench (wake, tone, supply, trim, settle, startup) first tries the plain operating point, and when it fails the run is repeated with `.ic` cards that start every op-amp's tail, mirror and first-stage nodes at VSS. ngspice holds them only through the operating point and lets them go at time zero, so the circuit is unchanged. gmin is 1e-13 S in the sign-off options (see the failures below for why not lower). The wake run lasts 35 ms after release, 5.3 time constants of q1 at slow_cold (24.07 Hz, 6.61 ms), with breakpoints every 2 us through the first 1.1 ms and steps of up to 20 us after.
 
@@ -235,7 +235,9 @@ Every composed deck now switches the fallback off, and a run whose operating poi
 
 These come from `signoff sim signoff/phoq.toml wake` at commit fcacbb4, before the reference buffer, with section i1 extracted. At 35 ms every output is within 0.11 mV of its operating point. The tone bench at slow_cold read 70.48 dB from the fallback and 72.80 dB from the converged operating point.
 
-Note that the floating first stages are a property of the op-amp, not of the simulator: a part leaves power-down with its tail and mirror nodes wherever leakage put them. The bias starts within 2.4 us at every corner and the settle window absorbs the rest, but a clamp of the first stage in power-down belongs in the op-amp's next revision.
+Each op-amp now has a 1/1 um NMOS from its first-stage output to VSS, gated by HOLD (the reference buffer has its own on its disable line), so in power-down no output driver conducts and every section output rests at VREFI. Its tail and mirror nodes still float, and a part leaves power-down with them wherever leakage put them. The bias starts within 2.4 us at every corner and the settle window absorbs the rest.
+
+The wake bench starts in power-down, so it cannot show what an active frame leaves behind. The frame bench (`benches/frame.sp`, row wake_after_frame) starts from the active operating point, runs a 1 ms frame with the input at mid-rail, holds PD for 2 ms and, in a second run, 10 ms, and then watches the release for 35 ms with the wake bench's bands and breakpoints. Each band is centred on the run's own active point at time zero. At typical (`signoff sim signoff/phoq.toml frame --corner typical`, section i1 extracted) the pin moved 0.07 mV over the 2 ms power-down and 0.01 mV over 10 ms, and every output was within 5 mV 111.7 us after release in both runs, as in the wake bench.
 
 ### Failures met
 
@@ -248,6 +250,7 @@ Note that the floating first stages are a property of the op-amp, not of the sim
 | A failing plain attempt ran the whole 35 ms transient before it was judged. | The fallback ran first. | The fallback is switched off in every composed deck, so the run stops at the operating point. |
 | The clean-clone run at commit 1fc186a failed the planted fault timer_capacitor_ten_times: its wake run at typical stopped at 1.18 ms, at the end of the long settle window, with a time step too small at VREF. The crossings' wake run at loads_to_vss_typical stopped the same way at 161 us. | The fixture's 1 pF pad sat behind the decoupling capacitor's 0.1 Ohm, a pole near 1.6 THz, and at the reconnect edge the step control tried to resolve it. Without the pad both runs passed the edge, as they did with trtol at 1 or 3 (runs by hand on the two failing decks, to 1.5 and 0.6 ms). | The pad is left out of the fixture and of the loop fixture; the 100 nF holds the pin at every frequency of interest. |
 | The startup bench failed at slow_cold once the fallback was refused. | Its PD release case started from the fallback. | The same retry path as the other power-down benches. |
+| After a 1 ms frame and 2 ms of power-down the outputs at typical were within 5 mV only 3894 us after release, and after 10 ms 15185 us (frame bench, first run). The pin was 9.4 and 22.5 mV low at release. | Nothing held an op-amp's first-stage output in power-down, so each output driver kept its gate charge from the frame and sank current from the VREF pin through the tie and hold switches and the section resistors. The wake, tone and settle benches start in power-down, so no frame came before their power-down. | A 1/1 um clamp from the first stage to VSS on HOLD in every section and input-buffer op-amp. The same frame bench then read 111.7 us after either length. |
 
 ## Output drive and settle
 
