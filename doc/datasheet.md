@@ -72,16 +72,18 @@ The trim sets the bias current, and with it the op-amp bandwidth, to its target 
 
 ## Power-down and wake-up
 
-While PD is high every bias leg is off, the reference buffer is off and a switch ties VREFI to the VREF pin, each pole capacitor is held at VREFI by its hold switch, and the buffer input is switched from IN to VREF (MUTE). When you release PD the bias starts within a few microseconds, HOLD opens, and a settle window of about 110 us at typical begins. During the window SETTLE closes a switch across every pole resistor, so that each capacitor charges to its own stage's DC level through tens of kilohms, op-amp offsets included, while the input stays muted. At the end of the window the settle switches open and IN is reconnected.
+While PD is high every bias leg is off, a clamp holds the output driver of every op-amp off, the reference buffer is off and a switch ties VREFI to the VREF pin, each pole capacitor is held at VREFI by its hold switch, and the buffer input is switched from IN to VREF (MUTE). The sections then draw no DC current from the VREF pin, so the pin keeps its level through the power-down (within 0.08 mV after 2 ms and 10 ms, table below). When you release PD the bias starts within a few microseconds, HOLD opens, and a settle window of about 110 us at typical begins. During the window SETTLE closes a switch across every pole resistor, so that each capacitor charges to its own stage's DC level through tens of kilohms, op-amp offsets included, while the input stays muted. At the end of the window the settle switches open and IN is reconnected.
 
-The times below come from the wake bench of the clean-clone run at commit a862a9b, with section i1 extracted. The run lasts 35 ms after release, five time constants of the slowest pole at slow_cold, so an output that drifts out of its band late would be seen.
+The times below come from the wake and frame benches of the clean-clone run at commit 70b2410, with section i1 extracted. The wake bench starts in power-down, and the frame bench starts from the active operating point, runs a 1 ms frame and holds PD for 2 ms or 10 ms before the release. Each run lasts 35 ms after release, five time constants of the slowest pole at slow_cold, so an output that drifts out of its band late would be seen.
 
 | Phase | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Bias within 5% of its current, from PD release | 2.09 us | 2.48 us | 1.84 us |
+| Bias within 5% of its current, from PD release | 2.09 us | 2.48 us | 1.81 us |
 | SETTLE falls, from PD release | 111.7 us | 166.6 us | 80.8 us |
 | Every output within 5 mV, from PD release | 111.7 us | 166.6 us | 80.9 us |
-| Largest excursion of any output from its operating point, 1 ms to 35 ms | 0.39 mV | 0.09 mV | 0.60 mV |
+| Largest excursion of any output from its operating point, 1 ms to 35 ms | 0.39 mV | 0.09 mV | 0.61 mV |
+| Every output within 5 mV of its active level, after a 1 ms frame and 2 ms or 10 ms of PD | 111.7 us | 166.6 us | 80.9 us |
+| VREF pin at release against its active level, after 2 ms and 10 ms of PD | -0.07 and -0.01 mV | -0.07 and -0.01 mV | -0.08 and -0.02 mV |
 
 ### Start of a frame
 
@@ -100,19 +102,20 @@ Plan a frame by the worst phase. The fall of MUTE plus the ideal network's worst
 
 ## Electrical characteristics
 
-Every figure below comes from one run of `make check` (`.ci/run` on a clean clone) at commit a862a9b, unless its row says otherwise. Minimum and maximum are taken over the three corners, and typical is the typical corner. The source column says what was simulated: extracted means section i1 from its drawn layout with every other block as its schematic netlist (transistors, kit resistors and capacitors, estimated wire loads, and the zero-bias junction of each pole well, which extraction leaves out), schematic means schematic netlists alone, and model means the Verilog-A model.
+Every figure below comes from one run of `make check` (`.ci/run` on a clean clone) at commit 70b2410, unless its row says otherwise. Minimum and maximum are taken over the three corners, and typical is the typical corner. The source column says what was simulated: extracted means section i1 from its drawn layout with every other block as its schematic netlist (transistors, kit resistors and capacitors, estimated wire loads, and the zero-bias junction of each pole well, which extraction leaves out), schematic means schematic netlists alone, and model means the Verilog-A model.
 
 | Parameter | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| Opposite-sideband suppression, 300 Hz to 3 kHz, after trim | 67.32 dB | 70.12 dB | 71.42 dB | at least 45 dB | extracted | sideband |
-| Same, before trim (code 7) | 67.80 dB | 70.12 dB | 70.73 dB | | extracted | sideband |
-| Same, 30 mismatch samples at typical after trim | 50.36 dB | | 66.18 dB | at least 40 dB | extracted | sideband |
-| Suppression of a 1 kHz tone of 200 mV peak, from PD release | 67.43 dB | 69.95 dB | 73.53 dB | at least 45 dB | extracted | tone |
+| Opposite-sideband suppression, 300 Hz to 3 kHz, after trim | 67.32 dB | 70.14 dB | 71.44 dB | at least 45 dB | extracted | sideband |
+| Same, before trim (code 7) | 67.80 dB | 70.14 dB | 70.75 dB | | extracted | sideband |
+| Same, 30 mismatch samples at typical after trim | 51.19 dB | | 65.89 dB | at least 40 dB | extracted | sideband |
+| Suppression of a 1 kHz tone of 200 mV peak, from PD release | 67.44 dB | 69.97 dB | 73.53 dB | at least 45 dB | extracted | tone |
 | Trimmed bias current error at 27 C, 3.0 to 3.6 V | 0.07% | 0.30% | 0.71% | at most 5% | schematic | trim |
 | Sense current at the chosen code, 27 C and 3.3 V | 4.968 uA | 4.985 uA | 4.993 uA | | schematic | trim |
 | Wake-up, every output within 5 mV of its settled value after PD release | 80.9 us | 111.7 us | 166.6 us | at most 500 us | extracted | wake |
 | Same, 3 mismatch samples at typical | 107.8 us | | 110.3 us | at most 500 us | extracted | wake |
-| Bias start-up after a supply ramp or PD release | 1.82 us | 2.13 us | 2.45 us | at most 100 us | schematic | startup |
+| Same, after a 1 ms frame and 2 ms or 10 ms of power-down, VREF through 50 kOhm | 80.9 us | 111.7 us | 166.6 us | at most 500 us | extracted | frame |
+| Bias start-up after a supply ramp or PD release | 1.82 us | 2.11 us | 2.52 us | at most 100 us | schematic | startup |
 | Settle error of the slowest section at the end of its window | 0.04 mV | 0.26 mV | 0.35 mV | at most 2 mV | schematic | settle |
 | Active supply current, input at mid-rail | | 701.9 uA | 961.5 uA | at most 760 uA at typical | extracted | supply |
 | Power-down supply current | | 0.015 nA | 2.48 nA | at most 100 nA at fast_hot | extracted | supply |
@@ -125,12 +128,12 @@ Every figure below comes from one run of `make check` (`.ci/run` on a clean clon
 | Dynamic range against 200 mV peak, 300 Hz to 3 kHz | 68.29 dB | 69.05 dB | 70.27 dB | 67 dB goal | extracted | noise |
 | Supply rejection at I and Q, least of 100 Hz and 1 kHz, VREF steady | 61.7 dB | 68.0 dB | 68.0 dB | | extracted | rejection |
 | Same, VREF following VDD through its 100 kOhm divider and 100 nF | 10.6 dB | 10.7 dB | 10.7 dB | | extracted | rejection |
-| Model against transistors, worst in-band suppression | 0.24 dB | 1.38 dB | 1.32 dB | at most 2 dB | model and extracted | model |
-| Suppression on the model after trim | 67.56 dB | 71.50 dB | 72.74 dB | at least 45 dB, 52 dB at typical (stretch) | model | model |
-| Gain pair R2/R1 error of the drawn section, 30 mismatch samples | | | 0.126% | at most 0.3% | extracted | match |
+| Model against transistors, worst in-band suppression | 0.25 dB | 1.39 dB | 1.32 dB | at most 2 dB | model and extracted | model |
+| Suppression on the model after trim | 67.57 dB | 71.53 dB | 72.76 dB | at least 45 dB, 52 dB at typical (stretch) | model | model |
+| Gain pair R2/R1 error of the drawn section, 30 mismatch samples | | | 0.211% | at most 0.3% | extracted | match |
 | MIM of the whole macro, counted from the netlists | | 174,452 um2 | | at most 174,800 um2 (rule MIM.gR) | schematic and drawn | `make poles` |
 
-The active current is limited at typical only, and its fast_hot figure is given for information. It includes 30 uA for the reference buffer. The power-down current is limited at fast_hot, and its typical figure is given for information. The settle, output drive, feedback pole and model_band rows are the design's own, and the gain pair row belongs to the drawn section's own configuration. The noise, supply rejection and start-of-frame figures gate nothing.
+The active current is limited at typical only, and its fast_hot figure is given for information. It includes 30 uA for the reference buffer. The power-down current is limited at fast_hot, and its typical figure is given for information. The settle, output drive, feedback pole, model_band and wake_after_frame rows are the design's own, and the gain pair row belongs to the drawn section's own configuration. The noise, supply rejection and start-of-frame figures gate nothing.
 
 ![Suppression against frequency](suppression.png)
 
@@ -152,7 +155,7 @@ The Verilog-A model in `model/` is for system simulation and for records too lon
 
 The parameters come from transistor runs at the corner and trim code of interest, which `python3 -m phoq.model` makes under `signoff`. It reads A0 and GBW from the open-loop AC of one op-amp, then fits the pole and gain of every section by complex least squares to that section's own AC from 300 Hz to 3 kHz, with the op-amp's closed-loop factor inside the fitted form. It fits the reference buffer's output impedance, from an AC current into VREFI of the buffer as drawn in the schematic, over the same band. The model is linear and has no power-down, hold or settle path, so it cannot stand in for the wake-up, supply or start-up figures.
 
-The figures below come from the model bench of the clean-clone run at commit a862a9b, with section i1 extracted in the transistor runs.
+The figures below come from the model bench of the clean-clone run at commit 70b2410, with section i1 extracted in the transistor runs.
 
 | Figure | slow_cold | typical | fast_hot | Limit |
 |---|---|---|---|---|
@@ -160,9 +163,9 @@ The figures below come from the model bench of the clean-clone run at commit a86
 | Op-amp A0, loaded by two gain pairs | 78.3 dB | 75.5 dB | 71.8 dB | |
 | Op-amp GBW | 1.970 MHz | 2.395 MHz | 2.827 MHz | |
 | Reference buffer output impedance | 13.45 Ohm and 547.3 uH | 12.84 Ohm and 377.4 uH | 12.91 Ohm and 280.5 uH | |
-| Worst suppression, transistors (extracted) | 71.42 dB | 70.12 dB | 67.32 dB | at least 45 dB |
-| Worst suppression, model | 72.74 dB | 71.50 dB | 67.56 dB | at least 45 dB (model_band), 52 dB at typical (stretch) |
-| Model against transistors | 1.32 dB | 1.38 dB | 0.24 dB | at most 2 dB |
+| Worst suppression, transistors (extracted) | 71.44 dB | 70.14 dB | 67.32 dB | at least 45 dB |
+| Worst suppression, model | 72.76 dB | 71.53 dB | 67.57 dB | at least 45 dB (model_band), 52 dB at typical (stretch) |
+| Model against transistors | 1.32 dB | 1.39 dB | 0.25 dB | at most 2 dB |
 
 The model reads 0.2 to 1.4 dB away from the transistors. The fit leaves an rms error of 1e-4 to 3.5e-4 of each section's gain over the band, a magnitude shape common to every section that points at the op-amp's DC gain as the bench measures it (see the design notes, section "Model"). Before the pole resistor became a ladder in the model, the reduced network read 3.30 dB from the transistors at typical and 5.59 dB at slow_cold.
 
@@ -181,14 +184,14 @@ The 60 mismatch samples on transistors of the same run, each on its own fit, rea
 
 ![Section i1](section_layout.png)
 
-Section i1 is drawn from the kit's PCells, 518.2 x 264.6 um, with its op-amp, its gain pair interdigitated between dummies, its pole resistor with its first 25 of 43 units over an n-well tied to the input, its 23 capacitor cells and its hold and settle switches. It passes the kit's DRC deck and LVS, and its extraction replaces its schematic in every macro bench. Its gain pair matches within 0.126% in every one of 30 mismatch samples, against the 0.3% limit.
+Section i1 is drawn from the kit's PCells, 518.2 x 264.6 um, with its op-amp, its gain pair interdigitated between dummies, its pole resistor with its first 25 of 43 units over an n-well tied to the input, its 23 capacitor cells and its hold and settle switches. It passes the kit's DRC deck and LVS, and its extraction replaces its schematic in every macro bench. Its gain pair matches within 0.211% in every one of 30 mismatch samples, against the 0.3% limit.
 
 ## Runs
 
 | Run | What it made |
 |---|---|
-| `.ci/run` on a clean clone at commit a862a9b: pytest (306 tests passed), then `signoff run` on `signoff/phoq.toml` and `signoff/section.toml`, 23.7 minutes on 8 cores | every figure of the electrical characteristics, the wake-up, start-of-frame, noise and model tables, and the curves (`make curves` on its run folders). Both configurations ended SIGNOFF PASS, and the seven planted faults were each caught. |
-| `make poles` at commit df0bacf | the pole network and the MIM count |
+| `.ci/run` on a clean clone at commit 70b2410: pytest (319 tests passed), then `signoff run` on `signoff/phoq.toml` and `signoff/section.toml`, 40.6 minutes on 8 cores | every figure of the electrical characteristics, the wake-up, start-of-frame, noise and model tables, and the curves (`make curves` on its run folders). Both configurations ended SIGNOFF PASS, and the seven planted faults were each caught. |
+| `make poles` on the sources of commit 70b2410 | the pole network, the drawn pole and the MIM count |
 | `make trim-spread` at commit a239b5d | the trim spread of the bias (`doc/trim_spread.md`) |
 | `make distortion` at commit 8f2d723, first build's pole network | the distortion and level sweep (`doc/distortion.md`) |
 | `make long` at commit 8f2d723, at typical, first build's pole network | the spectra and the yield of the model (`doc/long_runs.md`) |
@@ -199,9 +202,9 @@ The planted faults of that run, and the figure that caught each, are listed belo
 | Fault | Caught by |
 |---|---|
 | start-up device left out | startup, 150 us against at most 100 us |
-| settle timer capacitor ten times too large | wake, 1708.5 us at slow_cold against at most 500 us |
-| one settle switch with its gates tied off | settle, 15.56 mV against at most 2 mV |
+| settle timer capacitor ten times too large | wake, 1699.8 us at slow_cold against at most 500 us |
+| one settle switch with its gates tied off | settle, 15.55 mV against at most 2 mV |
 | MUTE released at PD release instead of at the end of settle | function (tone), 40.07 dB at slow_cold against at least 45 dB |
 | one of the 11 unit capacitors of section q4 left out | model_band, 26.58 dB against at least 45 dB |
 | the reference buffer's enable taken from PD instead of its complement | suppression, 1.23 dB at fast_hot (1.23 to 1.82 dB) against at least 45 dB |
-| one R2 unit of the drawn section left unconnected | gain_match of the drawn section, 25.19% against at most 0.3% |
+| one R2 unit of the drawn section left unconnected | gain_match of the drawn section, 25.12% against at most 0.3% |

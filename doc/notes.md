@@ -237,7 +237,14 @@ These come from `signoff sim signoff/phoq.toml wake` at commit fcacbb4, before t
 
 Each op-amp now has a 1/1 um NMOS from its first-stage output to VSS, gated by HOLD (the reference buffer has its own on its disable line), so in power-down no output driver conducts and every section output rests at VREFI. Its tail and mirror nodes still float, and a part leaves power-down with them wherever leakage put them. The bias starts within 2.4 us at every corner and the settle window absorbs the rest.
 
-The wake bench starts in power-down, so it cannot show what an active frame leaves behind. The frame bench (`benches/frame.sp`, row wake_after_frame) starts from the active operating point, runs a 1 ms frame with the input at mid-rail, holds PD for 2 ms and, in a second run, 10 ms, and then watches the release for 35 ms with the wake bench's bands and breakpoints. Each band is centred on the run's own active point at time zero. At typical (`signoff sim signoff/phoq.toml frame --corner typical`, section i1 extracted) the pin moved 0.07 mV over the 2 ms power-down and 0.01 mV over 10 ms, and every output was within 5 mV 111.7 us after release in both runs, as in the wake bench.
+The wake bench starts in power-down, so it cannot show what an active frame leaves behind. The frame bench (`benches/frame.sp`, row wake_after_frame) starts from the active operating point, runs a 1 ms frame with the input at mid-rail, holds PD for 2 ms and, in a second run, 10 ms, and then watches the release for 35 ms with the wake bench's bands and breakpoints. Each band is centred on the run's own active point at time zero.
+
+| Frame bench | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Every output within 5 mV, from PD release, after 2 ms and after 10 ms of power-down | 111.69 us | 166.55 us | 80.86 us |
+| Pin at release against its active level, 2 ms and 10 ms | -0.074 and -0.014 mV | -0.073 and -0.014 mV | -0.079 and -0.016 mV |
+
+These come from the clean-clone CI run at commit 70b2410, with section i1 extracted. Both lengths give the wake bench's time at each corner.
 
 ### Failures met
 
@@ -272,7 +279,7 @@ Section i1 is drawn from the kit's own PCells. `layout/devices.py` runs the PCel
 
 ![Section i1](section_layout.png)
 
-The gain pair runs along the bottom as twelve horizontal units of 4.4 x 500 um at a pitch of their width plus 1.2 um, with a dummy at each end shorted to the substrate rail beside it. The inverting input joins the left ends, and R1 and R2 end at the input and output bars on the right. Five units a side cannot share one centroid in ten slots, so the order R1 R2 R2 R1 R2 R1 R2 R1 R1 R2 is used. It leaves the centroids 0.2 pitch apart with equal second moments. The pole resistor lies above the pair as a serpentine of 0.51 um units, from the input bar at the right to the capacitor array above it. Any count of equal units can be drawn. After an odd count the last unit starts at the left end of its row, and after an even count it is drawn against the right end, so its free end always faces the middle. The 23 cells of the array are joined by Metal5 bridges (VREF) and TopMetal1 bridges (capacitor node), each in a tree. The op-amp, its Miller capacitor and the switches sit at the left. The op-amp is drawn by the function `opamp()` in `layout/section.py`, which returns where its ports land, so that another op-amp can replace it. The bounding box is 518.2 x 264.6 um (0.137 mm2). The first build's cell, with 72 cells and 4 x 550 um gain units, was 568.2 x 297.8 um.
+The gain pair runs along the bottom as twelve horizontal units of 4.4 x 500 um at a pitch of their width plus 1.2 um, with a dummy at each end shorted to the substrate rail beside it. The inverting input joins the left ends, and R1 and R2 end at the input and output bars on the right. Five units a side cannot share one centroid in ten slots, so the order R1 R2 R2 R1 R2 R1 R2 R1 R1 R2 is used. It leaves the centroids 0.2 pitch apart with equal second moments. The pole resistor lies above the pair as a serpentine of 0.51 um units, from the input bar at the right to the capacitor array above it. Any count of equal units can be drawn. After an odd count the last unit starts at the left end of its row, and after an even count it is drawn against the right end, so its free end always faces the middle. The 23 cells of the array are joined by Metal5 bridges (VREF) and TopMetal1 bridges (capacitor node), each in a tree. The op-amp, its Miller capacitor and the switches sit at the left. The op-amp's power-down clamp sits left of the hold switch, with its gate on the HOLD line and its drain on the first-stage bus, which runs under the Miller capacitor. The op-amp is drawn by the function `opamp()` in `layout/section.py`, which returns where its ports land, so that another op-amp can replace it. The bounding box is 518.2 x 264.6 um (0.137 mm2). The first build's cell, with 72 cells and 4 x 550 um gain units, was 568.2 x 297.8 um.
 
 ### Split well and capacitor array
 
@@ -310,19 +317,19 @@ While you draw, `signoff extract signoff/section.toml section_i1` matches and ex
 |---|---|
 | DRC | no violation |
 | LVS | match |
-| gain_match, 30 samples at typical | worst 0.126% (sample 8), every sample under 0.3% |
+| gain_match, 30 samples at typical | worst 0.211% (sample 10), every sample under 0.3% |
 
-These come from `signoff run signoff/section.toml` at commit 3a01f3d, on the reduced network.
+These come from the clean-clone CI run at commit 70b2410. Before the op-amp's power-down clamp the same row read 0.126% worst (sample 8) and 0.056% rms. The gain pair did not change: with the clamp's one line deleted from the new extraction, the 30 samples give the old figures again to five digits (run by hand on the CI run's match decks). The clamp's own mismatch draw shifts the sequence that the gain pair's units take, so the 30 samples are a new draw of the same pair. They read 0.073% rms, which is the ratio sigma of about 0.07% that the gain pair was sized for, and the worst of 30 then lies near 3 sigma. The mismatch samples of the macro benches drew anew for the same reason.
 
 ### Pole of the drawn section
 
 The pole is measured as in `phoq/poles.py`, as the frequency where the capacitor node lags the input by 45 degrees, with section i2 as the load. The extraction carries the wiring of the capacitor node, which the schematic only estimates, and Magic also extracts the overlap capacitance of the units over the well to the well, which the kit's rhigh model already holds. The extracted pole therefore reads low, and the last unit of `pole_i1` is tuned on the extraction. `make poles` ends with `python3 -m phoq.poles --drawn`, which draws the section, extracts it with `signoff extract`, measures its pole and shortens or lengthens the last unit until it lands within 0.005%. The double count of the well overlap is then tuned in as well, so the drawn i1's figures on its extraction are slightly pessimistic.
 
-| Round (commit df0bacf) | Last unit | Extracted pole | Error |
+| Round (`make poles` on the sources of commit 70b2410) | Last unit | Extracted pole | Error |
 |---|---|---|---|
-| 1 | 213.615 um, tuned on the schematic | 125.0802 Hz | -0.393% |
-| 2 | 163.72 um | 125.5863 Hz | +0.010% |
-| 3 | 164.955 um | 125.5741 Hz | 0.000% |
+| 1 | 213.615 um, tuned on the schematic | 125.0803 Hz | -0.393% |
+| 2 | 163.735 um | 125.5863 Hz | +0.010% |
+| 3 | 164.97 um | 125.5740 Hz | 0.000% |
 
 `section_i1` carries no estimated wire loads. `python3 -m phoq.poles --rewrite` writes `spice/sections.spice` again from the sizes it holds, without placing or tuning.
 
