@@ -397,9 +397,9 @@ def power_down_conditions(circuit, netlist):
     In power-down the tail source, the input pair and the mirror load of an
     op-amp are all off, so its tail and mirror nodes have no DC level but
     what a few attoamps of leakage give them, and its first-stage node is
-    clamped to VSS. At -40 C Newton cannot
-    converge there once gmin stepping removes its diagonal conductance, and
-    ngspice falls back to a transient operating point. The circuit stays as
+    clamped to VSS. At -40 C Newton cannot converge there once gmin stepping
+    removes its diagonal conductance, and ngspice falls back to a transient
+    operating point. The circuit stays as
     it is: ngspice holds an initial condition through the transient's
     operating point only and lets the nodes go at time zero. Where the plain
     operating point converges it is used instead, because it holds these
