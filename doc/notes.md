@@ -257,7 +257,7 @@ These come from the clean-clone CI run at commit 70b2410, with section i1 extrac
 | A failing plain attempt ran the whole 35 ms transient before it was judged. | The fallback ran first. | The fallback is switched off in every composed deck, so the run stops at the operating point. |
 | The clean-clone run at commit 1fc186a failed the planted fault timer_capacitor_ten_times: its wake run at typical stopped at 1.18 ms, at the end of the long settle window, with a time step too small at VREF. The crossings' wake run at loads_to_vss_typical stopped the same way at 161 us. | The fixture's 1 pF pad sat behind the decoupling capacitor's 0.1 Ohm, a pole near 1.6 THz, and at the reconnect edge the step control tried to resolve it. Without the pad both runs passed the edge, as they did with trtol at 1 or 3 (runs by hand on the two failing decks, to 1.5 and 0.6 ms). | The pad is left out of the fixture and of the loop fixture; the 100 nF holds the pin at every frequency of interest. |
 | The startup bench failed at slow_cold once the fallback was refused. | Its PD release case started from the fallback. | The same retry path as the other power-down benches. |
-| After a 1 ms frame and 2 ms of power-down the outputs at typical were within 5 mV only 3894 us after release, and after 10 ms 15185 us (frame bench, first run). The pin was 9.4 and 22.5 mV low at release. | Nothing held an op-amp's first-stage output in power-down, so each output driver kept its gate charge from the frame and sank current from the VREF pin through the tie and hold switches and the section resistors. The wake, tone and settle benches start in power-down, so no frame came before their power-down. | A 1/1 um clamp from the first stage to VSS on HOLD in every section and input-buffer op-amp. The same frame bench then read 111.7 us after either length. |
+| After a 1 ms frame and 2 ms of power-down the outputs at typical were within 5 mV only 3894 us after release, and after 10 ms 15185 us (`signoff sim signoff/phoq.toml frame --corner typical` at commit 3af07b2, section i1 extracted). The pin was 9.4 and 22.5 mV low at release. | Nothing held an op-amp's first-stage output in power-down, so each output driver kept its gate charge from the frame and sank current from the VREF pin through the tie and hold switches and the section resistors. The wake, tone and settle benches start in power-down, so no frame came before their power-down. | A 1/1 um clamp from the first stage to VSS on HOLD in every section and input-buffer op-amp. The same bench at commit 70b2410 read 111.7 us after either length. |
 
 ## Output drive and settle
 
